@@ -2,27 +2,25 @@
 
 SHELL := /bin/bash
 export PDK_ROOT ?= /opt/pdk
-CONFIG := signoff/coast_shaper.toml
-LEAVES := bootstrap_switch strongarm_comparator cdac integration_network
+export TMPDIR := /tmp
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
+PYTHON ?= python3
 
-.PHONY: all netlists rtl main test clean
+.PHONY: all main netlists rtl test pytest signoff clean
 
 all: main
 
-# Netlist the xschem leaf cells
-build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/prim/*.sym)
-	@mkdir -p build/xschem
+# Netlist an xschem leaf cell, failing on a missing symbol
+build/xschem/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/prim/*.sym) xschem/xschemrc
+	@mkdir -p build/xschem "$${HOME:-/tmp}/.xschem"
 	@echo "netlist $*"
 	@$(XSCHEM) $< > build/xschem/$*.log 2>&1 || (cat build/xschem/$*.log; exit 1)
+	@test -s $@ || (echo "no netlist for $*"; exit 1)
 	@! grep -q "IS MISSING" $@ || (grep "IS MISSING" $@; rm -f $@; exit 1)
 
 # Assemble the cells that signoff simulates
-build/netlist/bootstrap_switch.spice: build/xschem/bootstrap_switch.spice
-	@mkdir -p build/netlist
-	cp $< $@
-
-build/netlist/strongarm_comparator.spice: build/xschem/strongarm_comparator.spice
+build/netlist/%.spice: build/xschem/%.spice
 	@mkdir -p build/netlist
 	cp $< $@
 
@@ -31,6 +29,28 @@ build/netlist/cap_core.spice: spice/cap_core.spice build/xschem/cdac.spice build
 	cat $^ > $@
 
 netlists: build/netlist/bootstrap_switch.spice build/netlist/strongarm_comparator.spice build/netlist/cap_core.spice
+
+# Compile the SAR control for d_cosim under Icarus
+build/rtl/sar_cosim.vvp: rtl/sar_control.sv rtl/sar_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -Wall -s sar_cosim -o $@ $^
+
+rtl: build/rtl/sar_cosim.vvp
+
+# Convert a -1 dBFS tone on the whole circuit at tt
+main: netlists rtl
+	signoff sim signoff/coast_shaper.toml adc_typical --corner tt | tee build/main.log
+	@grep -E "sndr_db|analog_power_uw" build/signoff/coast_shaper.sim.adc_typical/spec/adc_typical/tt/run.log
+
+pytest: netlists rtl
+	$(PYTHON) -m pytest -v
+
+signoff: netlists rtl
+	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+
+test: pytest signoff
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
 
 clean:
 	rm -rf build

@@ -26,9 +26,9 @@ vd0 d0_s 0 pwl(0 0 670n 0 670.1n 1.2)
 vzero zero_s 0 0
 xbtrk track trk_s vddd 0 sg13g2_buf_2
 xbstk stack stk_s vddd 0 sg13g2_buf_2
-xbint int int_s vddd 0 sg13g2_buf_2
+xbint integ int_s vddd 0 sg13g2_buf_2
 xbgrs grst grs_s vddd 0 sg13g2_buf_2
-xbeq eq eq_s vddd 0 sg13g2_buf_2
+xbeq equal eq_s vddd 0 sg13g2_buf_2
 xbd7 dp7 d7_s vddd 0 sg13g2_buf_2
 xbd1 dp1 d1_s vddd 0 sg13g2_buf_2
 xbd0 dp0 d0_s vddd 0 sg13g2_buf_2
@@ -38,7 +38,7 @@ xbz zero zero_s vddd 0 sg13g2_buf_2
 xcore topp topn gatep gaten
 + zero zero zero dp7 zero zero zero zero zero dp1 dp0
 + zero zero zero zero zero zero zero zero zero zero zero
-+ int stack grst eq vref vdda 0 cap_core
++ integ stack grst equal vref vdda 0 cap_core
 
 * Comparator as the gate load, held in reset, with its outputs on the logic's input buffers
 vclk clk_s 0 0

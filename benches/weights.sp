@@ -19,8 +19,8 @@ veq eq_s 0 pwl(0 1.2 20n 1.2 20.1n 0)
 vstk stk_s 0 pwl(0 0 25n 0 25.1n 1.2)
 vlow low_s 0 0
 xbtrk track trk_s vddd 0 sg13g2_buf_2
-xbint int int_s vddd 0 sg13g2_buf_2
-xbeq eq eq_s vddd 0 sg13g2_buf_2
+xbint integ int_s vddd 0 sg13g2_buf_2
+xbeq equal eq_s vddd 0 sg13g2_buf_2
 xbstk stack stk_s vddd 0 sg13g2_buf_2
 xblow low low_s vddd 0 sg13g2_buf_2
 
@@ -74,7 +74,7 @@ xbn0 dn0 dn0_s vddd 0 sg13g2_buf_2
 xcore topp topn gatep gaten
 + dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ int stack low eq vref vdda 0 cap_core
++ integ stack low equal vref vdda 0 cap_core
 
 .tran 1n 940n
 .save v(topp) v(topn)
@@ -102,8 +102,8 @@ foreach k 10 9 8 7 6 5 4 3 2 1 0
   unlet s0 s1 s2 s3
 end
 
-* Express the top weights in LSB-array units: the redundant 32 and 16 to 1 carry 63 LSB
-let lsb = (qdiff[6] + qdiff[5] + qdiff[4] + qdiff[3] + qdiff[2] + qdiff[1]) / 63
+* Express the top weights in the search's unit, the redundant 32's charge over 32
+let lsb = qdiff[6] / 32
 let e256 = qdiff[10] / lsb - 256
 let e128 = qdiff[9] / lsb - 128
 let e64 = qdiff[8] / lsb - 64

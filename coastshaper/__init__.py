@@ -1,0 +1,1 @@
+"""Coast-Shaper measurements and model."""

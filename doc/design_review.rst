@@ -1,0 +1,94 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had no part in it and were given only the
+specification and the plan. A second review of the plan, also by reading, followed. Each finding below is a
+failing case that was shown by hand calculation or on the plan's loop equations, the fix that was made in the
+plan or in the design, and the test or run that covers it now. Where nothing covers a finding yet, the table
+says so and gives the reason.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Decision 11 had no capacitor, so the integrated residue spanned 1 LSB while the output carried 0.5 LSB.
+       An unshaped 0.4 d11[n-1] term of about 170 uV stood in band.
+     - high
+     - Decision 11 moves one termination c0 (P side for +1, N side for -1) before integration, a 0.5 LSB step.
+     - ``network_gain`` prints ``d11_step_lsb`` (0.5 at tt); ``weights`` prints ``error_d11_lsb``;
+       ``adc_typical``. The model test of the 27 uV quantization noise comes with the model, which is not built.
+   * - R2
+     - A parasitic C_X on a middle stack node raises the loop gain to 4 + 2 C_X / C_I, so the gain row
+       (at most 4.0) failed by construction.
+     - high
+     - A bypass capacitor of one unit from each top plate to its gate holds G near 3.8. G is the gate response
+       to v over the gate response to r. No Metal5 plate sits on a middle stack node (the pieces' plus plates
+       face the middle nodes).
+     - ``network_gain`` prints ``gain``, ``gate_resp_v`` and ``gate_resp_r`` at every corner. The model test of
+       a known C_X and C_B comes with the model.
+   * - R3
+     - Alternating the forced sign measured the weight at fs/2, where the NTF is 1.8.
+     - high
+     - Each sign is forced for a whole block after two settling conversions.
+     - Not covered yet: the start-up search and the model are not built.
+   * - R4
+     - Search errors built up toward w256, and LSB/8 words were too coarse.
+     - high
+     - Full-resolution sums, LSB/32 words (9 bits), longer blocks for w32 and w64.
+     - The 9-bit LSB/32 correction registers are in ``sar_control`` and its decoder test. The search and its
+       model tests are not built.
+   * - R5
+     - One redundant 16 could not balance the 4 LSB weight window plus a 3-sigma offset.
+     - medium
+     - The redundant weight is 32 (weights sum to 543.5).
+     - ``cdac`` carries the redundant 32; the logic bench checks the decoder with it. The clipped-block case
+       and the model runs come with the search.
+   * - R6
+     - The integration pieces were never cleared before the search.
+     - medium
+     - Integrate and equalize switches closed while RST_N is low (and through the first search conversion).
+     - The logic bench checks both switches closed during reset. The model cases and the charged-piece
+       whole-circuit run come with the model and the search.
+   * - R7
+     - Every whole-circuit run began with a search, 131 CPU-minutes of runs.
+     - medium
+     - CAL_EN, sampled at reset, skips the search.
+     - The logic bench checks CAL_EN high and low. ``adc_typical`` fails unless its first conversion follows
+       reset directly. The CPU time of each bench is printed in CI.
+   * - R8
+     - A 1.8 V / 1056 LSB made the weight rows fail from C_P alone.
+     - high
+     - Weights are measured in LSB-array units (its charge over 63).
+     - ``weights`` at every run; ``tests/test_weights_bench.py`` runs it on an array with 5 % added top-plate
+       capacitance and on one with w128 and w64 swapped.
+   * - R9
+     - Phase changes that shared a clock edge could overlap by 50 ps and dump charge into v.
+     - medium
+     - An edge-level sequence in which each switch opens before the next closes; the integration network
+       holds the gate reset off until the integrate drive is low.
+     - The logic bench checks the edge order on the RTL; ``adc_corners`` at every corner.
+   * - R10
+     - The gate reset overlapped the return to neutral and ate input range.
+     - medium
+     - The gate reset opens on the falling edge of clock 15 before the bottom plates return.
+     - ``adc_corners`` prints ``peak_code_lsb`` and ``full_scale_codes``. The model case comes with the model.
+   * - R11
+     - The first strobe shared the sampling edge, so kickback reached the source.
+     - medium
+     - Tracking ends on the falling edge of clock 2.
+     - The logic bench checks the track window. The fast_hot run of the input switch is in
+       ``bootstrap_startup``; the slow full-scale ramp is not run yet.
+   * - R12
+     - The PMOS pair had no overdrive at slow_cold.
+     - medium
+     - Gate capacitance allowed to 60 fF, pair sized over 0.40 to 0.50 V common mode.
+     - ``comparator_delay`` at every corner, printing each common mode.
