@@ -33,6 +33,7 @@ netlists: build/netlist/bootstrap_switch.spice build/netlist/strongarm_comparato
 # Compile the SAR control for d_cosim under Icarus
 build/rtl/sar_cosim.vvp: rtl/sar_control.sv rtl/sar_cosim.sv
 	@mkdir -p build/rtl
+	@iverilog -V 2>&1 | head -1 | grep -q "version 13" || (echo "ngspice's libvvp runs only Icarus 13 output"; exit 1)
 	iverilog -g2012 -Wall -s sar_cosim -o $@ $^
 
 rtl: build/rtl/sar_cosim.vvp
@@ -40,17 +41,25 @@ rtl: build/rtl/sar_cosim.vvp
 # Convert a -1 dBFS tone on the whole circuit at tt
 main: netlists rtl
 	signoff sim signoff/coast_shaper.toml adc_typical --corner tt | tee build/main.log
-	@grep -E "sndr_db|analog_power_uw" build/signoff/coast_shaper.sim.adc_typical/spec/adc_typical/tt/run.log
+	@grep -oE "(sndr_db|analog_power_uw)=[^,]*" build/main.log
 
 pytest: netlists rtl
 	$(PYTHON) -m pytest -v
 
+# Sign off every configuration, then report bench times and open items whatever the verdict
 signoff: netlists rtl
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Bench run times:"; \
+	$(PYTHON) scripts/bench_times.py || status=1; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	exit $$status
 
 test: pytest signoff
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
 
 clean:
 	rm -rf build

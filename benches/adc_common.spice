@@ -31,7 +31,12 @@ xld cal_done_l cal_done vddd 0 sg13g2_buf_1
 xle cal_err_l cal_err vddd 0 sg13g2_buf_1
 
 .save v(xadc.topp) v(xadc.topn) i(vdda) i(vrefs)
-.tran 1n {tstop}
+* Keep the normal truncation tolerance, which ngspice otherwise drops to 1 for the bridges at seven times the
+* timepoints, and the default reltol: 1e-4 gave the same codes to 1 LSB in five conversions at 1.8 times the time
+.options xtrtol=7 reltol=1e-3
+
+* Start from rest: the pieces and gates float until the reset state reaches them
+.tran 1n {tstop} uic
 
 .control
 set noinit

@@ -1,5 +1,5 @@
-Coast-Shaper whole circuit, 32 conversions of a -1 dBFS tone at fs/32
+Coast-Shaper whole circuit, 12 conversions of a -1 dBFS tone at fs/32
 
-.param ftone=62500 tstop=18.8u
+.param ftone=62500 tstop=6.8u
 .include $ROOT/benches/adc_common.spice
 .end

@@ -99,13 +99,16 @@ def average_power_uw(time, supplies, start, stop):
 
 
 def read_vcd(path):
-    """Value changes of every scalar and vector signal in a VCD file, by signal name, as (time in s, text)."""
+    """Value changes of every scalar and vector signal in a VCD file, by signal name, as (time in s, text).
+
+    Initial values that come before the first time stamp, as ngspice writes them, count from time zero.
+    """
     scale = {"s": 1.0, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}
     with open(path) as handle:
         tokens = handle.read().split()
     codes, changes = {}, {}
     timescale = None
-    now = None
+    now = 0.0
     position = 0
     while position < len(tokens):
         token = tokens[position]
@@ -137,14 +140,14 @@ def read_vcd(path):
             now = int(token[1:]) * timescale
             position += 1
         elif token[0] in "bBrR":
-            if position + 1 >= len(tokens) or tokens[position + 1] not in codes or now is None:
+            if position + 1 >= len(tokens) or tokens[position + 1] not in codes:
                 raise MeasurementError(f"vcd: unreadable vector change at token {position}")
             for name in codes[tokens[position + 1]]:
                 changes[name].append((now, token[1:]))
             position += 2
         elif token[0] in "01xXzZ":
             code = token[1:]
-            if code not in codes or now is None:
+            if code not in codes:
                 raise MeasurementError(f"vcd: change of an undeclared signal '{token}'")
             for name in codes[code]:
                 changes[name].append((now, token[0]))

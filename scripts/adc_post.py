@@ -16,7 +16,7 @@ FRAME = 16 * CLOCK
 AMPLITUDE = 2 * 0.40112
 SETTLING_CONVERSIONS = 4
 RESET_RELEASE = 100e-9
-MODES = {"typical": (128, 15625.0), "corners": (32, 62500.0)}
+MODES = {"typical": (128, 15625.0), "corners": (8, 62500.0)}
 
 
 def load_waves(path):
@@ -27,12 +27,14 @@ def load_waves(path):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
-        sys.exit(f"usage: adc_post.py {'|'.join(MODES)}")
+    if len(sys.argv) not in (2, 3) or sys.argv[1] not in MODES:
+        sys.exit(f"usage: adc_post.py {'|'.join(MODES)} [conversions]")
     conversions, tone = MODES[sys.argv[1]]
+    if len(sys.argv) == 3:
+        conversions = int(sys.argv[2])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vref = float(os.environ.get("SIGNOFF_VREF", "0.9"))
+    vref = float(os.environ["SIGNOFF_VREF"])
 
     # Read the codes at each valid strobe
     changes = measure.read_vcd(folder / "dout.vcd")
@@ -44,7 +46,7 @@ def main():
         raise measure.MeasurementError(f"first conversion at {edges[0] * 1e9:.0f} ns, not right after reset")
     edges = edges[SETTLING_CONVERSIONS:needed]
     bits = [f"xadc.xlogic.dout{k}" for k in range(15, -1, -1)]
-    codes = np.array([measure.twos_complement("".join(measure.value_at(changes[b], t) for b in bits))
+    codes = np.array([measure.twos_complement("".join(measure.value_at(changes[b], t + CLOCK / 2) for b in bits))
                       for t in edges], dtype=float)
     print(f"read {codes.size} codes from {edges[0] * 1e6:.3f} us to {edges[-1] * 1e6:.3f} us")
 

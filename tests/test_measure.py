@@ -178,3 +178,12 @@ def test_twos_complement_rejects_unknown_bits():
     with pytest.raises(measure.MeasurementError):
         measure.twos_complement("01x1")
     assert measure.twos_complement("1111111111111111") == -1
+
+
+def test_vcd_in_the_form_ngspice_writes():
+    print("initial values before the first time stamp, and a '$' signal code")
+    changes = measure.read_vcd(CASES / "ngspice_style.vcd")
+    assert measure.rising_edges(changes["xadc.xlogic.dvalid"]) == [2e-9]
+    bits = "".join(measure.value_at(changes[f"xadc.xlogic.dout{k}"], 2e-9) for k in (1, 0))
+    assert measure.twos_complement(bits) == -2
+    assert measure.value_at(changes["xadc.xlogic.dout0"], 0.0) == "0"
