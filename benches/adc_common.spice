@@ -32,8 +32,10 @@ xle cal_err_l cal_err vddd 0 sg13g2_buf_1
 
 .save v(xadc.topp) v(xadc.topn) i(vdda) i(vrefs)
 * Keep the normal truncation tolerance, which ngspice otherwise drops to 1 for the bridges at seven times the
-* timepoints, and the default reltol: 1e-4 gave the same codes to 1 LSB in five conversions at 1.8 times the time
-.options xtrtol=7 reltol=1e-3
+* timepoints, and the default reltol: 1e-4 gave the same codes to 1 LSB in five conversions at 1.8 times the time.
+* rshunt puts 1 Tohm on every node: without it the floating gates and pieces stopped a run with "timestep too
+* small" at 2.09 us, and it moves a 0.7 pF gate by under 1 uV in a conversion.
+.options xtrtol=7 reltol=1e-3 rshunt=1e12
 
 * Start from rest: the pieces and gates float until the reset state reaches them
 .tran 1n {tstop} uic
@@ -44,5 +46,4 @@ run
 rusage trantime totiter accept
 wrdata waves.txt v(xadc.topp) v(xadc.topn) i(vdda) i(vrefs)
 eprvcd xadc.xlogic.dvalid xadc.xlogic.dout15 xadc.xlogic.dout14 xadc.xlogic.dout13 xadc.xlogic.dout12 xadc.xlogic.dout11 xadc.xlogic.dout10 xadc.xlogic.dout9 xadc.xlogic.dout8 xadc.xlogic.dout7 xadc.xlogic.dout6 xadc.xlogic.dout5 xadc.xlogic.dout4 xadc.xlogic.dout3 xadc.xlogic.dout2 xadc.xlogic.dout1 xadc.xlogic.dout0 > dout.vcd
-echo "run_done = 1"
 .endc

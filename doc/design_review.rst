@@ -67,7 +67,8 @@ First review
    * - R8
      - A 1.8 V / 1056 LSB made the weight rows fail from C_P alone.
      - high
-     - Weights are measured in LSB-array units (its charge over 63).
+     - Weights are measured in a unit of the array, so C_T / (C_T + C_P) is a gain. The unit is now the
+       redundant 32's charge over 32 (case S3 below).
      - ``weights`` at every run; ``tests/test_weights_bench.py`` runs it on an array with 5 % added top-plate
        capacitance and on one with w128 and w64 swapped.
    * - R9
@@ -92,3 +93,39 @@ First review
      - medium
      - Gate capacitance allowed to 60 fF, pair sized over 0.40 to 0.50 V common mode.
      - ``comparator_delay`` at every corner, printing each common mode.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - In reset and in each search tracking phase the top plates are only tied to each other, so 1 nA of
+       leakage moves their common mode 0.4 V in 1 ms at 105 C, out of the comparator's range or below VSS.
+     - high
+     - Each search tracking phase grounds both top plates with all bottom plates at VSS, releases them, then
+       sets neutral (about 0.44 V). In conversions the common mode is set again by tracking at every rise 0.
+     - Not built: the rule stands with the start-up search on the pending list.
+   * - S2
+     - Stacking charges C_B and the comparator gate from the pieces, and that charge is lost when the stack
+       opens, so a falls from 0.80 to about 0.70.
+     - medium
+     - ``network_gain`` measures a over a full stack, open and integrate cycle: 0.730 at tt with the real
+       comparator gate. Restoring 0.78 needs pieces of about 48 units instead of the specification's four times
+       the CDAC. The loss goes into the model's loop equations when the model is built.
+     - Project row ``ntf_zero_window`` (0.78 to 0.82), open on the pending list.
+   * - S3
+     - The search measures each weight in units where the redundant 32 is exactly 32, while the weights were
+       defined against the LSB array over 63. A 1 % error of the small cmims alone would show as 0.61 LSB of
+       calibration error on w256.
+     - high
+     - One LSB is the redundant 32's charge divided by 32, in ``weights`` now and in the search and the model's
+       true values when they are built. The 0.15 LSB limit stays.
+     - ``weights`` and ``tests/test_weights_bench.py``.

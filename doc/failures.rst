@@ -24,8 +24,8 @@ Small weights read low by charge integration
    step as a voltage, which is exact to the simulator's tolerance (schematic, tt: every top weight within
    0.03 LSB of nominal).
 
-Stacking loss moves the NTF zero to 0.74
-   ``network_gain`` at tt measures a = 0.744 over a full stack, open and integrate cycle, against the 0.78 to
+Stacking loss moves the NTF zero to 0.73
+   ``network_gain`` at tt measures a = 0.730 over a full stack, open and integrate cycle, against the 0.78 to
    0.82 window of the plan. Stacking charges the bypass capacitor, the comparator gate and the gate wire from
    the pieces, and that charge is lost when the stack opens. Restoring 0.78 by unit count needs pieces of about
    48 units, 5.3 times the CDAC instead of the 4 times that the specification sets, so the pieces stay at
@@ -58,3 +58,92 @@ Node names read as operators
 Two clock edges from one transition
    An input bridge with a band between its thresholds gave Icarus two rising edges for every clock edge
    (0 to X, then X to 1). Both thresholds sit at half the supply.
+
+Comparator
+----------
+
+Decision memory through the SR latch
+   A NOR SR latch placed directly on the latch nodes made each decision alternate with the previous one over
+   plus or minus 165 uV, because the NOR input capacitance follows the latch state. Equal-load inverters now feed a
+   NAND latch, and the memory on a 1 kohm source is under 2 uV (``comparator_delay`` deck, schematic, tt).
+
+Wrong operating point for the noise estimate
+   With the clock simply held high, the DC solution is the latch's metastable point with the pair in triode, and
+   ``.noise`` meant nothing. The noise bench holds the drains and latch nodes through 1 H inductors at levels
+   taken from a transient in the same deck (1 MH inductors stopped the transient with "timestep too small").
+
+Integration time taken from the clock edge
+   Timing the integration phase from the clock edge counted the clock path and understated the noise at
+   fast_hot by about 20 % against a transient check with injected noise. The bench times the drain ramp.
+
+Noise over the limit in early sizings
+   A 6 um / 0.3 um pair with 75 fF gave 460 uV at fast_hot, because the pair ran at high overdrive there. The pair
+   is 28 um in 4 um fingers with a narrow, current-limiting tail. One-finger 20 um devices took 10.3 ns at
+   slow_cold against 3.4 ns in 5 fingers, so every wide device uses 4 um fingers.
+
+Truncated transient read as a result
+   A slow_cold run stopped at the falling clock edge and still printed values. The deck now checks that the
+   transient reached its end time, and sends intermediate ``meas`` output to /dev/null so that only the named
+   figures are printed.
+
+Wrong decisions on the floating gates (open)
+   In the whole circuit at tt, about one decision in four with less than 10 mV on the gates goes the wrong way,
+   for inputs up to 5 mV, while ``comparator_delay`` resolves 1 mV from a 1 kohm source. Strobing the comparator
+   lifts the floating gates by about 120 mV of common mode, and the gates follow the drains during
+   regeneration, because through the three stack switches in series they are stiff only through C_B and their
+   own capacitance for the first nanosecond. ``adc_corners`` shows the result: 0.55 LSB of code error at
+   slow_cold, where the decision is slower than that transient, and 6.5 LSB at tt and 11.8 LSB at fast_hot.
+   Five changes were simulated on eight-conversion runs at tt (scratch runs, schematic), and none removed the
+   errors: the drain integration capacitors removed (2 wrong of 14), an 8 um pair without them (2 of 15), PMOS
+   cascodes under the pair (4 of 14), two more inverters between the latch and the SR latch (4 of 14), and
+   stack switches four times wider with C_B doubled (6 of 16, then one-sided, as an offset of about 5 mV that
+   follows a +1 decision). The errors are decided inside the comparator, so the next attempt is a comparator
+   whose input pair is isolated from the regenerating nodes (a preamplifier stage or input sampling switches)
+   at the same noise.
+
+Input switch
+------------
+
+Unit arrays written in xschem syntax in a deck
+   ``xload[15:0]`` in a plain deck makes one capacitor, so the load was one unit and the sampled error looked
+   like 43 mV. The bench writes sixteen cmim lines.
+
+Sequencing of the boosted gate and the bottom plate
+   Pulling the bottom plate and the gate down on the same edge kicked the input while the switch was still on,
+   and the cascode saw 1.43 V. When the pass PMOS turned off early, gate to bulk reached 1.36 V at fast_hot, and
+   a floating bottom plate went to -0.1 V at the start of tracking. The cell now pulls the bottom plate down
+   first, with the gate still tied to the top plate, holds the bottom plate at VSS until the gate has charged,
+   and keeps the input device weak.
+
+Unpowered operating point
+   At slow_cold the unpowered operating point did not converge, and at tt it converged to a false state with
+   milliamps flowing. The start-up bench starts its transient from rest with the input rising with the supply.
+
+Clock edges above the rail
+   Long-channel delay inverters and the NAND stack order undershot by 80 to 100 mV, and the kit's buf_4
+   overshot TRACK by 35 mV at fast_hot. Minimum-length devices with cmim delay loads and the late input on top
+   of each stack fixed the first. A 50 fF clock-route wire estimate on TRACK is in the bench. Overshoot of up to
+   27 mV for 30 to 60 ps per edge remains, so the worst terminal pair is 1.347 V at fast_hot against 1.32 V.
+
+Hold leakage at fast_hot (open)
+   The switch leaks 9.4 nA at fast_hot against the plan's 1 nA. sg13_lv_nmos leaks about 2.9 nA/um there with
+   its gate at 0 V and 0.9 V across it, and the 500 ohm limit at slow_cold needs at least 2.3 um. Meeting both
+   needs the hold gate about 0.2 V below VSS, which is not built.
+
+Whole circuit
+-------------
+
+Transient time
+   The first eight-conversion runs took about 3 CPU-s a clock. ngspice drops the truncation tolerance to 1 when
+   XSPICE devices are present; ``.options xtrtol=7`` restores the normal value. Most timepoints sit in the 2 ns
+   after each clock edge, where the bridges, buffers and drivers switch. With reltol at 1e-3 for the
+   whole-circuit benches the cost is about 55 CPU-s a microsecond (adc_corners, 6.8 us in 6 minutes at each
+   corner). A reltol of 3e-4 gave the same five codes at 1.3 times the time, and 1e-3 moved one code by 1 LSB.
+
+Operating point of the whole circuit
+   With the pieces, the stack nodes and the gates floating until the logic's reset state reaches them, the
+   operating point failed. The whole-circuit benches start from rest (``uic``) and hold reset for 100 ns.
+
+A timestep failure during the first 128-conversion run
+   The first adc_typical run stopped at 2.09 us with "timestep too small" while the input switch was still
+   being changed; the adc_corners runs of the same deck at all three corners completed.

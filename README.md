@@ -1,0 +1,84 @@
+# Coast-Shaper
+
+Coast-Shaper is a 10-bit passive noise-shaping SAR ADC for an industrial sensor interface, in IHP SG13G2 with
+sg13_lv devices and cap_cmim. It converts at 2 MS/s from a 32 MHz clock, 16 clocks a conversion, and shapes its
+quantization error over a 62.5 kHz band (an oversampling ratio of 16). The residue left on the CDAC after each
+conversion is shared with four integration pieces, and in the next conversion the pieces are stacked in series
+between the CDAC top plates and the comparator gates. The comparator then sees the new residue plus about four
+times the integrated one, which gives the noise transfer function 1 - a z^-1 with no amplifier and no
+residue-sampling capacitor. The design is a first cut on transistors: the capacitor core is not drawn yet, and
+the model and the start-up search are not built.
+
+```
+ VINP -[bootstrap_switch]- TOPP --+-- cdac, P side (bottom plates to VREF or VSS)
+                                  +-- integration_network --- GATEP --+
+                                  |   (4 pieces, stack, integrate,    +-[strongarm_comparator]- COMP_P/COMP_N
+                                  |    gate reset, equalize, C_B)     |            |
+                                  +-- integration_network --- GATEN --+       sar_control -> DOUT[15:0], DVALID
+ VINN -[bootstrap_switch]- TOPN --+-- cdac, N side                             (d_cosim under Icarus)
+```
+
+## Results
+
+Every figure below is from the schematic with junction areas and estimated wire loads, simulated by the named
+bench through `signoff sim` or `signoff run`. No figure comes from the model or an extracted layout yet.
+
+| Figure | tt | slow_cold | fast_hot | Limit | Bench |
+|---|---|---|---|---|---|
+| Passive gain G | 3.87 | | | 3.5 to 4.0, extracted | network_gain |
+| NTF zero a (full stack, open and integrate cycle) | 0.730 | | | 0.78 to 0.82 (plan) | network_gain |
+| Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
+| Weight errors w256, w128, w64, w32 (nominal) | -0.05, -0.01, 0.00, 0.00 LSB | | | within 4 LSB, extracted, mismatch | weights |
+| Comparator decision time, 1 mV | 1.15 ns | 3.90 ns | 0.63 ns | 5 ns | comparator_delay |
+| Comparator noise at 105 C (a .noise estimate) | 221 uV | 189 uV | 253 uV | 300 uV rms | comparator_noise |
+| Boosted drive in the first track phase | 1.001 | 1.001 | 1.001 | at least 0.95 | bootstrap_startup |
+| Input switch on-resistance, 0 to 0.9 V | 257 ohm | 333 ohm | 259 ohm | 500 ohm (plan) | bootstrap_startup |
+| Input switch hold leakage | 0.07 nA | 0.0001 nA | 9.4 nA | 1 nA (plan) | bootstrap_startup |
+| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | SNDR_TT | | | 70 dB | adc_typical |
+| Analog power, VDDA and VREF | POWER_TT | | | 40 uW | adc_typical |
+| Largest code error after a gain and offset fit, 8 conversions | 6.46 LSB | 0.55 LSB | 11.8 LSB | 2 LSB | adc_corners |
+| NTF zero fitted on the whole circuit | 0.717 | 0.552 | 0.724 | agreement with the model | adc_corners |
+
+The comparator and input-switch figures and the adc_corners figures are from single-corner `signoff sim` runs of
+the committed circuit; the others are from the runs named in `doc/results.rst`. Rows that are not met, and the
+parts that are not built, stand in `signoff/pending`, which CI prints.
+
+## Ports
+
+| Port | Dir | Description |
+|---|---|---|
+| VINP, VINN | in | 1.8 Vpp differential full scale, common mode 0.45 V |
+| VREF | in | 0.9 V through a 100 ohm source impedance |
+| VDDA, VDDD, VSS | supply | 1.08 to 1.32 V analog and logic supplies, ground |
+| CLK | in | 32 MHz, 50 % duty |
+| RST_N | in | asynchronous reset, active low |
+| CAL_EN | in | sampled when RST_N rises; low keeps the nominal weights |
+| DOUT[15:0] | out | two's complement code in LSB/32 |
+| DVALID | out | one-clock strobe per conversion |
+| CAL_DONE, CAL_ERR | out | both rise after reset when CAL_EN was high, because the search is not built |
+
+## Using it
+
+You need the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with d_cosim and Icarus
+Verilog 13, Python 3 with numpy, scipy and pytest, and `signoff`. signoff is the project's sign-off tool and the
+project cannot be signed off without it: only a run whose last line is `SIGNOFF PASS` is signed off.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the xschem cells, compiles the logic for d_cosim and converts a -1 dBFS tone on the whole circuit at tt, printing its SNDR and analog power |
+| `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/`, prints each bench's run time and `signoff/pending` |
+
+`.ci/run` installs what the build uses and calls `make test`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells: `bootstrap_switch`, `strongarm_comparator`, `cdac`, `integration_network`, and the MOS symbols with junction areas |
+| `spice/` | `cap_core` (CDAC and integration network, the future drawn core), `coast_shaper` (the whole circuit) and `sar_logic` (the d_cosim boundary) |
+| `rtl/` | `sar_control` and its d_cosim wrapper |
+| `benches/` | ngspice testbenches, one for each bench that signoff runs |
+| `coastshaper/`, `scripts/` | measurements of the whole-circuit runs, the logic bench and the bench-time report |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | pytest, Icarus benches, and the test cases in `tests/cases/` |
+| `doc/` | design review, design failures and results |
