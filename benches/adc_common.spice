@@ -33,9 +33,10 @@ xle cal_err_l cal_err vddd 0 sg13g2_buf_1
 .save v(xadc.topp) v(xadc.topn) i(vdda) i(vrefs)
 * Keep the normal truncation tolerance, which ngspice otherwise drops to 1 for the bridges at seven times the
 * timepoints, and the default reltol: 1e-4 gave the same codes to 1 LSB in five conversions at 1.8 times the time.
-* rshunt puts 1 Tohm on every node: without it the floating gates and pieces stopped a run with "timestep too
-* small" at 2.09 us, and it moves a 0.7 pF gate by under 1 uV in a conversion.
-.options xtrtol=7 reltol=1e-3 rshunt=1e12
+* rshunt puts 1 Gohm on every node: with none, or with 1 Tohm, the floating gates and pieces stopped runs with
+* "timestep too small" during a strobe. It drifts a 0.7 pF gate by 0.3 mV of common mode in a conversion and a
+* piece's voltage by 0.04 %.
+.options xtrtol=7 reltol=1e-3 rshunt=1e9 itl4=50
 
 * Start from rest: the pieces and gates float until the reset state reaches them
 .tran 1n {tstop} uic
