@@ -144,6 +144,11 @@ Operating point of the whole circuit
    With the pieces, the stack nodes and the gates floating until the logic's reset state reaches them, the
    operating point failed. The whole-circuit benches start from rest (``uic``) and hold reset for 100 ns.
 
-A timestep failure during the first 128-conversion run
-   The first adc_typical run stopped at 2.09 us with "timestep too small" while the input switch was still
-   being changed; the adc_corners runs of the same deck at all three corners completed.
+Transient stopped during strobes
+   Whole-circuit runs stopped with "timestep too small" during a comparator strobe: at 2.09 us at tt with the
+   -1 dBFS tone at fs/128, at 8.94 us with the same tone shifted by 90 degrees, and at 5.56 us at fast_hot with
+   the tone at fs/32. The error named the isolation diode of the input switch in one run and no cause in the
+   others. Raising the iteration limit (itl4 = 50) did not help, and 1 Tohm from every node to ground
+   (``rshunt``) cleared only the first. 1 Gohm on every node let the fast_hot run finish. It drifts a 0.7 pF gate
+   by 0.3 mV of common mode in a conversion and a piece's voltage by 0.04 %, which is small against the
+   comparator errors above but is still a numerical aid in the whole-circuit benches, not part of the circuit.
