@@ -39,9 +39,10 @@ bench through `signoff sim` or `signoff run`. No figure comes from the model or 
 | Largest code error after a gain and offset fit, 8 conversions | 6.46 LSB | 0.55 LSB | 11.8 LSB | 2 LSB | adc_corners |
 | NTF zero fitted on the whole circuit | 0.717 | 0.552 | 0.724 | agreement with the model | adc_corners |
 
-The comparator and input-switch figures and the adc_corners figures are from single-corner `signoff sim` runs of
-the committed circuit; the others are from the runs named in `doc/results.rst`. Rows that are not met, and the
-parts that are not built, stand in `signoff/pending`, which CI prints.
+The comparator and input-switch figures are from single-corner `signoff sim` runs of their benches, and the
+network_gain and weights figures from `signoff sim` at tt without mismatch. The adc_typical and adc_corners figures
+are from the `signoff run` of `make test` (CI_RUN). Rows that are not met, and the parts that are not built, stand in
+`signoff/pending`, which CI prints with each bench's run time.
 
 ## Ports
 
