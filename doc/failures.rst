@@ -152,3 +152,5 @@ Transient stopped during strobes
    (``rshunt``) cleared only the first. 1 Gohm on every node let the fast_hot run finish. It drifts a 0.7 pF gate
    by 0.3 mV of common mode in a conversion and a piece's voltage by 0.04 %, which is small against the
    comparator errors above but is still a numerical aid in the whole-circuit benches, not part of the circuit.
+   With it, the 128-conversion run of ``make test`` still stops at 11.5 us, in the isolation diode of the input
+   switch on the P side, so the SNDR and power rows of adc_typical are not measured yet (open).

@@ -21,28 +21,34 @@ the model and the start-up search are not built.
 ## Results
 
 Every figure below is from the schematic with junction areas and estimated wire loads, simulated by the named
-bench through `signoff sim` or `signoff run`. No figure comes from the model or an extracted layout yet.
+bench. No figure comes from the model or an extracted layout yet.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Passive gain G | 3.87 | | | 3.5 to 4.0, extracted | network_gain |
-| NTF zero a (full stack, open and integrate cycle) | 0.730 | | | 0.78 to 0.82 (plan) | network_gain |
+| Passive gain G | 3.87 | 3.90 | 3.88 | 3.5 to 4.0, extracted | network_gain |
+| NTF zero a (full stack, open and integrate cycle) | 0.730 | 0.761 | 0.726 | 0.78 to 0.82 (plan) | network_gain |
 | Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
-| Weight errors w256, w128, w64, w32 (nominal) | -0.05, -0.01, 0.00, 0.00 LSB | | | within 4 LSB, extracted, mismatch | weights |
+| Weight errors w256, w128, w64, w32, 10 mismatch samples | within 0.33 LSB | | | within 4 LSB, extracted | weights |
 | Comparator decision time, 1 mV | 1.15 ns | 3.90 ns | 0.63 ns | 5 ns | comparator_delay |
 | Comparator noise at 105 C (a .noise estimate) | 221 uV | 189 uV | 253 uV | 300 uV rms | comparator_noise |
 | Boosted drive in the first track phase | 1.001 | 1.001 | 1.001 | at least 0.95 | bootstrap_startup |
 | Input switch on-resistance, 0 to 0.9 V | 257 ohm | 333 ohm | 259 ohm | 500 ohm (plan) | bootstrap_startup |
 | Input switch hold leakage | 0.07 nA | 0.0001 nA | 9.4 nA | 1 nA (plan) | bootstrap_startup |
-| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | SNDR_TT | | | 70 dB | adc_typical |
-| Analog power, VDDA and VREF | POWER_TT | | | 40 uW | adc_typical |
-| Largest code error after a gain and offset fit, 8 conversions | 6.46 LSB | 0.55 LSB | 11.8 LSB | 2 LSB | adc_corners |
-| NTF zero fitted on the whole circuit | 0.717 | 0.552 | 0.724 | agreement with the model | adc_corners |
+| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | not measured | | | 70 dB | adc_typical |
+| Analog power, VDDA and VREF, 8 conversions | 11.1 uW | | | 40 uW (from adc_typical) | adc_corners |
+| Largest code error after a gain and offset fit, 8 conversions | 5.05 LSB | 0.49 LSB | 14.6 LSB | 2 LSB | adc_corners |
 
-The comparator and input-switch figures are from single-corner `signoff sim` runs of their benches, and the
-network_gain and weights figures from `signoff sim` at tt without mismatch. The adc_typical and adc_corners figures
-are from the `signoff run` of `make test` (CI_RUN). Rows that are not met, and the parts that are not built, stand in
-`signoff/pending`, which CI prints with each bench's run time.
+The 128-conversion transient of adc_typical stops at 11.5 us with "timestep too small" in the isolation-diode
+model of the input switch, so the SNDR and power rows are not measured. Three 32-conversion runs of the same tone
+at 0, 180 and 270 degrees (scratch runs of the same deck, which are not part of CI) give an estimate of about 58 dB, far below the 70 dB row, because the comparator
+decides inputs of up to 5 mV wrongly on the floating gates (see `doc/failures.rst`). The analog power comes from
+the adc_corners run at tt, a tone at fs/32 over 8 counted conversions.
+
+The figures from network_gain, weights, the comparator, the input switch and adc_corners are from the
+`signoff run` of `make test` on the committed circuit, except the decision-11 step, the on-resistance and leakage
+of the input switch and the analog power, which are from `signoff sim` runs of the same benches (the power from
+the adc_corners run at tt before the whole-circuit nodes were shunted). Rows that are not met, and
+the parts that are not built, stand in `signoff/pending`, which CI prints with each bench's run time.
 
 ## Ports
 
