@@ -152,5 +152,9 @@ Transient stopped during strobes
    (``rshunt``) cleared only the first. 1 Gohm on every node let the fast_hot run finish. It drifts a 0.7 pF gate
    by 0.3 mV of common mode in a conversion and a piece's voltage by 0.04 %, which is small against the
    comparator errors above but is still a numerical aid in the whole-circuit benches, not part of the circuit.
-   With it, the 128-conversion run of ``make test`` still stops at 11.5 us, in the isolation diode of the input
-   switch on the P side, so the SNDR and power rows of adc_typical are not measured yet (open).
+   With it, the 128-conversion run of ``make test`` still stops at 11.47 us, in the isolation diode of the input
+   switch on the P side, the same in two runs, so the SNDR and power rows of adc_typical are not measured yet
+   (open). A scratch run of the same deck with that diode removed from the input-switch netlist passed 13 us
+   without a stop, so the kit's isolbox model (its forward diode ``dinner`` has a 100 nA knee) is where the next
+   attempt starts: the well must stay in the schematic for the layout, so its bias has to be kept off the
+   diode's forward region or its model reviewed.
