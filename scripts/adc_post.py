@@ -27,11 +27,9 @@ def load_waves(path):
 
 
 def main():
-    if len(sys.argv) not in (2, 3) or sys.argv[1] not in MODES:
-        sys.exit(f"usage: adc_post.py {'|'.join(MODES)} [conversions]")
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        sys.exit(f"usage: adc_post.py {'|'.join(MODES)}")
     conversions, tone = MODES[sys.argv[1]]
-    if len(sys.argv) == 3:
-        conversions = int(sys.argv[2])
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     vref = float(os.environ["SIGNOFF_VREF"])
@@ -44,14 +42,14 @@ def main():
         raise measure.MeasurementError(f"{len(edges)} conversions in the run, {needed} needed")
     if edges[0] > RESET_RELEASE + 2 * FRAME:
         raise measure.MeasurementError(f"first conversion at {edges[0] * 1e9:.0f} ns, not right after reset")
-    edges = edges[SETTLING_CONVERSIONS:needed]
+    edges = np.array(edges[SETTLING_CONVERSIONS:needed])
     bits = [f"xadc.xlogic.dout{k}" for k in range(15, -1, -1)]
     codes = np.array([measure.twos_complement("".join(measure.value_at(changes[b], t + CLOCK / 2) for b in bits))
                       for t in edges], dtype=float)
     print(f"read {codes.size} codes from {edges[0] * 1e6:.3f} us to {edges[-1] * 1e6:.3f} us")
 
     # Stimulus at each sampling instant, the fall of clock 2
-    sampled = AMPLITUDE * np.sin(2 * math.pi * tone * (np.array(edges) - 11.5 * CLOCK))
+    sampled = AMPLITUDE * np.sin(2 * math.pi * tone * (edges - 11.5 * CLOCK))
     print(f"error_max_lsb = {measure.error_max_lsb(sampled, codes):.4f}")
     peak, full_scale = measure.peak_code_lsb(codes)
     print(f"peak_code_lsb = {peak:.2f}")
@@ -59,8 +57,8 @@ def main():
 
     # Residue before integration and integrated voltage after it, from the top plates
     time, top, vdda_current, vref_current = load_waves(folder / "waves.txt")
-    residue = np.interp(np.array(edges) - 1e-9, time, top)
-    integrated = np.interp(np.array(edges) + CLOCK - 1e-9, time, top)
+    residue = np.interp(edges - 1e-9, time, top)
+    integrated = np.interp(edges + CLOCK - 1e-9, time, top)
     zero, share = measure.fit_ntf_zero(residue, integrated)
     print(f"ntf_zero = {zero:.4f}")
     print(f"ntf_b = {share:.4f}")

@@ -55,13 +55,17 @@ def control_bench():
     return compile_bench("tb_sar_control", [BENCHES / "tb_sar_control.sv", CONTROL])
 
 
-@pytest.mark.parametrize("case", CASES)
-def test_control(control_bench, case):
-    output = run_bench(control_bench, f"+case={case}")
+def check_case(bench, case):
+    output = run_bench(bench, f"+case={case}")
     errors = [line for line in output.splitlines() if line.startswith("ERROR")]
     assert not errors, "\n".join(errors)
     assert re.search(rf"^tb_sar_control {case}: PASS", output, re.M), \
         f"no PASS line for {case}"
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_control(control_bench, case):
+    check_case(control_bench, case)
 
 
 def test_reset_unknowns():
@@ -99,8 +103,4 @@ def netlist_bench():
 # simulates in RTL but is removed or changed by synthesis.
 @pytest.mark.parametrize("case", CASES)
 def test_netlist(netlist_bench, case):
-    output = run_bench(netlist_bench, f"+case={case}")
-    errors = [line for line in output.splitlines() if line.startswith("ERROR")]
-    assert not errors, "\n".join(errors)
-    assert re.search(rf"^tb_sar_control {case}: PASS", output, re.M), \
-        f"no PASS line for {case}"
+    check_case(netlist_bench, case)

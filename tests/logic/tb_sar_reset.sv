@@ -18,25 +18,7 @@ module tb_sar_reset;
   wire signed [15:0] dout;
   wire               dvalid, cal_done, cal_err;
 
-  sar_control dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .cal_en(cal_en),
-      .comp_p(comp_p),
-      .comp_n(comp_n),
-      .track(track),
-      .strobe(strobe),
-      .stack(stack),
-      .integ(integ),
-      .grst(grst),
-      .eq(eq),
-      .dp(dp),
-      .dn(dn),
-      .dout(dout),
-      .dvalid(dvalid),
-      .cal_done(cal_done),
-      .cal_err(cal_err)
-  );
+  sar_control dut (.*);
 
   always #(HALF_PERIOD) clk = ~clk;
 
