@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main netlists rtl test pytest signoff clean
+.PHONY: all main continuous netlists rtl test pytest signoff clean
 
 all: main
 
@@ -42,6 +42,11 @@ rtl: build/rtl/sar_cosim.vvp
 main: netlists rtl
 	signoff sim signoff/coast_shaper.toml adc_typical --corner tt | tee build/main.log
 	@grep -oE "(sndr_db|analog_power_uw)=[^,]*" build/main.log
+
+# Convert the same tone as one continuous 136-conversion run at tt, about two CPU-hours
+continuous: netlists rtl
+	ADC_SEGMENTS=1 signoff sim signoff/coast_shaper.toml adc_typical --corner tt --out build/signoff/continuous \
+	  | tee build/continuous.log
 
 pytest: netlists rtl
 	$(PYTHON) -m pytest -v

@@ -189,3 +189,66 @@ def twos_complement(bits):
     if bits[0] == "1":
         value -= 1 << len(bits)
     return value
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which a waveform crosses a level, interpolated between samples."""
+    t = _finite_array(time, "crossing time", 2)
+    y = _finite_array(wave, "crossing wave", 2)
+    if t.size != y.size:
+        raise MeasurementError("crossing: time and wave differ in length")
+    above = y > level
+    index = np.nonzero(above[1:] & ~above[:-1] if rising else ~above[1:] & above[:-1])[0]
+    return t[index] + (level - y[index]) * (t[index + 1] - t[index]) / (y[index + 1] - y[index])
+
+
+def decision_threshold(inputs, decisions):
+    """Threshold that leaves the fewest decisions on the wrong side, and the largest distance of those.
+
+    A decision of +1 belongs above the threshold and -1 below it. Among thresholds with equally few
+    wrong decisions, the one with the smallest largest distance wins, placed midway in its gap.
+    """
+    x = _finite_array(inputs, "decision inputs", 2)
+    d = _finite_array(decisions, "decisions", 2)
+    if x.size != d.size:
+        raise MeasurementError(f"decisions: {x.size} inputs against {d.size} decisions")
+    if not np.all(np.isin(d, (-1, 1))):
+        raise MeasurementError("decisions: each decision must be +1 or -1")
+    if np.all(d == d[0]):
+        raise MeasurementError("decisions: all decisions have one sign, so no threshold can be fitted")
+
+    # Count the wrong side for a threshold in each gap of the sorted inputs
+    order = np.argsort(x, kind="stable")
+    x, d = x[order], d[order]
+    ups_below = np.concatenate([[0], np.cumsum(d > 0)])
+    downs_above = np.concatenate([[0], np.cumsum((d < 0)[::-1])])[::-1]
+    wrong = ups_below + downs_above
+    edges = np.concatenate([[x[0] - 1.0], x, [x[-1] + 1.0]])
+    gaps = np.nonzero(wrong == wrong.min())[0]
+
+    # Keep the gap whose wrong decisions lie closest to it
+    best = None
+    for gap in gaps:
+        threshold = (edges[gap] + edges[gap + 1]) / 2
+        off = np.concatenate([threshold - x[d > 0][x[d > 0] < threshold], x[d < 0][x[d < 0] > threshold] - threshold])
+        distance = float(off.max()) if off.size else 0.0
+        if best is None or distance < best[1]:
+            best = (float(threshold), distance, int(wrong[gap]))
+    return best
+
+
+def inl_max_lsb(inputs, codes, residues):
+    """Largest error of the converted value after a gain and offset fit, in LSB.
+
+    The converted value of each conversion is its code, in LSB/32, with the top-plate residue left
+    after its last step added back. The residue is in volts, as is the input, so the input less the
+    residue is fitted to the code, and the fitted volts per LSB turns the error into LSB.
+    """
+    x = _finite_array(inputs, "inl inputs", 4)
+    r = _finite_array(residues, "inl residues", 4)
+    if x.size != r.size:
+        raise MeasurementError(f"inl: {x.size} inputs against {r.size} residues")
+    volts_per_lsb, _, error = fit_gain_offset(np.asarray(codes, dtype=float) / LSB_CODE, x - r)
+    if volts_per_lsb <= 0:
+        raise MeasurementError("inl: the code falls as the input rises")
+    return float(np.max(np.abs(error))) / volts_per_lsb

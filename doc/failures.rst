@@ -86,20 +86,22 @@ Truncated transient read as a result
    transient reached its end time, and sends intermediate ``meas`` output to /dev/null so that only the named
    figures are printed.
 
-Wrong decisions on the floating gates (open)
-   In the whole circuit at tt, about one decision in four with less than 10 mV on the gates goes the wrong way,
-   for inputs up to 5 mV, while ``comparator_delay`` resolves 1 mV from a 1 kohm source. Strobing the comparator
-   lifts the floating gates by about 120 mV of common mode, and the gates follow the drains during
-   regeneration, because through the three stack switches in series they are stiff only through C_B and their
-   own capacitance for the first nanosecond. ``adc_corners`` shows the result: 0.55 LSB of code error at
-   slow_cold, where the decision is slower than that transient, and 6.5 LSB at tt and 11.8 LSB at fast_hot.
-   Five changes were simulated on eight-conversion runs at tt (scratch runs, schematic), and none removed the
-   errors: the drain integration capacitors removed (2 wrong of 14), an 8 um pair without them (2 of 15), PMOS
-   cascodes under the pair (4 of 14), two more inverters between the latch and the SR latch (4 of 14), and
-   stack switches four times wider with C_B doubled (6 of 16, then one-sided, as an offset of about 5 mV that
-   follows a +1 decision). The errors are decided inside the comparator, so the next attempt is a comparator
-   whose input pair is isolated from the regenerating nodes (a preamplifier stage or input sampling switches)
-   at the same noise.
+Wrong decisions on the floating gates, a simulator artifact
+   In the first whole-circuit runs about one decision in four with less than 10 mV on the gates went the wrong
+   way, and ``adc_corners`` gave 6.5 LSB of code error at tt and 11.8 LSB at fast_hot. The comparator was not at
+   fault. At reltol 1e-3 the accepted timepoints through the latch's regeneration were 110 to 480 ps apart, and
+   Gear integration with steps that long damps the latch's unstable mode (Review of the first cut, section F1), so the simulated latch stayed
+   metastable or tipped the wrong way while the truncation-error control saw a smooth waveform. Five comparator
+   changes were simulated against it (drain capacitors removed, an 8 um pair, PMOS cascodes, two more inverters
+   before the SR latch, wider stack switches with C_B doubled) and none removed the errors, because all five
+   were measured on the artifact and say nothing about the comparator. Every whole-circuit deck now forces
+   timepoints 100 ps apart from 0.3 to 4.3 ns after each clock rise, from a PWL source on a node of its own,
+   and uses the KLU solver. Each run fits the comparator's threshold to its own decisions and prints the
+   largest distance of a wrong decision from it (``wrong_decision_max_mv``). On the ``adc_corners`` runs of this
+   deck (schematic, 12 conversions, 143 strobes each) the worst is 0.29 mV at tt, 0.55 mV at slow_cold and
+   0.48 mV at fast_hot, and the code error after the gain and offset fit is 0.87, 0.70 and 0.73 LSB. Over the
+   128 conversions of ``adc_typical`` at tt, 67 of 1408 decisions lie on the wrong side, by at most 1.45 mV,
+   which is the strobe's kick on the gates and not the time step.
 
 Input switch
 ------------
@@ -145,16 +147,20 @@ Operating point of the whole circuit
    operating point failed. The whole-circuit benches start from rest (``uic``) and hold reset for 100 ns.
 
 Transient stopped during strobes
-   Whole-circuit runs stopped with "timestep too small" during a comparator strobe: at 2.09 us at tt with the
-   -1 dBFS tone at fs/128, at 8.94 us with the same tone shifted by 90 degrees, and at 5.56 us at fast_hot with
-   the tone at fs/32. The error named the isolation diode of the input switch in one run and no cause in the
-   others. Raising the iteration limit (itl4 = 50) did not help, and 1 Tohm from every node to ground
-   (``rshunt``) cleared only the first. 1 Gohm on every node let the fast_hot run finish. It drifts a 0.7 pF gate
-   by 0.3 mV of common mode in a conversion and a piece's voltage by 0.04 %, which is small against the
-   comparator errors above but is still a numerical aid in the whole-circuit benches, not part of the circuit.
-   With it, the 128-conversion run of ``make test`` still stops at 11.47 us, in the isolation diode of the input
-   switch on the P side, the same in two runs, so the SNDR and power rows of adc_typical are not measured yet
-   (open). A scratch run of the same deck with that diode removed from the input-switch netlist passed 13 us
-   without a stop, so the kit's isolbox model (its forward diode ``dinner`` has a 100 nA knee) is where the next
-   attempt starts: the well must stay in the schematic for the layout, so its bias has to be kept off the
-   diode's forward region or its model reviewed.
+   Whole-circuit runs stopped with "timestep too small" during a comparator strobe at tt and fast_hot, and the
+   first cut put 1 Gohm from every node to ground (``rshunt``) to keep them going. The shunt was not part of the
+   circuit and was not harmless. It drained about 0.45 nA from each gate and piece at mid-scale, moved the gates'
+   common mode by 14 mV, and took the typical SNDR from 66.6 dB to 55.7 dB (Review of the first cut, section
+   F4). It still did not stop the
+   128-conversion run from ending at 11.47 us in the isolation diode of the input switch. With timepoints forced
+   through every decision window and the shunt removed, every whole-circuit run of this deck has reached its end
+   time, which points to the same stepped-over regeneration as the wrong decisions above: ``adc_corners`` at tt, slow_cold and fast_hot, the eight segments of ``adc_typical`` and the nine
+   ``linearity`` runs at tt.
+
+The 128-conversion record does not fit CI
+   With the decisions resolved a conversion costs about 43 CPU-s at tt (``adc_corners``, 6.8 us in 584 s), so
+   136 conversions in one ngspice process take over 90 minutes. The loop's pole is near zero and reset clears
+   the pieces, so the record is built from segments. ``adc_typical`` runs eight segments side by side, each
+   from reset with eight lead-in conversions before its 16 kept ones and the tone's phase continued, and stitches
+   the kept codes. On a loaded machine the eight segments took 21 minutes of wall time. ``make continuous`` runs
+   the same tone as one 136-conversion record for comparison.

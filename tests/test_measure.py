@@ -187,3 +187,105 @@ def test_vcd_in_the_form_ngspice_writes():
     bits = "".join(measure.value_at(changes[f"xadc.xlogic.dout{k}"], 2e-9) for k in (1, 0))
     assert measure.twos_complement(bits) == -2
     assert measure.value_at(changes["xadc.xlogic.dout0"], 0.0) == "0"
+
+
+def test_crossings_of_a_ramp_on_the_right_edge():
+    print("a triangle crossing 0.5 up at 0.5 and down at 1.5")
+    t = np.array([0.0, 1.0, 2.0])
+    y = np.array([0.0, 1.0, 0.0])
+    assert measure.crossings(t, y, 0.5) == pytest.approx([0.5])
+    assert measure.crossings(t, y, 0.5, rising=False) == pytest.approx([1.5])
+
+
+def test_crossings_reject_bad_input():
+    print("length mismatch and NaN")
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0, 1, 2], [0, 1], 0.5)
+    with pytest.raises(measure.MeasurementError):
+        measure.crossings([0, 1, 2], [0, np.nan, 1], 0.5)
+
+
+def test_threshold_of_clean_decisions_with_an_offset():
+    print("decisions around a +2 mV offset, none wrong")
+    x = np.linspace(-10e-3, 10e-3, 41)
+    d = np.where(x > 2.1e-3, 1.0, -1.0)
+    threshold, distance, wrong = measure.decision_threshold(x, d)
+    assert threshold == pytest.approx(2.25e-3, abs=1e-9)
+    assert distance == 0.0
+    assert wrong == 0
+
+
+def test_threshold_sees_a_swapped_decision_sign():
+    print("every decision inverted: the fit cannot place them")
+    x = np.linspace(-10e-3, 10e-3, 41)
+    _, distance, wrong = measure.decision_threshold(x, np.where(x > 0, -1.0, 1.0))
+    assert wrong >= 20
+    assert distance > 5e-3
+
+
+def test_threshold_reports_the_larger_wrong_decision_in_both_orders():
+    print("wrong decisions 1 mV and 3 mV from zero, in both orders")
+    x = np.linspace(-20e-3, 20e-3, 81)
+    for first, second, largest in ((1e-3, 3e-3, 3.25e-3), (3e-3, 1e-3, 2.75e-3)):
+        inputs = np.concatenate([x, [first, -second]])
+        decisions = np.concatenate([np.where(x > 0, 1.0, -1.0), [-1.0, 1.0]])
+        threshold, distance, wrong = measure.decision_threshold(inputs, decisions)
+        assert wrong == 2
+        assert threshold == pytest.approx(0.25e-3, abs=1e-9)
+        assert distance == pytest.approx(largest, abs=1e-9)
+
+
+def test_threshold_rejects_bad_input():
+    print("length mismatch, a decision that is not a sign, one sign only, NaN")
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([0.0, 1.0, 2.0], [1.0, -1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([0.0, 1.0], [1.0, 0.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([0.0, 1.0], [1.0, 1.0])
+    with pytest.raises(measure.MeasurementError):
+        measure.decision_threshold([0.0, np.nan], [1.0, -1.0])
+
+
+def converted(inputs, volts_per_lsb=1.65e-3, bend=0.0):
+    """Codes and residues of an ideal converter whose input is bent by a cubic term of the given size in LSB."""
+    x = np.asarray(inputs, dtype=float)
+    bent = x + bend * volts_per_lsb * (x / np.max(np.abs(x))) ** 3
+    codes = np.round(bent / volts_per_lsb * measure.LSB_CODE)
+    return codes, bent - codes / measure.LSB_CODE * volts_per_lsb
+
+
+def test_inl_of_a_straight_converter_is_zero():
+    print("nine DC inputs on a straight converter")
+    x = np.linspace(-0.79, 0.79, 9)
+    codes, residues = converted(x)
+    assert measure.inl_max_lsb(x, codes, residues) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_inl_sees_a_cubic_bend_and_its_double():
+    print("a cubic bend of 0.4 LSB, then 0.8 LSB")
+    x = np.linspace(-0.79, 0.79, 9)
+    single = measure.inl_max_lsb(x, *converted(x, bend=0.4))
+    double = measure.inl_max_lsb(x, *converted(x, bend=0.8))
+    assert 0.05 < single < 0.4
+    assert double == pytest.approx(2 * single, rel=0.02)
+
+
+def test_inl_ignores_the_scale_of_the_lsb():
+    print("the same bend at two LSB sizes")
+    x = np.linspace(-0.79, 0.79, 9)
+    small = measure.inl_max_lsb(x, *converted(x, 1.6e-3, bend=0.4))
+    large = measure.inl_max_lsb(x, *converted(x, 1.7e-3, bend=0.4))
+    assert small == pytest.approx(large, rel=1e-3)
+
+
+def test_inl_rejects_bad_input():
+    print("length mismatch, NaN, a falling code")
+    x = np.linspace(-0.79, 0.79, 9)
+    codes, residues = converted(x)
+    with pytest.raises(measure.MeasurementError):
+        measure.inl_max_lsb(x, codes, residues[:-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.inl_max_lsb(x, codes, np.full(9, np.nan))
+    with pytest.raises(measure.MeasurementError):
+        measure.inl_max_lsb(x, -codes, -residues)

@@ -1,0 +1,77 @@
+"""Coast-Shaper whole-circuit run records"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from . import measure
+
+CLOCK = 31.25e-9
+FRAME = 16 * CLOCK
+RESET_RELEASE = 100e-9
+
+# Differential peak of the -1 dBFS tone of 1.8 Vpp
+TONE_PEAK = 0.80224
+
+# Columns of waves.txt, in the order of the deck's wrdata
+WAVES = ("topp", "topn", "vdda_current", "vref_current", "gatep", "gaten", "strobe", "comp_p")
+
+# The dvalid strobe rises 11.5 clocks after the sampling instant, the fall of clock 2
+SAMPLE_BEFORE_VALID = 11.5 * CLOCK
+
+# Gate voltage read just before the strobe, and the latched decision well after it
+GATE_BEFORE_STROBE = 50e-12
+DECISION_AFTER_STROBE = 10e-9
+
+
+def read_codes(folder):
+    """Times of the dvalid strobes and the code at each, in LSB/32, of a run's dout.vcd."""
+    changes = measure.read_vcd(Path(folder) / "dout.vcd")
+    if "xadc.xlogic.dvalid" not in changes:
+        raise measure.MeasurementError(f"{folder}: dout.vcd has no dvalid")
+    edges = np.array(measure.rising_edges(changes["xadc.xlogic.dvalid"]))
+    bits = [f"xadc.xlogic.dout{k}" for k in range(15, -1, -1)]
+    missing = [bit for bit in bits if bit not in changes]
+    if missing:
+        raise measure.MeasurementError(f"{folder}: dout.vcd lacks {', '.join(missing)}")
+    codes = np.array([measure.twos_complement("".join(measure.value_at(changes[bit], t + CLOCK / 2) for bit in bits))
+                      for t in edges], dtype=float)
+    return edges, codes
+
+
+def read_waves(folder):
+    """The analog waveforms of a run's waves.txt, by name, with their common time axis."""
+    path = Path(folder) / "waves.txt"
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * len(WAVES) or table.shape[0] < 2:
+        raise measure.MeasurementError(f"{path}: expected {len(WAVES)} time/value pairs, got shape {table.shape}")
+    waves = {name: table[:, 2 * k + 1] for k, name in enumerate(WAVES)}
+    waves["time"] = table[:, 0]
+    return waves
+
+
+def sampling_instants(valid_edges):
+    return np.asarray(valid_edges) - SAMPLE_BEFORE_VALID
+
+
+def stimulus(instants, amplitude, frequency, phase_degrees=0.0, offset=0.0):
+    """Differential input of the bench at each sampling instant."""
+    return offset + amplitude * np.sin(2 * math.pi * frequency * np.asarray(instants) + math.radians(phase_degrees))
+
+
+def decisions(waves, vdd):
+    """Differential gate voltage just before each strobe, and the decision latched after it (+1 for COMP_P high)."""
+    time = waves["time"]
+    strobes = measure.crossings(time, waves["strobe"], vdd / 2)
+    strobes = strobes[(strobes - GATE_BEFORE_STROBE > time[0]) & (strobes + DECISION_AFTER_STROBE < time[-1])]
+    if strobes.size < 2:
+        raise measure.MeasurementError(f"{strobes.size} strobes in the record")
+    gate = np.interp(strobes - GATE_BEFORE_STROBE, time, waves["gatep"] - waves["gaten"])
+    latched = np.interp(strobes + DECISION_AFTER_STROBE, time, waves["comp_p"])
+    return strobes, gate, np.where(latched > vdd / 2, 1.0, -1.0)
+
+
+def top_plate_at(waves, times):
+    """Differential top-plate voltage at the given times."""
+    return np.interp(times, waves["time"], waves["topp"] - waves["topn"])
