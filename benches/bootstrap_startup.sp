@@ -48,8 +48,9 @@ xron ron_in ron_out track vdda 0 bootstrap_switch
 * The 20 ps step limit removes step-to-step ringing that would inflate vpair_max_v.
 .tran 20p 6.1u uic
 .save v(track) v(vdda_dut) v(vin) v(vout) v(xdut.bottom) v(xdut.bottom_reset) v(xdut.cascode) v(xdut.delay)
-+ v(xdut.gate) v(xdut.gate_reset) v(xdut.pass_gate) v(xdut.pass_on) v(xdut.pass_stack) v(xdut.reset_stack) v(xdut.top) v(xdut.track_late)
-+ v(xdut.track_late_n) v(xdut.track_n) v(xdut.track_p) v(vdda) v(ron_in) v(ron_out) v(ron_force) i(vmeter) i(vprobe)
++ v(xdut.gate) v(xdut.gate_reset) v(xdut.kick) v(xdut.pass_gate) v(xdut.pass_low) v(xdut.pass_on) v(xdut.reset_n)
++ v(xdut.top) v(xdut.track_late) v(xdut.track_n) v(xdut.track_p) v(vdda) v(ron_in) v(ron_out) v(ron_force)
++ i(vmeter) i(vprobe)
 
 .control
 run
@@ -121,68 +122,65 @@ if missing > 0
 end
 
 * Worst voltage across any two terminals of one device in the switch, anywhere in the run
-let pair = vector(61)
-let pair[0] = vecmax(abs(v(track) - v(vdda_dut)))
-let pair[1] = vecmax(abs(v(track)))
-let pair[2] = vecmax(abs(v(track) - v(xdut.track_n)))
-let pair[3] = vecmax(abs(v(vdda_dut)))
-let pair[4] = vecmax(abs(v(vdda_dut) - v(xdut.bottom)))
-let pair[5] = vecmax(abs(v(vdda_dut) - v(xdut.bottom_reset)))
-let pair[6] = vecmax(abs(v(vdda_dut) - v(xdut.cascode)))
-let pair[7] = vecmax(abs(v(vdda_dut) - v(xdut.delay)))
-let pair[8] = vecmax(abs(v(vdda_dut) - v(xdut.gate)))
-let pair[9] = vecmax(abs(v(vdda_dut) - v(xdut.gate_reset)))
-let pair[10] = vecmax(abs(v(vdda_dut) - v(xdut.pass_gate)))
-let pair[11] = vecmax(abs(v(vdda_dut) - v(xdut.pass_on)))
-let pair[12] = vecmax(abs(v(vdda_dut) - v(xdut.top)))
-let pair[13] = vecmax(abs(v(vdda_dut) - v(xdut.track_late)))
-let pair[14] = vecmax(abs(v(vdda_dut) - v(xdut.track_late_n)))
-let pair[15] = vecmax(abs(v(vdda_dut) - v(xdut.track_n)))
-let pair[16] = vecmax(abs(v(vdda_dut) - v(xdut.track_p)))
-let pair[17] = vecmax(abs(v(vin) - v(vout)))
-let pair[18] = vecmax(abs(v(vin) - v(xdut.bottom)))
-let pair[19] = vecmax(abs(v(vin) - v(xdut.gate)))
-let pair[20] = vecmax(abs(v(vout) - v(xdut.bottom)))
-let pair[21] = vecmax(abs(v(vout) - v(xdut.gate)))
-let pair[22] = vecmax(abs(v(xdut.bottom)))
-let pair[23] = vecmax(abs(v(xdut.bottom_reset)))
-let pair[24] = vecmax(abs(v(xdut.cascode)))
-let pair[25] = vecmax(abs(v(xdut.delay)))
-let pair[26] = vecmax(abs(v(xdut.gate_reset)))
-let pair[27] = vecmax(abs(v(xdut.pass_on)))
-let pair[28] = vecmax(abs(v(xdut.pass_stack)))
-let pair[29] = vecmax(abs(v(xdut.reset_stack)))
-let pair[30] = vecmax(abs(v(xdut.track_late)))
-let pair[31] = vecmax(abs(v(xdut.track_late_n)))
-let pair[32] = vecmax(abs(v(xdut.track_n)))
-let pair[33] = vecmax(abs(v(xdut.track_p)))
-let pair[34] = vecmax(abs(v(xdut.bottom) - v(xdut.bottom_reset)))
-let pair[35] = vecmax(abs(v(xdut.bottom) - v(xdut.cascode)))
-let pair[36] = vecmax(abs(v(xdut.bottom) - v(xdut.gate)))
-let pair[37] = vecmax(abs(v(xdut.bottom) - v(xdut.pass_gate)))
-let pair[38] = vecmax(abs(v(xdut.bottom) - v(xdut.pass_on)))
-let pair[39] = vecmax(abs(v(xdut.bottom) - v(xdut.top)))
-let pair[40] = vecmax(abs(v(xdut.bottom_reset) - v(xdut.reset_stack)))
-let pair[41] = vecmax(abs(v(xdut.bottom_reset) - v(xdut.track_late)))
-let pair[42] = vecmax(abs(v(xdut.bottom_reset) - v(xdut.track_p)))
-let pair[43] = vecmax(abs(v(xdut.cascode) - v(xdut.gate)))
-let pair[44] = vecmax(abs(v(xdut.cascode) - v(xdut.gate_reset)))
-let pair[45] = vecmax(abs(v(xdut.delay) - v(xdut.track_late)))
-let pair[46] = vecmax(abs(v(xdut.delay) - v(xdut.track_p)))
-let pair[47] = vecmax(abs(v(xdut.gate) - v(xdut.pass_gate)))
-let pair[48] = vecmax(abs(v(xdut.gate) - v(xdut.top)))
-let pair[49] = vecmax(abs(v(xdut.gate_reset) - v(xdut.pass_on)))
-let pair[50] = vecmax(abs(v(xdut.pass_gate) - v(xdut.pass_on)))
-let pair[51] = vecmax(abs(v(xdut.pass_gate) - v(xdut.top)))
-let pair[52] = vecmax(abs(v(xdut.pass_on) - v(xdut.pass_stack)))
-let pair[53] = vecmax(abs(v(xdut.pass_on) - v(xdut.track_late_n)))
-let pair[54] = vecmax(abs(v(xdut.pass_on) - v(xdut.track_n)))
-let pair[55] = vecmax(abs(v(xdut.pass_stack) - v(xdut.track_late_n)))
-let pair[56] = vecmax(abs(v(xdut.pass_stack) - v(xdut.track_n)))
-let pair[57] = vecmax(abs(v(xdut.reset_stack) - v(xdut.track_late)))
-let pair[58] = vecmax(abs(v(xdut.reset_stack) - v(xdut.track_p)))
-let pair[59] = vecmax(abs(v(xdut.track_late) - v(xdut.track_late_n)))
-let pair[60] = vecmax(abs(v(xdut.track_n) - v(xdut.track_p)))
+let pair = vector(58)
+let pair[0] = vecmax(abs(v(track)))
+let pair[1] = vecmax(abs(v(track) - v(vdda_dut)))
+let pair[2] = vecmax(abs(v(track) - v(xdut.bottom)))
+let pair[3] = vecmax(abs(v(track) - v(xdut.pass_low)))
+let pair[4] = vecmax(abs(v(track) - v(xdut.track_n)))
+let pair[5] = vecmax(abs(v(vdda_dut)))
+let pair[6] = vecmax(abs(v(vdda_dut) - v(xdut.bottom)))
+let pair[7] = vecmax(abs(v(vdda_dut) - v(xdut.bottom_reset)))
+let pair[8] = vecmax(abs(v(vdda_dut) - v(xdut.cascode)))
+let pair[9] = vecmax(abs(v(vdda_dut) - v(xdut.delay)))
+let pair[10] = vecmax(abs(v(vdda_dut) - v(xdut.gate)))
+let pair[11] = vecmax(abs(v(vdda_dut) - v(xdut.gate_reset)))
+let pair[12] = vecmax(abs(v(vdda_dut) - v(xdut.kick)))
+let pair[13] = vecmax(abs(v(vdda_dut) - v(xdut.pass_gate)))
+let pair[14] = vecmax(abs(v(vdda_dut) - v(xdut.pass_low)))
+let pair[15] = vecmax(abs(v(vdda_dut) - v(xdut.pass_on)))
+let pair[16] = vecmax(abs(v(vdda_dut) - v(xdut.reset_n)))
+let pair[17] = vecmax(abs(v(vdda_dut) - v(xdut.top)))
+let pair[18] = vecmax(abs(v(vdda_dut) - v(xdut.track_late)))
+let pair[19] = vecmax(abs(v(vdda_dut) - v(xdut.track_n)))
+let pair[20] = vecmax(abs(v(vdda_dut) - v(xdut.track_p)))
+let pair[21] = vecmax(abs(v(vin) - v(vout)))
+let pair[22] = vecmax(abs(v(vin) - v(xdut.bottom)))
+let pair[23] = vecmax(abs(v(vin) - v(xdut.gate)))
+let pair[24] = vecmax(abs(v(vout) - v(xdut.bottom)))
+let pair[25] = vecmax(abs(v(vout) - v(xdut.gate)))
+let pair[26] = vecmax(abs(v(xdut.bottom)))
+let pair[27] = vecmax(abs(v(xdut.bottom) - v(xdut.bottom_reset)))
+let pair[28] = vecmax(abs(v(xdut.bottom) - v(xdut.cascode)))
+let pair[29] = vecmax(abs(v(xdut.bottom) - v(xdut.gate)))
+let pair[30] = vecmax(abs(v(xdut.bottom) - v(xdut.pass_gate)))
+let pair[31] = vecmax(abs(v(xdut.bottom) - v(xdut.pass_low)))
+let pair[32] = vecmax(abs(v(xdut.bottom) - v(xdut.top)))
+let pair[33] = vecmax(abs(v(xdut.bottom_reset)))
+let pair[34] = vecmax(abs(v(xdut.bottom_reset) - v(xdut.track_late)))
+let pair[35] = vecmax(abs(v(xdut.cascode)))
+let pair[36] = vecmax(abs(v(xdut.cascode) - v(xdut.gate)))
+let pair[37] = vecmax(abs(v(xdut.cascode) - v(xdut.gate_reset)))
+let pair[38] = vecmax(abs(v(xdut.delay)))
+let pair[39] = vecmax(abs(v(xdut.delay) - v(xdut.track_late)))
+let pair[40] = vecmax(abs(v(xdut.delay) - v(xdut.track_p)))
+let pair[41] = vecmax(abs(v(xdut.gate) - v(xdut.pass_gate)))
+let pair[42] = vecmax(abs(v(xdut.gate) - v(xdut.top)))
+let pair[43] = vecmax(abs(v(xdut.gate_reset)))
+let pair[44] = vecmax(abs(v(xdut.gate_reset) - v(xdut.reset_n)))
+let pair[45] = vecmax(abs(v(xdut.kick)))
+let pair[46] = vecmax(abs(v(xdut.kick) - v(xdut.pass_gate)))
+let pair[47] = vecmax(abs(v(xdut.kick) - v(xdut.pass_on)))
+let pair[48] = vecmax(abs(v(xdut.kick) - v(xdut.reset_n)))
+let pair[49] = vecmax(abs(v(xdut.pass_gate) - v(xdut.pass_low)))
+let pair[50] = vecmax(abs(v(xdut.pass_gate) - v(xdut.top)))
+let pair[51] = vecmax(abs(v(xdut.pass_on)))
+let pair[52] = vecmax(abs(v(xdut.pass_on) - v(xdut.track_n)))
+let pair[53] = vecmax(abs(v(xdut.reset_n)))
+let pair[54] = vecmax(abs(v(xdut.track_late)))
+let pair[55] = vecmax(abs(v(xdut.track_n)))
+let pair[56] = vecmax(abs(v(xdut.track_n) - v(xdut.track_p)))
+let pair[57] = vecmax(abs(v(xdut.track_p)))
 let vpair_worst = vecmax(pair)
 
 * Derive the figures

@@ -129,3 +129,70 @@ Second review
      - One LSB is the redundant 32's charge divided by 32, in ``weights`` now and in the search and the model's
        true values when they are built. The 0.15 LSB limit stays.
      - ``weights`` and ``tests/test_weights_bench.py``.
+
+Review of the first cut
+-----------------------
+
+The first cut on transistors was reviewed by reading its netlists, benches and pending list and by rerunning
+its whole-circuit deck (Review of the first cut, sections F1 to F7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At reltol 1e-3 ngspice stepped over the latch's regeneration, so the simulated comparator held or
+       flipped about one small decision in four, which was read as a comparator fault.
+     - high
+     - Every whole-circuit deck forces timepoints 100 ps apart from 0.3 to 4.3 ns after each clock rise and
+       uses KLU. The comparator is kept.
+     - Project rows ``decision_window`` (``adc_corners`` at every corner) and ``decision_window_typical``
+       (``adc_typical``), at most 2 mV from the fitted threshold; the threshold fit's tests in
+       ``tests/test_measure.py``.
+   * - F2
+     - With the decisions resolved, 132 conversions in one process take over 90 CPU-minutes, more than CI can
+       hold next to the other benches.
+     - high
+     - ``adc_typical`` runs eight segments side by side, each from reset with eight lead-in conversions and the
+       tone's phase continued, and stitches the 128 kept codes.
+     - ``adc_typical`` in CI; ``make continuous`` runs the same tone as one record, outside CI. The model test
+       of stitched against continuous codes comes with the model, which is not built.
+   * - F3
+     - ``comparator_delay`` drives the gates through 1 kohm and 0.6 pF, ten times stiffer than the stack, so the
+       strobe's kick on the real gates is not seen.
+     - medium
+     - Not built yet: the bench is to drive each input through a copy of its stack path and print the kick.
+     - The whole-circuit rows of F1 measure the kick's effect: at most 1.45 mV at tt over 128 conversions.
+   * - F4
+     - 1 Gohm from every node to ground moved the gates by 14 mV and cut SNDR by 11 dB, and still did not stop
+       the long run from ending in the input switch's isolation diode.
+     - high
+     - The shunt is removed. With F1's timepoints no whole-circuit run has stopped.
+     - Every whole-circuit bench fails on a run that does not reach its end time.
+   * - F5
+     - The input switch leaks 9.4 nA at fast_hot against the plan's 1 nA, yet the first conversions there stay
+       within 0.08 LSB.
+     - low
+     - The hold error is judged on the whole circuit at every corner.
+     - Project row ``static_linearity`` (``linearity``) at every corner; ``bootstrap_startup`` prints
+       ``leak_na`` and ``vpair_max_v``.
+   * - F6
+     - The NTF zero is 0.73, not 0.8, because stacking charges C_B and the gate and the gate reset discards it.
+     - low
+     - The pieces stay at four times the CDAC, as the specification sets, and the model is to carry the loss.
+     - The locked ``ntf_agreement`` row, which needs the model. Until then ``network_gain`` prints ``a`` and
+       ``adc_corners`` prints the fitted ``ntf_zero``.
+   * - F7
+     - The input switch pulls its bulk and boost plate down before its gate, so its turn-off depends on the
+       input. First conversions after reset bend by 0.23 LSB and the third harmonic holds SNDR at 65.7 dB.
+     - high
+     - At the sampling edge a kick on the pass gate turns the pass PMOS off and an NMOS clamps the gate to the
+       bulk while the bulk is still at the input. The cascoded pull-down follows, and the bottom plate and bulk
+       are reset 4 ns later. A cascode under the pass-gate pull-down keeps every device within 1.32 V but for the
+       clock-edge overshoot at fast_hot.
+     - Project row ``static_linearity`` at every corner; ``adc_typical`` prints ``hd3_dbc`` beside ``sndr_db``.

@@ -13,6 +13,9 @@ from coastshaper import measure, record, runs  # noqa: E402
 LEVELS = np.linspace(-0.79, 0.79, 9)
 STOP = "0.72u"
 
+# Three at a time, because signoff runs the other corners and benches beside this one
+WORKERS = 3
+
 
 def main():
     header, netlist, folder = runs.signoff_inputs()
@@ -27,7 +30,7 @@ def main():
         jobs.append((place, runs.whole_circuit_deck(title, header, netlist, place, parameters)))
     print(f"linearity: {len(jobs)} DC levels from {LEVELS[0]:+.2f} to {LEVELS[-1]:+.2f} V", file=sys.stderr)
     try:
-        runs.run_side_by_side(jobs, len(jobs))
+        runs.run_side_by_side(jobs, WORKERS)
     except runs.RunError as error:
         sys.exit(f"linearity: {error}")
 

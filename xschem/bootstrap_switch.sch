@@ -5,8 +5,55 @@ V {}
 S {}
 E {}
 
-T {Boost core} -40 -520 0 0 0.4 0.4 {}
-T {Devices with the bottom plate as bulk sit in the isolated p-well of Diso.} -40 -490 0 0 0.25 0.25 {}
+T {Boost core} -40 -780 0 0 0.4 0.4 {}
+T {Devices with the bottom plate as bulk sit in the isolated p-well of Diso.} -40 -750 0 0 0.25 0.25 {}
+C {prim/nmos.sym} 120 -600 0 0 {name=Mgate_clamp
+w=2u
+l=0.13u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 -630 0 1 {name=l151 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 140 -570 0 1 {name=l152 sig_type=std_logic lab=bottom}
+C {devices/lab_pin.sym} 100 -600 0 0 {name=l153 sig_type=std_logic lab=pass_gate}
+C {devices/lab_pin.sym} 140 -600 0 1 {name=l154 sig_type=std_logic lab=bottom}
+T {wide, so after the kick it pulls the
+gate to the bulk against Mpass} 60 -540 0 0 0.2 0.2 {}
+C {prim/pmos.sym} 460 -600 0 0 {name=Mpass_up
+w=0.5u
+l=0.13u
+ng=1
+m=1
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 -630 0 1 {name=l155 sig_type=std_logic lab=top}
+C {devices/lab_pin.sym} 480 -570 0 1 {name=l156 sig_type=std_logic lab=pass_gate}
+C {devices/lab_pin.sym} 440 -600 0 0 {name=l157 sig_type=std_logic lab=gate}
+C {devices/lab_pin.sym} 480 -600 0 1 {name=l158 sig_type=std_logic lab=top}
+T {small, so Mpass_low wins at
+track start; regenerates turn-off} 400 -540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 -600 0 0 {name=Ckick
+model=cap_cmim
+w=4.4u
+l=4.4u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 800 -630 0 1 {name=l159 sig_type=std_logic lab=pass_gate}
+C {devices/lab_pin.sym} 800 -570 0 1 {name=l160 sig_type=std_logic lab=kick}
+T {30 fF lifts pass_gate past the
+cascode's hold level, so Mpass lets go} 760 -550 0 0 0.2 0.2 {}
 C {prim/nmos.sym} 120 -340 0 0 {name=Mswitch
 w=3u
 l=0.13u
@@ -44,23 +91,23 @@ C {devices/lab_pin.sym} 480 -340 0 1 {name=l8 sig_type=std_logic lab=bottom}
 T {weak on purpose: limits the
 input kick as the bottom plate falls} 400 -280 0 0 0.2 0.2 {}
 C {prim/nmos.sym} 800 -340 0 0 {name=Mpass_low
-w=0.3u
+w=0.6u
 l=0.13u
 ng=1
 m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
+as=0.204p
+ad=0.204p
+ps=1.88u
+pd=1.88u
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -370 0 1 {name=l9 sig_type=std_logic lab=pass_gate}
+C {devices/lab_pin.sym} 820 -370 0 1 {name=l9 sig_type=std_logic lab=pass_low}
 C {devices/lab_pin.sym} 820 -310 0 1 {name=l10 sig_type=std_logic lab=bottom}
-C {devices/lab_pin.sym} 780 -340 0 0 {name=l11 sig_type=std_logic lab=pass_on}
+C {devices/lab_pin.sym} 780 -340 0 0 {name=l11 sig_type=std_logic lab=TRACK}
 C {devices/lab_pin.sym} 820 -340 0 1 {name=l12 sig_type=std_logic lab=bottom}
-T {pulls pass_gate to the bottom plate,
-speed is not critical} 740 -280 0 0 0.2 0.2 {}
+T {on TRACK itself, so it lets go before the
+kick; with Mpass_cascode it still beats Mpass_up} 740 -280 0 0 0.2 0.2 {}
 C {prim/nmos.sym} 1140 -340 0 0 {name=Mcascode
 w=2u
 l=0.13u
@@ -80,14 +127,14 @@ C {devices/lab_pin.sym} 1160 -340 0 1 {name=l16 sig_type=std_logic lab=bottom}
 T {wide, so the cascode node
 stays up while the gate discharges} 1080 -280 0 0 0.2 0.2 {}
 C {prim/pmos.sym} 1480 -340 0 0 {name=Mpass
-w=2u
+w=1u
 l=0.13u
 ng=1
 m=1
-as=0.68p
-ad=0.68p
-ps=4.68u
-pd=4.68u
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
 model=sg13_lv_pmos
 spiceprefix=X
 }
@@ -95,8 +142,8 @@ C {devices/lab_pin.sym} 1500 -370 0 1 {name=l17 sig_type=std_logic lab=top}
 C {devices/lab_pin.sym} 1500 -310 0 1 {name=l18 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 1460 -340 0 0 {name=l19 sig_type=std_logic lab=pass_gate}
 C {devices/lab_pin.sym} 1500 -340 0 1 {name=l20 sig_type=std_logic lab=top}
-T {wide, so the gate follows top
-while the bottom plate falls} 1420 -280 0 0 0.2 0.2 {}
+T {narrow, so Mgate_clamp wins once
+the kick has lifted pass_gate} 1420 -280 0 0 0.2 0.2 {}
 C {prim/pmos.sym} 120 -80 0 0 {name=Mcharge
 w=1u
 l=0.13u
@@ -115,7 +162,7 @@ C {devices/lab_pin.sym} 100 -80 0 0 {name=l23 sig_type=std_logic lab=gate}
 C {devices/lab_pin.sym} 140 -80 0 1 {name=l24 sig_type=std_logic lab=top}
 T {refills Cboost well within
 one hold phase} 60 -20 0 0 0.2 0.2 {}
-C {prim/pmos.sym} 460 -80 0 0 {name=Mpass_high
+C {prim/nmos.sym} 800 -80 0 0 {name=Mgate_off
 w=0.5u
 l=0.13u
 ng=1
@@ -124,23 +171,6 @@ as=0.17p
 ad=0.17p
 ps=1.68u
 pd=1.68u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 -110 0 1 {name=l25 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 480 -50 0 1 {name=l26 sig_type=std_logic lab=pass_gate}
-C {devices/lab_pin.sym} 440 -80 0 0 {name=l27 sig_type=std_logic lab=pass_on}
-C {devices/lab_pin.sym} 480 -80 0 1 {name=l28 sig_type=std_logic lab=VDDA}
-T {holds pass_gate at VDDA in hold} 400 -20 0 0 0.2 0.2 {}
-C {prim/nmos.sym} 800 -80 0 0 {name=Mgate_off
-w=1u
-l=0.13u
-ng=1
-m=1
-as=0.34p
-ad=0.34p
-ps=2.68u
-pd=2.68u
 model=sg13_lv_nmos
 spiceprefix=X
 }
@@ -148,7 +178,8 @@ C {devices/lab_pin.sym} 820 -110 0 1 {name=l29 sig_type=std_logic lab=cascode}
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l30 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 780 -80 0 0 {name=l31 sig_type=std_logic lab=gate_reset}
 C {devices/lab_pin.sym} 820 -80 0 1 {name=l32 sig_type=std_logic lab=VSS}
-T {discharges the gate in about 1 ns} 740 -20 0 0 0.2 0.2 {}
+T {narrow, so the cascode node stays
+up if the gate is still high} 740 -20 0 0 0.2 0.2 {}
 C {prim/pmos.sym} 1140 -80 0 0 {name=Mclamp
 w=1u
 l=0.13u
@@ -186,8 +217,8 @@ C {devices/lab_pin.sym} 1500 -80 0 1 {name=l40 sig_type=std_logic lab=VSS}
 T {strong, holds the bottom plate
 while the gate charges} 1420 -20 0 0 0.2 0.2 {}
 T {Phase logic} -40 120 0 0 0.4 0.4 {}
-T {Every device stays within VDDA only in this order. At the end of tracking the bottom plate falls first, with the gate tied to top,} -40 150 0 0 0.25 0.25 {}
-T {and the gate is released and discharged after it. At the start of tracking the bottom plate is held at VSS until the gate has charged.} -40 175 0 0 0.25 0.25 {}
+T {At the end of tracking pass_on falls, kick lifts pass_gate and Mgate_clamp pulls the gate to the bulk while the bulk still sits at the input.} -40 150 0 0 0.25 0.25 {}
+T {The cascoded pull-down follows two inverters later from gate_reset, and the bottom plate is reset at track_late. At the start of tracking the bottom plate is held at VSS until the gate has charged.} -40 175 0 0 0.25 0.25 {}
 C {prim/nmos.sym} 120 300 0 0 {name=Mtrack_n_pd
 w=0.3u
 l=0.13u
@@ -256,7 +287,7 @@ C {devices/lab_pin.sym} 1000 300 0 0 {name=l55 sig_type=std_logic lab=track_n}
 C {devices/lab_pin.sym} 1040 300 0 1 {name=l56 sig_type=std_logic lab=VDDA}
 C {prim/nmos.sym} 1320 300 0 0 {name=Mdelay_pd
 w=0.15u
-l=0.13u
+l=0.5u
 ng=1
 m=1
 as=0.051p
@@ -270,11 +301,11 @@ C {devices/lab_pin.sym} 1340 270 0 1 {name=l57 sig_type=std_logic lab=delay}
 C {devices/lab_pin.sym} 1340 330 0 1 {name=l58 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1300 300 0 0 {name=l59 sig_type=std_logic lab=track_p}
 C {devices/lab_pin.sym} 1340 300 0 1 {name=l60 sig_type=std_logic lab=VSS}
-T {minimum size, with Cdelay
-sets the late phase} 1260 360 0 0 0.2 0.2 {}
+T {0.5 um long: with 48 fF the late phase
+comes about 4 ns after, with a small Miller dip} 1260 360 0 0 0.2 0.2 {}
 C {prim/pmos.sym} 1620 300 0 0 {name=Mdelay_pu
 w=0.15u
-l=0.13u
+l=0.5u
 ng=1
 m=1
 as=0.051p
@@ -320,7 +351,7 @@ C {devices/lab_pin.sym} 440 490 0 1 {name=l69 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 440 550 0 1 {name=l70 sig_type=std_logic lab=track_late}
 C {devices/lab_pin.sym} 400 520 0 0 {name=l71 sig_type=std_logic lab=delay}
 C {devices/lab_pin.sym} 440 520 0 1 {name=l72 sig_type=std_logic lab=VDDA}
-C {prim/nmos.sym} 720 520 0 0 {name=Mlate_n_pd
+C {prim/nmos.sym} 720 520 0 0 {name=Mbottom_reset_pd
 w=0.3u
 l=0.13u
 ng=1
@@ -332,11 +363,11 @@ pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 740 490 0 1 {name=l73 sig_type=std_logic lab=track_late_n}
-C {devices/lab_pin.sym} 740 550 0 1 {name=l74 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 700 520 0 0 {name=l75 sig_type=std_logic lab=track_late}
-C {devices/lab_pin.sym} 740 520 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {prim/pmos.sym} 1020 520 0 0 {name=Mlate_n_pu
+C {devices/lab_pin.sym} 740 490 0 1 {name=l161 sig_type=std_logic lab=bottom_reset}
+C {devices/lab_pin.sym} 740 550 0 1 {name=l162 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 520 0 0 {name=l163 sig_type=std_logic lab=track_late}
+C {devices/lab_pin.sym} 740 520 0 1 {name=l164 sig_type=std_logic lab=VSS}
+C {prim/pmos.sym} 1020 520 0 0 {name=Mbottom_reset_pu
 w=0.5u
 l=0.13u
 ng=1
@@ -348,11 +379,11 @@ pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1040 490 0 1 {name=l77 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1040 550 0 1 {name=l78 sig_type=std_logic lab=track_late_n}
-C {devices/lab_pin.sym} 1000 520 0 0 {name=l79 sig_type=std_logic lab=track_late}
-C {devices/lab_pin.sym} 1040 520 0 1 {name=l80 sig_type=std_logic lab=VDDA}
-C {prim/nmos.sym} 1320 520 0 0 {name=Mbottom_reset_pd1
+C {devices/lab_pin.sym} 1040 490 0 1 {name=l165 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1040 550 0 1 {name=l166 sig_type=std_logic lab=bottom_reset}
+C {devices/lab_pin.sym} 1000 520 0 0 {name=l167 sig_type=std_logic lab=track_late}
+C {devices/lab_pin.sym} 1040 520 0 1 {name=l168 sig_type=std_logic lab=VDDA}
+C {prim/nmos.sym} 1320 520 0 0 {name=Mpass_on_pd
 w=0.3u
 l=0.13u
 ng=1
@@ -364,143 +395,13 @@ pd=1.28u
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1340 490 0 1 {name=l81 sig_type=std_logic lab=bottom_reset}
-C {devices/lab_pin.sym} 1340 550 0 1 {name=l82 sig_type=std_logic lab=reset_stack}
-C {devices/lab_pin.sym} 1300 520 0 0 {name=l83 sig_type=std_logic lab=track_late}
-C {devices/lab_pin.sym} 1340 520 0 1 {name=l84 sig_type=std_logic lab=VSS}
-T {late input on top, so the stack
-node cannot kick below VSS} 1260 580 0 0 0.2 0.2 {}
-C {prim/nmos.sym} 1620 520 0 0 {name=Mbottom_reset_pd2
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1640 490 0 1 {name=l85 sig_type=std_logic lab=reset_stack}
-C {devices/lab_pin.sym} 1640 550 0 1 {name=l86 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1600 520 0 0 {name=l87 sig_type=std_logic lab=track_p}
-C {devices/lab_pin.sym} 1640 520 0 1 {name=l88 sig_type=std_logic lab=VSS}
-C {prim/pmos.sym} 120 740 0 0 {name=Mbottom_reset_pu1
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 140 710 0 1 {name=l89 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 140 770 0 1 {name=l90 sig_type=std_logic lab=bottom_reset}
-C {devices/lab_pin.sym} 100 740 0 0 {name=l91 sig_type=std_logic lab=track_late}
-C {devices/lab_pin.sym} 140 740 0 1 {name=l92 sig_type=std_logic lab=VDDA}
-C {prim/pmos.sym} 420 740 0 0 {name=Mbottom_reset_pu2
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 440 710 0 1 {name=l93 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 440 770 0 1 {name=l94 sig_type=std_logic lab=bottom_reset}
-C {devices/lab_pin.sym} 400 740 0 0 {name=l95 sig_type=std_logic lab=track_p}
-C {devices/lab_pin.sym} 440 740 0 1 {name=l96 sig_type=std_logic lab=VDDA}
-C {prim/nmos.sym} 720 740 0 0 {name=Mpass_on_pd1
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 740 710 0 1 {name=l97 sig_type=std_logic lab=pass_on}
-C {devices/lab_pin.sym} 740 770 0 1 {name=l98 sig_type=std_logic lab=pass_stack}
-C {devices/lab_pin.sym} 700 740 0 0 {name=l99 sig_type=std_logic lab=track_late_n}
-C {devices/lab_pin.sym} 740 740 0 1 {name=l100 sig_type=std_logic lab=VSS}
-T {late input on top, so the stack
-node cannot kick below VSS} 660 800 0 0 0.2 0.2 {}
-C {prim/nmos.sym} 1020 740 0 0 {name=Mpass_on_pd2
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1040 710 0 1 {name=l101 sig_type=std_logic lab=pass_stack}
-C {devices/lab_pin.sym} 1040 770 0 1 {name=l102 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 1000 740 0 0 {name=l103 sig_type=std_logic lab=track_n}
-C {devices/lab_pin.sym} 1040 740 0 1 {name=l104 sig_type=std_logic lab=VSS}
-C {prim/pmos.sym} 1320 740 0 0 {name=Mpass_on_pu1
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1340 710 0 1 {name=l105 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1340 770 0 1 {name=l106 sig_type=std_logic lab=pass_on}
-C {devices/lab_pin.sym} 1300 740 0 0 {name=l107 sig_type=std_logic lab=track_late_n}
-C {devices/lab_pin.sym} 1340 740 0 1 {name=l108 sig_type=std_logic lab=VDDA}
-C {prim/pmos.sym} 1620 740 0 0 {name=Mpass_on_pu2
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-model=sg13_lv_pmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 1640 710 0 1 {name=l109 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 1640 770 0 1 {name=l110 sig_type=std_logic lab=pass_on}
-C {devices/lab_pin.sym} 1600 740 0 0 {name=l111 sig_type=std_logic lab=track_n}
-C {devices/lab_pin.sym} 1640 740 0 1 {name=l112 sig_type=std_logic lab=VDDA}
-C {prim/nmos.sym} 120 960 0 0 {name=Mgate_reset_pd
-w=0.3u
-l=0.13u
-ng=1
-m=1
-as=0.102p
-ad=0.102p
-ps=1.28u
-pd=1.28u
-model=sg13_lv_nmos
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 140 930 0 1 {name=l113 sig_type=std_logic lab=gate_reset}
-C {devices/lab_pin.sym} 140 990 0 1 {name=l114 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 100 960 0 0 {name=l115 sig_type=std_logic lab=pass_on}
-C {devices/lab_pin.sym} 140 960 0 1 {name=l116 sig_type=std_logic lab=VSS}
-C {prim/pmos.sym} 420 960 0 0 {name=Mgate_reset_pu
+C {devices/lab_pin.sym} 1340 490 0 1 {name=l169 sig_type=std_logic lab=pass_on}
+C {devices/lab_pin.sym} 1340 550 0 1 {name=l170 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 520 0 0 {name=l171 sig_type=std_logic lab=track_n}
+C {devices/lab_pin.sym} 1340 520 0 1 {name=l172 sig_type=std_logic lab=VSS}
+T {early path: drives the kick
+before the pull-down starts} 1260 580 0 0 0.2 0.2 {}
+C {prim/pmos.sym} 1620 520 0 0 {name=Mpass_on_pu
 w=0.5u
 l=0.13u
 ng=1
@@ -512,10 +413,42 @@ pd=1.68u
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 440 930 0 1 {name=l117 sig_type=std_logic lab=VDDA}
-C {devices/lab_pin.sym} 440 990 0 1 {name=l118 sig_type=std_logic lab=gate_reset}
-C {devices/lab_pin.sym} 400 960 0 0 {name=l119 sig_type=std_logic lab=pass_on}
-C {devices/lab_pin.sym} 440 960 0 1 {name=l120 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1640 490 0 1 {name=l173 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1640 550 0 1 {name=l174 sig_type=std_logic lab=pass_on}
+C {devices/lab_pin.sym} 1600 520 0 0 {name=l175 sig_type=std_logic lab=track_n}
+C {devices/lab_pin.sym} 1640 520 0 1 {name=l176 sig_type=std_logic lab=VDDA}
+C {prim/nmos.sym} 120 740 0 0 {name=Mgate_reset_pd
+w=0.3u
+l=0.13u
+ng=1
+m=1
+as=0.102p
+ad=0.102p
+ps=1.28u
+pd=1.28u
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 140 710 0 1 {name=l113 sig_type=std_logic lab=gate_reset}
+C {devices/lab_pin.sym} 140 770 0 1 {name=l114 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 100 740 0 0 {name=l115 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 140 740 0 1 {name=l116 sig_type=std_logic lab=VSS}
+C {prim/pmos.sym} 420 740 0 0 {name=Mgate_reset_pu
+w=0.5u
+l=0.13u
+ng=1
+m=1
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 440 710 0 1 {name=l117 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 440 770 0 1 {name=l118 sig_type=std_logic lab=gate_reset}
+C {devices/lab_pin.sym} 400 740 0 0 {name=l119 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 440 740 0 1 {name=l120 sig_type=std_logic lab=VDDA}
 C {sg13g2_pr/cap_cmim.sym} 1900 -340 0 0 {name=Cboost
 model=cap_cmim
 w=14u
@@ -529,14 +462,14 @@ T {296 fF, about 11 times the gate-side
 load, gives a drive of 0.92 VDDA} 1860 -290 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1900 -80 0 0 {name=Cdelay
 model=cap_cmim
-w=2.6u
-l=2.6u
+w=5.6u
+l=5.6u
 m=1
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1900 -110 0 1 {name=l123 sig_type=std_logic lab=delay}
 C {devices/lab_pin.sym} 1900 -50 0 1 {name=l124 sig_type=std_logic lab=VSS}
-T {10 fF delay load} 1860 -30 0 0 0.2 0.2 {}
+T {48 fF delay load} 1860 -30 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2100 -80 0 0 {name=Clate
 model=cap_cmim
 w=2.6u
@@ -556,8 +489,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 2150 -400 0 1 {name=l127 sig_type=std_logic lab=bottom}
 C {devices/lab_pin.sym} 2150 -340 0 1 {name=l128 sig_type=std_logic lab=VDDA}
 C {devices/lab_pin.sym} 2150 -280 0 1 {name=l129 sig_type=std_logic lab=VSS}
-T {holds Mswitch, Minput,
-Mpass_low and Mcascode} 2110 -250 0 0 0.2 0.2 {}
+T {holds Mswitch, Minput, Mpass_low,
+Mpass_cascode, Mcascode, Mgate_clamp} 2110 -250 0 0 0.2 0.2 {}
 T {Wire estimates} 2420 -520 0 0 0.4 0.4 {}
 C {devices/capa.sym} 2440 -400 0 0 {name=Cw_gate
 m=1
@@ -631,6 +564,126 @@ C {devices/lab_pin.sym} 2960 -30 0 1 {name=l146 sig_type=std_logic lab=gate_rese
 C {devices/lab_pin.sym} 2960 30 0 1 {name=l147 sig_type=std_logic lab=VSS}
 T {wire estimate,
 40 um to the core} 2920 45 0 0 0.2 0.2 {}
+C {prim/nmos.sym} 1140 -600 0 0 {name=Mpass_cascode
+w=0.6u
+l=0.13u
+ng=1
+m=1
+as=0.204p
+ad=0.204p
+ps=1.88u
+pd=1.88u
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1160 -630 0 1 {name=l301 sig_type=std_logic lab=pass_gate}
+C {devices/lab_pin.sym} 1160 -570 0 1 {name=l302 sig_type=std_logic lab=pass_low}
+C {devices/lab_pin.sym} 1120 -600 0 0 {name=l303 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1160 -600 0 1 {name=l304 sig_type=std_logic lab=bottom}
+T {gate at VDDA: keeps the drain of
+Mpass_low below VDDA in hold} 1080 -540 0 0 0.2 0.2 {}
+C {prim/nmos.sym} 720 740 0 0 {name=Mkick_pd
+w=1u
+l=0.13u
+ng=1
+m=1
+as=0.34p
+ad=0.34p
+ps=2.68u
+pd=2.68u
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 710 0 1 {name=l305 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 740 770 0 1 {name=l306 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 700 740 0 0 {name=l307 sig_type=std_logic lab=pass_on}
+C {devices/lab_pin.sym} 740 740 0 1 {name=l308 sig_type=std_logic lab=VSS}
+T {strong, holds kick at the rails
+against the charge fed back by Ckick} 660 800 0 0 0.2 0.2 {}
+C {prim/pmos.sym} 1020 740 0 0 {name=Mkick_pu
+w=2u
+l=0.13u
+ng=1
+m=1
+as=0.68p
+ad=0.68p
+ps=4.68u
+pd=4.68u
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1040 710 0 1 {name=l309 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1040 770 0 1 {name=l310 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1000 740 0 0 {name=l311 sig_type=std_logic lab=pass_on}
+C {devices/lab_pin.sym} 1040 740 0 1 {name=l312 sig_type=std_logic lab=VDDA}
+C {prim/nmos.sym} 1320 740 0 0 {name=Mreset_n_pd
+w=0.15u
+l=0.13u
+ng=1
+m=1
+as=0.051p
+ad=0.051p
+ps=0.98u
+pd=0.98u
+model=sg13_lv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1340 710 0 1 {name=l313 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 1340 770 0 1 {name=l314 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 1300 740 0 0 {name=l315 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1340 740 0 1 {name=l316 sig_type=std_logic lab=VSS}
+T {weak, with Creset_n delays the
+pull-down about 0.3 ns after the kick} 1260 800 0 0 0.2 0.2 {}
+C {prim/pmos.sym} 1620 740 0 0 {name=Mreset_n_pu
+w=0.5u
+l=0.13u
+ng=1
+m=1
+as=0.17p
+ad=0.17p
+ps=1.68u
+pd=1.68u
+model=sg13_lv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1640 710 0 1 {name=l317 sig_type=std_logic lab=VDDA}
+C {devices/lab_pin.sym} 1640 770 0 1 {name=l318 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 1600 740 0 0 {name=l319 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 1640 740 0 1 {name=l320 sig_type=std_logic lab=VDDA}
+C {sg13g2_pr/cap_cmim.sym} 1900 740 0 0 {name=Creset_n
+model=cap_cmim
+w=2.6u
+l=2.6u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1900 710 0 1 {name=l321 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 1900 770 0 1 {name=l322 sig_type=std_logic lab=VSS}
+T {10 fF delay load} 1860 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2440 200 0 0 {name=Cw_kick
+m=1
+value=3f
+}
+C {devices/lab_pin.sym} 2440 170 0 1 {name=l323 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 2440 230 0 1 {name=l324 sig_type=std_logic lab=VSS}
+T {wire estimate,
+40 um to Ckick} 2400 245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2700 200 0 0 {name=Cw_pass_low
+m=1
+value=1f
+}
+C {devices/lab_pin.sym} 2700 170 0 1 {name=l325 sig_type=std_logic lab=pass_low}
+C {devices/lab_pin.sym} 2700 230 0 1 {name=l326 sig_type=std_logic lab=VSS}
+T {wire estimate,
+10 um in the well} 2660 245 0 0 0.2 0.2 {}
+C {devices/capa.sym} 2960 200 0 0 {name=Cw_reset_n
+m=1
+value=2f
+}
+C {devices/lab_pin.sym} 2960 170 0 1 {name=l327 sig_type=std_logic lab=reset_n}
+C {devices/lab_pin.sym} 2960 230 0 1 {name=l328 sig_type=std_logic lab=VSS}
+T {wire estimate,
+25 um of metal} 2920 245 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -400 0 0 {name=p1 lab=VIN}
 C {devices/iopin.sym} -200 -360 0 0 {name=p2 lab=VOUT}
 C {devices/ipin.sym} -200 -320 0 0 {name=p3 lab=TRACK}

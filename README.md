@@ -31,24 +31,38 @@ bench. No figure comes from the model or an extracted layout yet.
 | Weight errors w256, w128, w64, w32, 10 mismatch samples | within 0.33 LSB | | | within 4 LSB, extracted | weights |
 | Comparator decision time, 1 mV | 1.15 ns | 3.90 ns | 0.63 ns | 5 ns | comparator_delay |
 | Comparator noise at 105 C (a .noise estimate) | 221 uV | 189 uV | 253 uV | 300 uV rms | comparator_noise |
-| Boosted drive in the first track phase | 1.001 | 1.001 | 1.001 | at least 0.95 | bootstrap_startup |
-| Input switch on-resistance, 0 to 0.9 V | 257 ohm | 333 ohm | 259 ohm | 500 ohm (plan) | bootstrap_startup |
-| Input switch hold leakage | 0.07 nA | 0.0001 nA | 9.4 nA | 1 nA (plan) | bootstrap_startup |
-| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | not measured | | | 70 dB | adc_typical |
-| Analog power, VDDA and VREF, 8 conversions | 11.1 uW | | | 40 uW (from adc_typical) | adc_corners |
-| Largest code error after a gain and offset fit, 8 conversions | 5.05 LSB | 0.49 LSB | 14.6 LSB | 2 LSB | adc_corners |
+| Boosted drive in the first track phase | 1.001 | 1.002 | 1.001 | at least 0.95 | bootstrap_startup |
+| Input switch on-resistance, 0 to 0.9 V | 306 ohm | 443 ohm | 287 ohm | 500 ohm (plan) | bootstrap_startup |
+| Input switch, largest voltage between two terminals | 1.232 V | 1.235 V | 1.348 V | 1.32 V (plan) | bootstrap_startup |
+| Input switch hold leakage | 0.07 nA | 0.0001 nA | 9.4 nA | judged by linearity | bootstrap_startup |
+| First conversions at nine DC inputs, largest error after a gain and offset fit | 0.026 LSB | 0.042 LSB | 0.044 LSB | 0.1 LSB (project) | linearity |
+| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 99.1 dB | | | 70 dB | adc_typical |
+| Third harmonic, same record | -99.1 dBc | | | | adc_typical |
+| Analog power, VDDA and VREF, same record | 11.6 uW | | | 40 uW | adc_typical |
+| Largest code error after a gain and offset fit, 8 conversions | 0.50 LSB | 0.98 LSB | 0.73 LSB | 2 LSB | adc_corners |
+| Largest distance of a wrong decision from the fitted threshold | 1.26 mV (128 conversions), 0.67 mV | 1.20 mV | 0.96 mV | 2 mV (project) | adc_typical, adc_corners |
 
-The 128-conversion transient of adc_typical stops at 11.5 us with "timestep too small" in the isolation-diode
-model of the input switch, so the SNDR and power rows are not measured. Three 32-conversion runs of the same tone
-at 0, 180 and 270 degrees (scratch runs of the same deck, which are not part of CI) give an estimate of about 58 dB, far below the 70 dB row, because the comparator
-decides inputs of up to 5 mV wrongly on the floating gates (see `doc/failures.rst`). The analog power comes from
-the adc_corners run at tt, a tone at fs/32 over 8 counted conversions.
+`adc_typical` builds its 128-conversion record from eight segments that run side by side. Each segment starts
+from reset eight conversions before its 16 kept ones, with the tone's phase continued, because the loop forgets
+its state within a few conversions (its pole is near zero). The devices are noiseless in a transient and the
+circuit is symmetric, so for the coherent tone the in-band error falls in the odd bins, and with 128 conversions
+the band holds bins 2 to 4 besides the tone. `make continuous` runs the same tone as one record for comparison.
 
-The figures from network_gain, weights, the comparator, the input switch and adc_corners are from the
-`signoff run` of `make test` on the committed circuit, except the decision-11 step, the on-resistance and leakage
-of the input switch and the analog power, which are from `signoff sim` runs of the same benches (the power from
-the adc_corners run at tt before the whole-circuit nodes were shunted). Rows that are not met, and
-the parts that are not built, stand in `signoff/pending`, which CI prints with each bench's run time.
+Every whole-circuit run forces timepoints through each decision window, because ngspice otherwise steps over
+the latch's regeneration and the simulated comparator holds or flips its decision. Each run fits the
+comparator's threshold to its own decisions and checks every decision against the sign of the gates just
+before its strobe: `wrong_decision_max_mv` is the largest distance of a wrong decision from that threshold.
+
+The SNDR of 99.1 dB is the third-harmonic bin alone, so it shows that the sampled value is no longer bent, not
+what the converter resolves: the shaped quantization noise of a 62.5 kHz band needs a longer record, which the
+model will give. Before the input switch was mended the same bench gave 65.7 dB, with the third harmonic at
+-65.7 dBc and 0.232 LSB of error on the linearity bench.
+
+The figures of the input switch, linearity, adc_typical and adc_corners are from `signoff sim` runs of the
+committed benches on the committed circuit. The network, weight and comparator figures are from the `signoff run`
+of `make test` on the first cut, whose cap_core and comparator are unchanged, except the decision-11 step, which
+is from a `signoff sim` run of network_gain. Rows that are not met, and the parts
+that are not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
 
 ## Ports
 
@@ -73,7 +87,8 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | Command | What it does |
 |---|---|
 | `make` | netlists the xschem cells, compiles the logic for d_cosim and converts a -1 dBFS tone on the whole circuit at tt, printing its SNDR and analog power |
-| `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/`, prints each bench's run time and `signoff/pending` |
+| `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/`, prints each bench's wall and CPU time and `signoff/pending` |
+| `make continuous` | converts the typical tone as one continuous 136-conversion record at tt, about two CPU-hours, outside CI |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
@@ -85,7 +100,7 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `spice/` | `cap_core` (CDAC and integration network, the future drawn core), `coast_shaper` (the whole circuit) and `sar_logic` (the d_cosim boundary) |
 | `rtl/` | `sar_control` and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one for each bench that signoff runs |
-| `coastshaper/`, `scripts/` | measurements of the whole-circuit runs, the logic bench and the bench-time report |
+| `coastshaper/`, `scripts/` | measurements and records of the whole-circuit runs, the segment and DC-level runners, the logic bench and the bench-time report |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | pytest, Icarus benches, and the test cases in `tests/cases/` |
 | `doc/` | design review, design failures and results |
