@@ -45,10 +45,9 @@ def whole_circuit_deck(title, header, netlist, folder, parameters):
     link.unlink(missing_ok=True)
     link.symlink_to(model)
 
-    common = COMMON.read_text().replace("$ROOT/build/rtl/sar_cosim.vvp", "./sar_cosim.vvp")
+    # Put the logic's netlist in place of its include, with the linked model, and root the other includes
     logic = (ROOT / "spice" / "sar_logic.spice").read_text().replace("$ROOT/build/rtl/sar_cosim.vvp", "./sar_cosim.vvp")
-    common = common.replace(".include $ROOT/spice/sar_logic.spice", logic)
-    common = common.replace("$ROOT", str(ROOT))
+    common = COMMON.read_text().replace(".include $ROOT/spice/sar_logic.spice", logic).replace("$ROOT", str(ROOT))
     settings = " ".join(f"{name}={value}" for name, value in parameters.items())
     return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{common}\n.param {settings}\n.end\n"
 

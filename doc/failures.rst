@@ -223,4 +223,8 @@ The 128-conversion record does not fit CI
    the pieces, so the record is built from segments. ``adc_typical`` runs eight segments side by side, each
    from reset with eight lead-in conversions before its 16 kept ones and the tone's phase continued, and stitches
    the kept codes. On a loaded machine the eight segments took 21 minutes of wall time. ``make continuous`` runs
-   the same tone as one 136-conversion record for comparison.
+   the same tone as one 136-conversion record for comparison. With the first-cut input switch at tt, the
+   continuous record gave 66.63 dB and the stitched one 65.70 dB, both set by the third harmonic. Of the 128 kept
+   codes 116 are the same in both, and the other 12 differ by one LSB with alternating signs inside two segments
+   half a tone period apart, which is the loop moving its quantization error, not a lost state (scratch
+   comparison of the ``codes.txt`` of both runs, schematic). The continuous run took 3926 CPU-s.

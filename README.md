@@ -28,7 +28,7 @@ bench. No figure comes from the model or an extracted layout yet.
 | Passive gain G | 3.87 | 3.90 | 3.88 | 3.5 to 4.0, extracted | network_gain |
 | NTF zero a (full stack, open and integrate cycle) | 0.730 | 0.761 | 0.726 | 0.78 to 0.82 (plan) | network_gain |
 | Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
-| Weight errors w256, w128, w64, w32, 10 mismatch samples | within 0.33 LSB | | | within 4 LSB, extracted | weights |
+| Weight errors w256, w128, w64, w32, 10 mismatch samples | within 0.34 LSB | | | within 4 LSB, extracted | weights |
 | Comparator decision time, 1 mV | 1.15 ns | 3.90 ns | 0.63 ns | 5 ns | comparator_delay |
 | Comparator noise at 105 C (a .noise estimate) | 221 uV | 189 uV | 253 uV | 300 uV rms | comparator_noise |
 | Boosted drive in the first track phase | 1.001 | 1.002 | 1.001 | at least 0.95 | bootstrap_startup |
@@ -47,6 +47,8 @@ from reset eight conversions before its 16 kept ones, with the tone's phase cont
 its state within a few conversions (its pole is near zero). The devices are noiseless in a transient and the
 circuit is symmetric, so for the coherent tone the in-band error falls in the odd bins, and with 128 conversions
 the band holds bins 2 to 4 besides the tone. `make continuous` runs the same tone as one record for comparison.
+With the first-cut input switch the continuous record gave 66.63 dB against 65.70 dB stitched, and 116 of the
+128 codes were the same (see `doc/failures.rst`).
 
 Every whole-circuit run forces timepoints through each decision window, because ngspice otherwise steps over
 the latch's regeneration and the simulated comparator holds or flips its decision. Each run fits the
@@ -55,14 +57,12 @@ before its strobe: `wrong_decision_max_mv` is the largest distance of a wrong de
 
 The SNDR of 99.1 dB is the third-harmonic bin alone, so it shows that the sampled value is no longer bent, not
 what the converter resolves: the shaped quantization noise of a 62.5 kHz band needs a longer record, which the
-model will give. Before the input switch was mended the same bench gave 65.7 dB, with the third harmonic at
+model will give. Before the input switch was mended the same bench gave 65.7 dB (a `signoff sim` run), with the third harmonic at
 -65.7 dBc and 0.232 LSB of error on the linearity bench.
 
-The figures of the input switch, linearity, adc_typical and adc_corners are from `signoff sim` runs of the
-committed benches on the committed circuit. The network, weight and comparator figures are from the `signoff run`
-of `make test` on the first cut, whose cap_core and comparator are unchanged, except the decision-11 step, which
-is from a `signoff sim` run of network_gain. Rows that are not met, and the parts
-that are not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
+Every figure in the table is from the `signoff run` of `make test` in a clean clone of the committed design
+(`.ci/run`, 31.5 minutes of wall time and 285 CPU-minutes on 8 cores). Rows that are not met, and the parts that
+are not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
 
 ## Ports
 
