@@ -40,6 +40,16 @@ def read_codes(folder):
     return edges, codes
 
 
+def read_conversions(folder, needed):
+    """Valid edges and codes of a run that must hold at least the needed conversions, the first right after reset."""
+    edges, codes = read_codes(folder)
+    if edges.size < needed:
+        raise measure.MeasurementError(f"{folder}: {edges.size} conversions in the run, {needed} needed")
+    if edges[0] > RESET_RELEASE + 2 * FRAME:
+        raise measure.MeasurementError(f"{folder}: first conversion at {edges[0] * 1e9:.0f} ns, not right after reset")
+    return edges, codes
+
+
 def read_waves(folder):
     """The analog waveforms of a run's waves.txt, by name, with their common time axis."""
     path = Path(folder) / "waves.txt"
@@ -72,6 +82,19 @@ def decisions(waves, vdd):
     return strobes, gate, np.where(latched > vdd / 2, 1.0, -1.0)
 
 
+def report_decisions(inputs, decisions):
+    """Print the fitted threshold and the wrong decisions of a run."""
+    threshold, distance, wrong = measure.decision_threshold(inputs, decisions)
+    print(f"decision_offset_mv = {threshold * 1e3:.3f}")
+    print(f"wrong_decision_max_mv = {distance * 1e3:.3f}")
+    print(f"wrong_decisions = {wrong}")
+
+
 def top_plate_at(waves, times):
     """Differential top-plate voltage at the given times."""
     return np.interp(times, waves["time"], waves["topp"] - waves["topn"])
+
+
+def residue_before_integration(waves, valid_edges):
+    """Top-plate residue after the last step of each conversion, just before its valid strobe."""
+    return top_plate_at(waves, np.asarray(valid_edges) - 1e-9)

@@ -18,12 +18,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # Read the codes at each valid strobe
-    edges, codes = record.read_codes(folder)
     needed = SETTLING_CONVERSIONS + CONVERSIONS
-    if edges.size < needed:
-        raise measure.MeasurementError(f"{edges.size} conversions in the run, {needed} needed")
-    if edges[0] > record.RESET_RELEASE + 2 * record.FRAME:
-        raise measure.MeasurementError(f"first conversion at {edges[0] * 1e9:.0f} ns, not right after reset")
+    edges, codes = record.read_conversions(folder, needed)
     edges, codes = edges[SETTLING_CONVERSIONS:needed], codes[SETTLING_CONVERSIONS:needed]
     print(f"read {codes.size} codes from {edges[0] * 1e6:.3f} us to {edges[-1] * 1e6:.3f} us")
 
@@ -37,14 +33,11 @@ def main():
     # Check every decision from reset on against the gates just before its strobe
     waves = record.read_waves(folder)
     strobes, gate, decisions = record.decisions(waves, vdd)
-    threshold, distance, wrong = measure.decision_threshold(gate, decisions)
     print(f"strobes = {strobes.size}")
-    print(f"decision_offset_mv = {threshold * 1e3:.3f}")
-    print(f"wrong_decision_max_mv = {distance * 1e3:.3f}")
-    print(f"wrong_decisions = {wrong}")
+    record.report_decisions(gate, decisions)
 
     # Fit the loop's zero to the residue before integration and the voltage after it
-    residue = record.top_plate_at(waves, edges - 1e-9)
+    residue = record.residue_before_integration(waves, edges)
     integrated = record.top_plate_at(waves, edges + record.CLOCK - 1e-9)
     zero, share = measure.fit_ntf_zero(residue, integrated)
     print(f"ntf_zero = {zero:.4f}")

@@ -27,14 +27,33 @@ def segment_parameters(segment, kept):
             "amplitude": record.TONE_PEAK}
 
 
-def kept_conversions(folder, kept):
-    """Valid edges and codes of a segment's kept conversions, after its lead-in."""
-    edges, codes = record.read_codes(folder)
-    if edges.size < LEAD_IN + kept:
-        raise measure.MeasurementError(f"{folder}: {edges.size} conversions, {LEAD_IN + kept} needed")
-    if edges[0] > record.RESET_RELEASE + 2 * record.FRAME:
-        raise measure.MeasurementError(f"{folder}: first conversion at {edges[0] * 1e9:.0f} ns, not right after reset")
-    return edges[LEAD_IN:LEAD_IN + kept], codes[LEAD_IN:LEAD_IN + kept]
+def summarize(places, kept, vdd, vref):
+    """Stitch the kept codes of the segments, and print the spectrum, the decisions and the power."""
+    codes, gate, decided, power = [], [], [], []
+    for segment, place in enumerate(places):
+        edges, segment_codes = record.read_conversions(place, LEAD_IN + kept)
+        edges, segment_codes = edges[LEAD_IN:LEAD_IN + kept], segment_codes[LEAD_IN:LEAD_IN + kept]
+        waves = record.read_waves(place)
+        codes.append(segment_codes)
+        strobes, inputs, decisions = record.decisions(waves, vdd)
+        inside = (strobes > edges[0] - record.FRAME) & (strobes < edges[-1])
+        gate.append(inputs[inside])
+        decided.append(decisions[inside])
+        start, stop = edges[0] - record.FRAME, edges[-1]
+        supplies = [(vdd, waves["vdda_current"]), (vref, waves["vref_current"])]
+        power.append(measure.average_power_uw(waves["time"], supplies, start, stop))
+        print(f"segment {segment}: {segment_codes.size} codes, {inside.sum()} strobes, {power[-1]:.2f} uW",
+              file=sys.stderr)
+    codes = np.concatenate(codes)
+
+    # Report the spectrum, the decisions and the power
+    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
+    print(f"sndr_db = {measure.sndr_db(codes, SIGNAL_BIN, BAND_BINS):.2f}")
+    print(f"hd3_dbc = {10 * math.log10(spectrum[3 * SIGNAL_BIN] / spectrum[SIGNAL_BIN]):.2f}")
+    record.report_decisions(np.concatenate(gate), np.concatenate(decided))
+    print(f"strobes = {sum(part.size for part in gate)}")
+    print(f"analog_power_uw = {np.mean(power):.2f}")
+    return codes
 
 
 def main():
@@ -58,33 +77,8 @@ def main():
     except runs.RunError as error:
         sys.exit(f"adc_typical: {error}")
 
-    # Stitch the kept codes and gather decisions and power
-    codes, gate, decided, power = [], [], [], []
-    for segment, (place, _) in enumerate(jobs):
-        edges, segment_codes = kept_conversions(place, kept)
-        waves = record.read_waves(place)
-        codes.append(segment_codes)
-        strobes, inputs, decisions = record.decisions(waves, vdd)
-        inside = (strobes > edges[0] - record.FRAME) & (strobes < edges[-1])
-        gate.append(inputs[inside])
-        decided.append(decisions[inside])
-        start, stop = edges[0] - record.FRAME, edges[-1]
-        supplies = [(vdd, waves["vdda_current"]), (vref, waves["vref_current"])]
-        power.append(measure.average_power_uw(waves["time"], supplies, start, stop))
-        print(f"segment {segment}: {segment_codes.size} codes, {inside.sum()} strobes, {power[-1]:.2f} uW",
-              file=sys.stderr)
-    codes = np.concatenate(codes)
-
-    # Report the spectrum, the decisions and the power
-    spectrum = np.abs(np.fft.rfft(codes - codes.mean())) ** 2
-    print(f"sndr_db = {measure.sndr_db(codes, SIGNAL_BIN, BAND_BINS):.2f}")
-    print(f"hd3_dbc = {10 * math.log10(spectrum[3 * SIGNAL_BIN] / spectrum[SIGNAL_BIN]):.2f}")
-    threshold, distance, wrong = measure.decision_threshold(np.concatenate(gate), np.concatenate(decided))
-    print(f"decision_offset_mv = {threshold * 1e3:.3f}")
-    print(f"wrong_decision_max_mv = {distance * 1e3:.3f}")
-    print(f"wrong_decisions = {wrong}")
-    print(f"strobes = {sum(part.size for part in gate)}")
-    print(f"analog_power_uw = {np.mean(power):.2f}")
+    # Stitch the kept codes and report them
+    codes = summarize([place for place, _ in jobs], kept, vdd, vref)
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
 
 

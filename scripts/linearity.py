@@ -37,21 +37,16 @@ def main():
     # Read the first code, the residue left on the top plates before integration, and the decisions
     codes, residues, gate, decided = [], [], [], []
     for level, (place, _) in zip(LEVELS, jobs):
-        edges, found = record.read_codes(place)
-        if edges.size < 1 or edges[0] > record.RESET_RELEASE + 2 * record.FRAME:
-            raise measure.MeasurementError(f"{place}: no first conversion right after reset")
+        edges, found = record.read_conversions(place, 1)
         waves = record.read_waves(place)
         codes.append(found[0])
-        residues.append(record.top_plate_at(waves, edges[:1] - 1e-9)[0])
+        residues.append(record.residue_before_integration(waves, edges[:1])[0])
         _, inputs, decisions = record.decisions(waves, vdd)
         gate.append(inputs)
         decided.append(decisions)
         print(f"{level:+.4f} V: code {found[0]:.0f}, residue {residues[-1] * 1e3:+.3f} mV", file=sys.stderr)
     print(f"inl_max_lsb = {measure.inl_max_lsb(LEVELS, codes, residues):.4f}")
-    threshold, distance, wrong = measure.decision_threshold(np.concatenate(gate), np.concatenate(decided))
-    print(f"decision_offset_mv = {threshold * 1e3:.3f}")
-    print(f"wrong_decision_max_mv = {distance * 1e3:.3f}")
-    print(f"wrong_decisions = {wrong}")
+    record.report_decisions(np.concatenate(gate), np.concatenate(decided))
 
 
 if __name__ == "__main__":

@@ -120,3 +120,35 @@ def test_a_failing_deck_fails_the_runs(tmp_path):
     with pytest.raises(runs.RunError):
         runs.run_side_by_side([(tmp_path / "good", good), (tmp_path / "broken", broken)], 2)
 
+
+
+def write_conversions(folder, valid_times, codes):
+    """A VCD of the form ngspice writes, with a dvalid strobe and a 16-bit code at each given time."""
+    names = ["xadc.xlogic.dvalid"] + [f"xadc.xlogic.dout{k}" for k in range(15, -1, -1)]
+    lines = ["$timescale 1ps $end"] + [f"$var wire 1 {chr(33 + k)} {name} $end" for k, name in enumerate(names)]
+    lines += ["$enddefinitions $end", "#0"] + [f"0{chr(33 + k)}" for k in range(len(names))]
+    for time, code in zip(valid_times, codes):
+        bits = format(code & 0xFFFF, "016b")
+        lines.append(f"#{round(time / 1e-12) - 1000}")
+        lines += [f"{bit}{chr(34 + k)}" for k, bit in enumerate(bits)]
+        lines += [f"#{round(time / 1e-12)}", "1!", f"#{round((time + record.CLOCK) / 1e-12)}", "0!"]
+    (folder / "dout.vcd").write_text("\n".join(lines) + "\n")
+
+
+def test_conversions_after_reset_are_read_in_order(tmp_path):
+    print("three conversions from reset with codes 5, -7 and 32")
+    times = [record.RESET_RELEASE + record.FRAME * (k + 1) for k in range(3)]
+    write_conversions(tmp_path, times, [5, -7, 32])
+    edges, codes = record.read_conversions(tmp_path, 3)
+    assert edges == pytest.approx(times)
+    assert list(codes) == [5, -7, 32]
+
+
+def test_conversions_must_be_enough_and_follow_reset(tmp_path):
+    print("two conversions where three are needed, then a first conversion long after reset")
+    write_conversions(tmp_path, [record.RESET_RELEASE + record.FRAME * k for k in (1, 2)], [1, 2])
+    with pytest.raises(measure.MeasurementError):
+        record.read_conversions(tmp_path, 3)
+    write_conversions(tmp_path, [record.RESET_RELEASE + record.FRAME * k for k in (5, 6)], [1, 2])
+    with pytest.raises(measure.MeasurementError):
+        record.read_conversions(tmp_path, 2)
