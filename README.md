@@ -61,7 +61,7 @@ model will give. Before the input switch was mended the same bench gave 65.7 dB 
 -65.7 dBc and 0.232 LSB of error on the linearity bench.
 
 Every figure in the table is from the `signoff run` of `make test` in a clean clone of the committed design
-(`.ci/run`, 31.5 minutes of wall time and 285 CPU-minutes on 8 cores). Rows that are not met, and the parts that
+(`.ci/run`, 35.5 minutes of wall time and 307 CPU-minutes on 8 cores, with one other ngspice run beside it). Rows that are not met, and the parts that
 are not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
 
 ## Ports
