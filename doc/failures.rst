@@ -227,4 +227,6 @@ The 128-conversion record does not fit CI
    continuous record gave 66.63 dB and the stitched one 65.70 dB, both set by the third harmonic. Of the 128 kept
    codes 116 are the same in both, and the other 12 differ by one LSB with alternating signs inside two segments
    half a tone period apart, which is the loop moving its quantization error, not a lost state (scratch
-   comparison of the ``codes.txt`` of both runs, schematic). The continuous run took 3926 CPU-s.
+   comparison of the ``codes.txt`` of both runs, schematic). The continuous run took 3926 CPU-s. With the mended
+   switch the continuous record gave 91.58 dB against 99.12 dB stitched, both the third-harmonic bin alone, and
+   120 of the 128 codes were the same, the other 8 off by one LSB (6218 CPU-s).

@@ -48,7 +48,8 @@ its state within a few conversions (its pole is near zero). The devices are nois
 circuit is symmetric, so for the coherent tone the in-band error falls in the odd bins, and with 128 conversions
 the band holds bins 2 to 4 besides the tone. `make continuous` runs the same tone as one record for comparison.
 With the first-cut input switch the continuous record gave 66.63 dB against 65.70 dB stitched, and 116 of the
-128 codes were the same (see `doc/failures.rst`).
+128 codes were the same. With the mended switch it gave 91.58 dB against 99.12 dB, and 120 of the 128 codes were
+the same (`make continuous` and `signoff sim` runs, see `doc/failures.rst`).
 
 Every whole-circuit run forces timepoints through each decision window, because ngspice otherwise steps over
 the latch's regeneration and the simulated comparator holds or flips its decision. Each run fits the
