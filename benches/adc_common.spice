@@ -43,7 +43,7 @@ vbrk brk 0 pwl(0 0 0.3n 0 0.4n 1 0.5n 0 0.6n 1 0.7n 0 0.8n 1 0.9n 0 1.0n 1 1.1n 
 + 4.3n 0 31.25n 0) r=0
 rbrk brk 0 1k
 
-.save v(xadc.topp) v(xadc.topn) v(xadc.gatep) v(xadc.gaten) v(xadc.strobe) v(xadc.comp_p) v(xadc.comp_n)
+.save v(xadc.topp) v(xadc.topn) v(xadc.gatep) v(xadc.gaten) v(xadc.strobe) v(xadc.comp_p)
 + i(vdda) i(vrefs)
 * Keep the normal truncation tolerance, which ngspice otherwise drops to 1 for the bridges at seven times the
 * timepoints. The breakpoints above, not reltol, resolve the decisions.
