@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main continuous netlists rtl test pytest signoff clean
+.PHONY: all main continuous mismatch netlists rtl test pytest signoff clean
 
 all: main
 
@@ -47,6 +47,11 @@ main: netlists rtl
 continuous: netlists rtl
 	ADC_SEGMENTS=1 signoff sim signoff/coast_shaper.toml adc_typical --corner tt --out build/signoff/continuous \
 	  | tee build/continuous.log
+
+# Run adc_corners at tt with device mismatch, two seeds, about 25 CPU-minutes
+mismatch: netlists rtl
+	signoff sim studies/whole_mismatch.toml adc_corners --corner tt --samples 2 -j 2 --out build/signoff/mismatch \
+	  | tee build/mismatch.log
 
 pytest: netlists rtl
 	$(PYTHON) -m pytest -v

@@ -31,6 +31,13 @@ Stacking loss moves the NTF zero to 0.73
    48 units, 5.3 times the CDAC instead of the 4 times that the specification sets, so the pieces stay at
    36 units and the case stays open on the pending list.
 
+   Two more attempts shrank the bypass capacitor, which takes part of the lost charge (``network_gain`` at tt,
+   schematic, in a copy with only C_B changed). A half-area C_B gave a = 0.749 with G = 3.97, at the edge of
+   the 4.0 bound. No C_B at all gave a = 0.769 with G = 4.08, which breaks the passive-gain row, and the
+   window is still missed because the comparator gate and the stack switches keep charging from the pieces.
+   The one-unit C_B stays, a = 0.730 is the best figure that keeps G inside its row at every corner, and the
+   model carries the zero as built.
+
 SAR control and its d_cosim boundary
 ------------------------------------
 
