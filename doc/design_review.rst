@@ -166,8 +166,12 @@ its whole-circuit deck (Review of the first cut, sections F1 to F7).
      - ``comparator_delay`` drives the gates through 1 kohm and 0.6 pF, ten times stiffer than the stack, so the
        strobe's kick on the real gates is not seen.
      - medium
-     - Not built yet: the bench is to drive each input through a copy of its stack path and print the kick.
-     - The whole-circuit rows of F1 measure the kick's effect: at most 1.45 mV at tt over 128 conversions.
+     - ``comparator_delay`` drives each input through a copy of its stack path (the CDAC side's capacitance
+       behind 200 ohm, the three stack switches, two pieces, C_B and the gate reset) and prints the kick in the
+       first 100 ps after the strobe. On that path the strobe's common-mode kick left the PMOS pair without
+       overdrive at slow_cold, so 11 fF from the clock inverter's output to each gate now takes the charge back.
+     - ``comparator_delay`` at every corner and common mode prints ``t_decide_ns`` and ``kick_uv``; project row
+       ``comparator_offset`` (10 mismatch samples through the same path); the whole-circuit rows of F1.
    * - F4
      - 1 Gohm from every node to ground moved the gates by 14 mV and cut SNDR by 11 dB, and still did not stop
        the long run from ending in the input switch's isolation diode.

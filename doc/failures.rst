@@ -103,6 +103,38 @@ Wrong decisions on the floating gates, a simulator artifact
    and 0.73 LSB. Over the 128 conversions of ``adc_typical`` at tt, 67 of 1408 decisions lie on the wrong side, by
    at most 1.45 mV, which is the strobe's kick on the gates and not the time step.
 
+Gate input lost around the flip of the delay bench
+   The first version of the stack-path delay bench opened and closed the stack around the input flip, in the
+   converter's order. The floating middle stack nodes took unequal charge injection from the six switches, and
+   the gates held 0.96 to 0.99 mV instead of 1 mV. Holding the gates on the top plates through the gate reset
+   during the flip instead was too slow, because the gate-reset switch is weak at mid-rail. The bench now keeps
+   the stack closed and lets the flip reach the gates through the stack path, as a DAC step does, and checks
+   that the gates hold 0.8 to 1 mV before the measured strobe (``comparator_delay``, schematic, tt).
+
+Strobe kick on the stack path slowed the decisions at slow_cold
+   Fed through a copy of its stack path, the comparator took 6.63 ns at 0.45 V common mode and did not decide
+   at 0.50 V within the clock phase (``comparator_delay`` at slow_cold, schematic). When the tail turned on,
+   its rise pushed charge through the pair's gate capacitance onto gates that hold only C_B and their own
+   capacitance for the first nanoseconds. The gates' common mode rose by 110 to 130 mV, which left the PMOS
+   pair with almost no overdrive at -40 C, and the kickback through the drains took half the input in the
+   first nanosecond. The stack switches conduct little at mid-rail at that corner, so the gates also still
+   carried up to 0.4 mV of the previous decision's reset kick at the next strobe. Five changes were tried on
+   a scratch copy of the bench with the 0.45 and 0.50 V copies of the P sign, at slow_cold:
+
+   #. 8 fF from each drain to the opposite gate, against the pair's gate-drain capacitance. The common-mode
+      kick grew, 0.45 V took 10.1 ns and 0.50 V decided the wrong way. Dropped.
+   #. 8 fF from the clock inverter's output (clkb) to each gate, which falls as the tail rises and takes the
+      charge back. 3.25 and 4.30 ns.
+   #. The same with 14 fF. 2.61 and 3.07 ns, but the previous decision's kick now overshot and the 0.50 V
+      copy held 1.05 mV at its strobe, so the compensation is past its balance.
+   #. 20 fF from clkb with 6 fF drain cross-coupling. 2.67 and 3.13 ns, no better than clkb alone.
+   #. 11 fF from clkb to each gate. 2.85 and 3.54 ns. Kept.
+
+   With the fifth change in the schematic, ``comparator_delay`` gives 1.20, 3.35 and 0.67 ns at tt, slow_cold
+   and fast_hot, with a kick of 60, 31 and 137 uV in the first 100 ps. The two capacitors add 11 fF to each
+   gate, so ``network_gain`` at tt moves from a = 0.730 to 0.722 and from k_r = 0.938 to 0.923, and
+   ``comparator_noise`` at fast_hot gives 252.8 uV against 253 uV before (signoff sim, schematic).
+
 Input switch
 ------------
 

@@ -257,6 +257,27 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1680 150 2 1 {name=l101 sig_type=std_logic lab=drain_n}
 C {devices/lab_pin.sym} 1680 210 2 1 {name=l102 sig_type=std_logic lab=VSS}
 T {matches Cint_p} 1640 220 0 0 0.25 0.25 {}
+T {Kick compensation} 1640 280 0 0 0.4 0.4 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 420 0 0 {name=Ckick_p
+model=cap_cmim
+w=2.655u
+l=2.655u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 390 2 1 {name=l218 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1680 450 2 1 {name=l219 sig_type=std_logic lab=INP}
+T {11 fF: clkb's fall takes back the gate charge that the rising tail pushes through the pair} 1640 460 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1680 600 0 0 {name=Ckick_n
+model=cap_cmim
+w=2.655u
+l=2.655u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1680 570 2 1 {name=l220 sig_type=std_logic lab=clkb}
+C {devices/lab_pin.sym} 1680 630 2 1 {name=l221 sig_type=std_logic lab=INN}
+T {matches Ckick_p} 1640 640 0 0 0.25 0.25 {}
 T {Latch output buffers} 2060 -140 0 0 0.4 0.4 {}
 C {prim/pmos.sym} 2100 0 0 0 {name=Mbuf_up_p
 w=1u

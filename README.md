@@ -25,12 +25,14 @@ bench. No figure comes from the model or an extracted layout yet.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Passive gain G | 3.87 | 3.90 | 3.88 | 3.5 to 4.0, extracted | network_gain |
-| NTF zero a (full stack, open and integrate cycle) | 0.730 | 0.761 | 0.726 | 0.78 to 0.82 (plan) | network_gain |
+| Passive gain G | 3.88 | 3.92 | 3.90 | 3.5 to 4.0, extracted | network_gain |
+| NTF zero a (full stack, open and integrate cycle) | 0.722 | 0.752 | 0.718 | 0.78 to 0.82 (plan) | network_gain |
 | Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
 | Weight errors w256, w128, w64, w32, 10 mismatch samples | within 0.34 LSB | | | within 4 LSB, extracted | weights |
-| Comparator decision time, 1 mV | 1.15 ns | 3.90 ns | 0.63 ns | 5 ns | comparator_delay |
-| Comparator noise at 105 C (a .noise estimate) | 221 uV | 189 uV | 253 uV | 300 uV rms | comparator_noise |
+| Comparator decision time, 0.8 to 1 mV through its stack path | 1.20 ns | 3.35 ns | 0.67 ns | 5 ns | comparator_delay |
+| Differential kick on the gates, first 100 ps after the strobe | 60 uV | 31 uV | 137 uV | | comparator_delay |
+| Comparator noise at 105 C (a .noise estimate) | 224 uV | 191 uV | 253 uV | 300 uV rms | comparator_noise |
+| Comparator offset at the gates, 0.45 V, 10 mismatch samples | -11.76 to 9.48 mV | | | 15.27 mV either way (project) | comparator_offset |
 | Boosted drive in the first track phase | 1.001 | 1.002 | 1.001 | at least 0.95 | bootstrap_startup |
 | Input switch on-resistance, 0 to 0.9 V | 306 ohm | 443 ohm | 287 ohm | 500 ohm (plan) | bootstrap_startup |
 | Input switch, largest voltage between two terminals | 1.232 V | 1.235 V | 1.348 V | 1.32 V (plan) | bootstrap_startup |
@@ -61,9 +63,27 @@ what the converter resolves: the shaped quantization noise of a 62.5 kHz band ne
 model will give. Before the input switch was mended the same bench gave 65.7 dB (a `signoff sim` run), with the third harmonic at
 -65.7 dBc and 0.232 LSB of error on the linearity bench.
 
-Every figure in the table is from the `signoff run` of `make test` in a clean clone of the committed design
-(`.ci/run`, 35.5 minutes of wall time and 307 CPU-minutes on 8 cores, with one other ngspice run beside it). Rows that are not met, and the parts that
-are not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
+The network and comparator rows are from `signoff sim` runs of the comparator with its kick compensation. The
+whole-circuit rows (linearity, adc_typical, adc_corners) and the other block rows are from the `signoff run` of
+`make test` in a clean clone of the design before that change (`.ci/run`, 35.5 minutes of wall time and 307
+CPU-minutes on 8 cores, with one other ngspice run beside it). Rows that are not met, and the parts that are
+not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
+
+`comparator_delay` feeds each comparator through a bench copy of its stack path: the CDAC side as a 2.36 pF cmim
+behind 200 ohm, the three stack switches with their drivers, the two pieces as single cmims, C_B and the gate
+reset. Each copy first decides the opposite sign, then the top plates swap on the falling clock edge and the
+gates follow through the stack, so they hold 0.8 to 1 mV before the measured strobe. At slow_cold the stack
+switches conduct little at mid-rail and the gates still carry up to 0.1 mV of the previous decision. `kick_uv`
+is the largest change of the differential gate voltage in the 100 ps after the buffered clock crosses half
+supply. The regeneration kicks the gates by up to 7 mV later in the decision, once the latch has committed.
+On this path the strobe's common-mode kick lifted the gates by over 100 mV and stalled the PMOS pair at
+slow_cold, so 11 fF from the clock inverter's output to each gate takes that charge back (Design failures, section Comparator).
+
+`comparator_offset` finds the input offset at the gates by bisection on the same path at 0.45 V. The ten
+samples give 6.45, -2.56, -5.10, 6.69, 4.64, 9.48, 0.15, 6.60, -11.76 and 9.03 mV, a standard deviation of
+7.0 mV. The limit is the redundancy's 10 LSB referred to the gates, 10 x 1.8 V / 1088 x k_r with k_r = 0.923
+(the gate response to r from `network_gain` at tt). All ten samples meet it, but a 7 mV spread leaves about 3 %
+of parts outside it.
 
 ## Ports
 
