@@ -133,7 +133,10 @@ Strobe kick on the stack path slowed the decisions at slow_cold
    With the fifth change in the schematic, ``comparator_delay`` gives 1.20, 3.35 and 0.67 ns at tt, slow_cold
    and fast_hot, with a kick of 60, 31 and 137 uV in the first 100 ps. The two capacitors add 11 fF to each
    gate, so ``network_gain`` at tt moves from a = 0.730 to 0.722 and from k_r = 0.938 to 0.923, and
-   ``comparator_noise`` at fast_hot gives 252.8 uV against 253 uV before (signoff sim, schematic).
+   ``comparator_noise`` at fast_hot gives 252.8 uV against 253 uV before (signoff sim, schematic). In the whole
+   circuit ``adc_corners`` then leaves none of its 143 decisions on the wrong side of the fitted threshold at tt,
+   slow_cold or fast_hot, where the clean-clone run before the change had them at up to 0.67, 1.20 and 0.96 mV,
+   and its code error after the fit is 0.64, 0.71 and 0.71 LSB (signoff sim, schematic).
 
 Input switch
 ------------

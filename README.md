@@ -41,8 +41,8 @@ bench. No figure comes from the model or an extracted layout yet.
 | SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 99.1 dB | | | 70 dB | adc_typical |
 | Third harmonic, same record | -99.1 dBc | | | | adc_typical |
 | Analog power, VDDA and VREF, same record | 11.6 uW | | | 40 uW | adc_typical |
-| Largest code error after a gain and offset fit, 8 conversions | 0.50 LSB | 0.98 LSB | 0.73 LSB | 2 LSB | adc_corners |
-| Largest distance of a wrong decision from the fitted threshold | 1.26 mV (128 conversions), 0.67 mV | 1.20 mV | 0.96 mV | 2 mV (project) | adc_typical, adc_corners |
+| Largest code error after a gain and offset fit, 8 conversions | 0.64 LSB | 0.71 LSB | 0.71 LSB | 2 LSB | adc_corners |
+| Largest distance of a wrong decision from the fitted threshold | 1.26 mV (128 conversions, before the kick compensation), 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_typical, adc_corners |
 
 `adc_typical` builds its 128-conversion record from eight segments that run side by side. Each segment starts
 from reset eight conversions before its 16 kept ones, with the tone's phase continued, because the loop forgets
@@ -63,8 +63,9 @@ what the converter resolves: the shaped quantization noise of a 62.5 kHz band ne
 model will give. Before the input switch was mended the same bench gave 65.7 dB (a `signoff sim` run), with the third harmonic at
 -65.7 dBc and 0.232 LSB of error on the linearity bench.
 
-The network and comparator rows are from `signoff sim` runs of the comparator with its kick compensation. The
-whole-circuit rows (linearity, adc_typical, adc_corners) and the other block rows are from the `signoff run` of
+The network, comparator and `adc_corners` rows are from `signoff sim` runs of the comparator with its kick
+compensation, in which `adc_corners` put none of its 143 decisions at any corner on the wrong side of the
+fitted threshold. The `linearity` and `adc_typical` rows and the other block rows are from the `signoff run` of
 `make test` in a clean clone of the design before that change (`.ci/run`, 35.5 minutes of wall time and 307
 CPU-minutes on 8 cores, with one other ngspice run beside it). Rows that are not met, and the parts that are
 not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
