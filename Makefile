@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main continuous netlists rtl test pytest signoff clean
+.PHONY: all main continuous crossed netlists rtl test pytest signoff clean
 
 all: main
 
@@ -47,6 +47,16 @@ main: netlists rtl
 continuous: netlists rtl
 	ADC_SEGMENTS=1 signoff sim signoff/coast_shaper.toml adc_typical --corner tt --out build/signoff/continuous \
 	  | tee build/continuous.log
+
+# Run each block's shortest bench at the crossed corners, three runs at a time, outside CI
+# A row missed at a crossing is marked in the table and does not stop the target, but a run without figures does.
+CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' corners/crossed.toml | paste -sd, -)
+CROSSED_BENCHES := adc_corners bootstrap_startup comparator_delay comparator_noise network_gain weights
+
+crossed: netlists rtl
+	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
+	  --samples 0 -j 3 --out build/crossed | tee build/crossed.log
+	$(PYTHON) scripts/crossed_table.py build/crossed doc/crossed_corners.rst
 
 pytest: netlists rtl
 	$(PYTHON) -m pytest -v

@@ -90,6 +90,7 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `make` | netlists the xschem cells, compiles the logic for d_cosim and converts a -1 dBFS tone on the whole circuit at tt, printing its SNDR and analog power |
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/`, prints each bench's wall and CPU time and `signoff/pending` |
 | `make continuous` | converts the typical tone as one continuous 136-conversion record at tt, about two CPU-hours, outside CI |
+| `make crossed` | runs each block's shortest bench at ten crossings of supply, temperature, MOS and passive corners, three runs at a time, outside CI, and writes the table in `doc/crossed_corners.rst` |
 
 `.ci/run` installs what the build uses and calls `make test`.
 
@@ -103,5 +104,6 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `benches/` | ngspice testbenches, one for each bench that signoff runs |
 | `coastshaper/`, `scripts/` | measurements and records of the whole-circuit runs, the segment and DC-level runners, the logic bench and the bench-time report |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `corners/` | the crossed corners, which only `make crossed` reads |
 | `tests/` | pytest, Icarus benches, and the test cases in `tests/cases/` |
-| `doc/` | design review, design failures and results |
+| `doc/` | design review, design failures, results and the crossed corners |
