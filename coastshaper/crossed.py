@@ -27,6 +27,7 @@ FIGURES = [
     ("bootstrap_startup", "leak_na", "Input switch hold leakage (nA)"),
     ("adc_corners", "error_max_lsb", "Largest code error after a gain and offset fit (LSB)"),
     ("adc_corners", "wrong_decision_max_mv", "Largest distance of a wrong decision (mV)"),
+    ("adc_corners", "ntf_zero", "NTF zero fitted on the whole circuit"),
 ]
 
 # Bounds of the architecture plan for figures that no row judges
@@ -36,6 +37,7 @@ PLAN_BOUNDS = {
 }
 
 PRINTED = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+TRACEBACK = re.compile(r"(?m)^Traceback")
 
 
 class CrossedError(RuntimeError):
@@ -122,30 +124,37 @@ def find_run(spec, bench, corner):
 
 
 def read_figures(run, names):
-    """The named figures that one run printed, each exactly once and finite."""
-    log = Path(run) / "run.log"
-    if not log.is_file():
-        raise CrossedError(f"{log} is missing")
-    text = log.read_text(errors="replace")
-    failure = FAILURE.search(text)
-    if failure:
-        raise CrossedError(f"{log} reports a failed simulation: {failure.group(0).strip()}")
+    """The named figures that one run and its post script printed, each exactly once and finite."""
+    run = Path(run)
+    if not (run / "run.log").is_file():
+        raise CrossedError(f"{run / 'run.log'} is missing")
+
+    # Gather the printed lines of the deck and of any post script
     printed = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line)
-        if match and match.group(1) in names:
-            printed.setdefault(match.group(1), []).append(match.group(2))
+    for log in (run / "run.log", run / "post.log"):
+        if not log.is_file():
+            continue
+        text = log.read_text(errors="replace")
+        failure = FAILURE.search(text) or TRACEBACK.search(text)
+        if failure:
+            raise CrossedError(f"{log} reports a failure: {failure.group(0).strip()}")
+        for line in text.splitlines():
+            match = PRINTED.match(line)
+            if match and match.group(1) in names:
+                printed.setdefault(match.group(1), []).append(match.group(2))
+
+    # Take each figure once
     figures = {}
     for name in names:
         values = printed.get(name, [])
         if len(values) != 1:
-            raise CrossedError(f"{log} prints {name} {len(values)} times, expected once")
+            raise CrossedError(f"{run} prints {name} {len(values)} times, expected once")
         try:
             value = float(values[0])
         except ValueError:
-            raise CrossedError(f"{log} prints {name} = {values[0]}, which is not a number") from None
+            raise CrossedError(f"{run} prints {name} = {values[0]}, which is not a number") from None
         if not math.isfinite(value):
-            raise CrossedError(f"{log} prints {name} = {values[0]}")
+            raise CrossedError(f"{run} prints {name} = {values[0]}")
         figures[name] = value
     return figures
 

@@ -78,7 +78,7 @@ GOOD = {
     "comparator_delay.t_decide_ns": 3.9, "comparator_noise.vn_uv": 253.0,
     "bootstrap_startup.vgs_first_ratio": 1.001, "bootstrap_startup.ron_max_ohm": 443.0,
     "bootstrap_startup.vpair_max_v": 1.235, "bootstrap_startup.leak_na": 0.07,
-    "adc_corners.error_max_lsb": 0.98, "adc_corners.wrong_decision_max_mv": 1.2,
+    "adc_corners.error_max_lsb": 0.98, "adc_corners.wrong_decision_max_mv": 1.2, "adc_corners.ntf_zero": 0.73,
 }
 
 
@@ -95,9 +95,11 @@ def write_runs(spec, corner, figures, netlist="schematic"):
         name = f"{corner}_temp_105" if bench == "comparator_noise" else corner
         folder = spec / bench / name
         folder.mkdir(parents=True)
-        lines = ["Circuit: * run", "r0                  =  3.999887e-02"]
-        lines += [f"{key.split('.')[1]} = {value}" for key, value in figures.items() if key.startswith(bench + ".")]
-        (folder / "run.log").write_text("\n".join(lines) + "\n")
+        lines = [f"{key.split('.')[1]} = {value}" for key, value in figures.items() if key.startswith(bench + ".")]
+        log = "post.log" if bench == "adc_corners" else "run.log"
+        (folder / "run.log").write_text("Circuit: * run\nr0                  =  3.999887e-02\n")
+        with (folder / log).open("a") as handle:
+            handle.write("\n".join(lines) + "\n")
     values = spec / "values.csv"
     if not values.exists():
         values.write_text("row,where,value,unit,netlist\n")
@@ -144,7 +146,7 @@ def test_the_project_configuration_bounds_every_judged_figure():
     assert crossed.bounds_of("adc_corners.wrong_decision_max_mv", rows)[1:] == (None, 2)
     unbounded = [f"{bench}.{name}" for bench, name, _ in crossed.FIGURES
                  if crossed.bounds_of(f"{bench}.{name}", rows) is None]
-    assert unbounded == ["bootstrap_startup.leak_na"]
+    assert unbounded == ["bootstrap_startup.leak_na", "adc_corners.ntf_zero"]
 
 
 def test_known_figures_reach_the_table(setup, tmp_path):
@@ -159,6 +161,7 @@ def test_known_figures_reach_the_table(setup, tmp_path):
     assert figures["hot"]["comparator_delay.t_decide_ns"] == 0.61
     assert figures["hot"]["bootstrap_startup.leak_na"] == 9.4
     assert figures["cold"]["comparator_noise.vn_uv"] == 253.0
+    assert figures["hot"]["adc_corners.error_max_lsb"] == 0.98
 
     rows = crossed.load_rows(config, tmp_path)
     text = crossed.render(crossings, figures, rows, crossed.read_netlists(spec / "values.csv"))
@@ -219,7 +222,7 @@ def test_a_missing_bench_fails(setup):
     ("t_decide_ns = 3.9\nt_decide_ns = 4.1", "prints t_decide_ns 2 times"),
     ("t_decide_ns = fast", "not a number"),
     ("t_decide_ns = nan", "prints t_decide_ns = nan"),
-    ("t_decide_ns = 3.9\nError: timestep too small", "failed simulation"),
+    ("t_decide_ns = 3.9\nError: timestep too small", "reports a failure"),
 ])
 def test_an_unreadable_figure_fails(setup, line, message):
     print(f"comparator_delay log holding {line!r}")
@@ -228,6 +231,17 @@ def test_an_unreadable_figure_fails(setup, line, message):
     write_runs(spec, "hot", GOOD)
     (spec / "comparator_delay" / "hot" / "run.log").write_text(f"Circuit: * run\n{line}\n")
     with pytest.raises(crossed.CrossedError, match=message):
+        crossed.collect(spec, crossed.load_crossings(config))
+
+
+def test_a_failed_post_script_fails(setup):
+    print("adc_corners post script that printed one figure and then raised")
+    config, spec = setup
+    write_runs(spec, "cold", GOOD)
+    write_runs(spec, "hot", GOOD)
+    post = spec / "adc_corners" / "hot" / "post.log"
+    post.write_text(post.read_text() + "Traceback (most recent call last):\nValueError: no strobes\n")
+    with pytest.raises(crossed.CrossedError, match="Traceback"):
         crossed.collect(spec, crossed.load_crossings(config))
 
 
