@@ -29,7 +29,8 @@ Stacking loss moves the NTF zero to 0.73
    0.82 window of the plan. Stacking charges the bypass capacitor, the comparator gate and the gate wire from
    the pieces, and that charge is lost when the stack opens. Restoring 0.78 by unit count needs pieces of about
    48 units, 5.3 times the CDAC instead of the 4 times that the specification sets, so the pieces stay at
-   36 units and the case stays open on the pending list.
+   36 units and the case stays open on the pending list. The crossed corners give 0.725 to 0.742
+   (``make crossed``, schematic).
 
 SAR control and its d_cosim boundary
 ------------------------------------
@@ -181,6 +182,14 @@ Clock edges above the rail
    27 mV for 30 to 60 ps per edge remains, so the worst terminal pair is 1.347 V at fast_hot against 1.32 V.
    TRACK itself, from the kit's buf_4 through the 50 fF route, reaches 1.338 V, so the cell alone cannot bring
    this pair under 1.32 V at that corner (open).
+
+Clock overshoot at every 1.32 V corner
+   ``make crossed`` shows the largest voltage between two terminals above 1.32 V at every crossed corner with a
+   1.32 V supply: 1.361 V at ss and -40 C, 1.352 V at ff and -40 C, and 1.351 V at ff and 105 C with the slow
+   passives (schematic). A scratch rerun of the ss, 1.32 V, -40 C deck that printed every terminal pair put the
+   worst on ``track_p`` against VSS (1.361 V), with TRACK itself at 1.355 V from the kit's buf_4 through the
+   50 fF route. The cause is the clock-edge overshoot of the entry above, which follows the supply and not the
+   MOS corner, and it is largest with slow devices in the cold. Open, with the fast_hot case.
 
 Hold leakage at fast_hot
    The switch leaks 9.4 nA at fast_hot against the plan's first figure of 1 nA. sg13_lv_nmos leaks about
