@@ -9,8 +9,4 @@ xdac DP10 DP9 DP8 DP7 DP6 DP5 DP4 DP3 DP2 DP1 DP0
 + DN10 DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0
 + TOPP TOPN VREF VDDA VSS cdac
 xnet TOPP TOPN INT STACK GRST EQ GATEP GATEN VDDA VSS integration_network
-
-* wire estimates: top-plate bus between the array and the network switches, 40 um of Metal2 a side
-cwtp TOPP VSS 6f
-cwtn TOPN VSS 6f
 .ends cap_core

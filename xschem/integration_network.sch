@@ -349,27 +349,3 @@ C {devices/lab_pin.sym} 1770 1570 2 0 {name=l259 sig_type=std_logic lab=TOPN}
 C {devices/lab_pin.sym} 1770 1630 2 0 {name=l260 sig_type=std_logic lab=TOPP}
 C {devices/lab_pin.sym} 1730 1600 0 0 {name=l261 sig_type=std_logic lab=EQ_OFF}
 C {devices/lab_pin.sym} 1770 1600 2 0 {name=l262 sig_type=std_logic lab=VDDA}
-C {devices/capa.sym} 1400 -300 0 0 {name=CWXP m=1 value=2f}
-C {devices/lab_pin.sym} 1400 -330 0 0 {name=l263 sig_type=std_logic lab=A1}
-C {devices/lab_pin.sym} 1400 -270 0 0 {name=l264 sig_type=std_logic lab=VSS}
-T {wire estimate: middle stack node, P side} 1430 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1500 -300 0 0 {name=CWXP2 m=1 value=2f}
-C {devices/lab_pin.sym} 1500 -330 0 0 {name=l265 sig_type=std_logic lab=B2}
-C {devices/lab_pin.sym} 1500 -270 0 0 {name=l266 sig_type=std_logic lab=VSS}
-T {wire estimate: middle stack node, P side} 1530 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1600 -300 0 0 {name=CWXN m=1 value=2f}
-C {devices/lab_pin.sym} 1600 -330 0 0 {name=l267 sig_type=std_logic lab=B3}
-C {devices/lab_pin.sym} 1600 -270 0 0 {name=l268 sig_type=std_logic lab=VSS}
-T {wire estimate: middle stack node, N side} 1630 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 -300 0 0 {name=CWXN2 m=1 value=2f}
-C {devices/lab_pin.sym} 1700 -330 0 0 {name=l269 sig_type=std_logic lab=A4}
-C {devices/lab_pin.sym} 1700 -270 0 0 {name=l270 sig_type=std_logic lab=VSS}
-T {wire estimate: middle stack node, N side} 1730 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 -300 0 0 {name=CWGP m=1 value=3f}
-C {devices/lab_pin.sym} 1800 -330 0 0 {name=l271 sig_type=std_logic lab=GATEP}
-C {devices/lab_pin.sym} 1800 -270 0 0 {name=l272 sig_type=std_logic lab=VSS}
-T {wire estimate: gate route to the comparator} 1830 -310 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1900 -300 0 0 {name=CWGN m=1 value=3f}
-C {devices/lab_pin.sym} 1900 -330 0 0 {name=l273 sig_type=std_logic lab=GATEN}
-C {devices/lab_pin.sym} 1900 -270 0 0 {name=l274 sig_type=std_logic lab=VSS}
-T {wire estimate: gate route to the comparator} 1930 -310 0 0 0.2 0.2 {}

@@ -1,0 +1,544 @@
+# Capacitor core layout
+
+file mkdir build/layout
+cd build/layout
+file delete {*}[glob -nocomplain *.mag *.gds *.ext]
+drc off
+units internal
+load cap_core -silent
+puts "drawing the capacitor array"
+
+# Array pitch and unit size
+set unit 4.755
+set pitch_x 6.6
+set pitch_y 7.0
+set track_pitch 0.55
+
+# Work in the internal grid of 5 nm to avoid rounding slips
+proc snap {value} {
+    return [expr {round($value * 200.0)}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc square {layer x y size} {
+    set left [snap [expr {$x - $size / 2.0}]]
+    set bottom [snap [expr {$y - $size / 2.0}]]
+    set width [snap $size]
+    box values $left $bottom [expr {$left + $width}] [expr {$bottom + $width}]
+    paint $layer
+}
+
+# Draw a via with each metal extended along its own run (h or v)
+proc via {cut lower lower_run upper upper_run x y} {
+    foreach {layer run} [list $lower $lower_run $upper $upper_run] {
+        set half_x [expr {$run eq "h" ? 0.15 : 0.11}]
+        set half_y [expr {$run eq "h" ? 0.11 : 0.15}]
+        rect $layer [expr {$x - $half_x}] [expr {$y - $half_y}] [expr {$x + $half_x}] [expr {$y + $half_y}]
+    }
+    square $cut $x $y 0.2
+}
+
+proc column_x {column} {
+    return [expr {$column * $::pitch_x}]
+}
+
+proc row_y {row} {
+    return [expr {$row * $::pitch_y}]
+}
+
+# Rows of the inner array, bottom to top, named by their top-plate net
+set row_top {TOPP A1 TOPN B2 TOPP B3 TOPN A4 A4 TOPN B3 TOPP B2 TOPN A1 TOPP}
+set piece_bottom {A1 B1 B2 A2 B3 A3 A4 B4}
+set columns 20
+set rows 16
+
+proc place {row column kind size bottom} {
+    set ::cell($row,$column) [list $kind $size $bottom]
+}
+
+# Dummy ring and row-end dummies
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set column -1} {$column <= $columns} {incr column} {
+        if {$row < 0 || $row >= $rows || $column < 0 || $column >= $columns} {
+            place $row $column dummy $unit VSS
+        }
+    }
+}
+
+# Integration pieces, 18 units a row, two rows a piece placed symmetrically about the centre
+for {set row 0} {$row < $rows} {incr row} {
+    set top [lindex $row_top $row]
+    if {[dict exists $piece_bottom $top]} {
+        place $row 0 dummy $unit VSS
+        place $row [expr {$columns - 1}] dummy $unit VSS
+        for {set column 1} {$column < $columns - 1} {incr column} {
+            place $row $column unit $unit [dict get $piece_bottom $top]
+        }
+    }
+}
+
+# CDAC halves of one side in four rows, every unit pair mirrored through the array centre
+proc place_side {side outer inner} {
+    set last [expr {$::columns - 1}]
+    set outer_mirror [expr {$::rows - 1 - $outer}]
+    set inner_mirror [expr {$::rows - 1 - $inner}]
+    set rail [expr {$side eq "P" ? "GATEP" : "GATEN"}]
+    set lower [string tolower $side]
+
+    # Fill the ends of the outer rows with dummies and C_B
+    place $outer 0 dummy $::unit VSS
+    place $outer $last dummy $::unit VSS
+    place $outer_mirror $last dummy $::unit VSS
+    place $outer_mirror 0 unit $::unit $rail
+
+    # Put weight 16 and the single cmims of weights 8 to 1 and the terminations at the centre
+    set singles {
+        9 {unit 4.755 A5 unit 4.755 B5}
+        10 {small 3.345 A4 small 3.345 B4}
+        8 {small 2.35 A3 small 2.35 B3}
+        11 {small 1.65 A2 small 1.65 B2}
+        7 {small 1.15 A1 small 1.15 B1}
+        12 {small 1.15 A0 small 1.15 T0}
+    }
+    dict for {column pair} $singles {
+        lassign $pair kind_a size_a half_a kind_b size_b half_b
+        place $inner $column $kind_a $size_a [bottom_net $side $half_a]
+        place $inner_mirror [expr {$last - $column}] $kind_b $size_b [bottom_net $side $half_b]
+    }
+
+    # List the unit pairs by distance from the centre
+    set pairs {}
+    for {set column 1} {$column < $last} {incr column} {
+        lappend pairs [list $outer $column $outer_mirror [expr {$last - $column}]]
+    }
+    for {set column 0} {$column <= $last} {incr column} {
+        if {$column < 7 || $column > 12} {
+            lappend pairs [list $inner $column $inner_mirror [expr {$last - $column}]]
+        }
+    }
+    set ranked {}
+    foreach pair $pairs {
+        lassign $pair row column
+        set dx [expr {($column - 9.5) * $::pitch_x}]
+        set dy [expr {($row - 7.5) * $::pitch_y}]
+        lappend ranked [list [expr {hypot($dx, $dy)}] $pair]
+    }
+    set ranked [lsort -real -index 0 $ranked]
+
+    # Deal the pairs to the halves in proportion to their size, so every weight spans the array
+    set share {A10 8 B10 8 A9 4 B9 4 A8 2 B8 2 A7 1 B7 1 A6 1 B6 1}
+    set dealt [dict map {half count} $share {expr 0}]
+    set index 0
+    foreach entry $ranked {
+        incr index
+        set best ""
+        set best_lag -1e9
+        dict for {half count} $share {
+            set lag [expr {$index * $count / 32.0 - [dict get $dealt $half]}]
+            if {[dict get $dealt $half] < $count && $lag > $best_lag + 1e-9} {
+                set best $half
+                set best_lag $lag
+            }
+        }
+        dict incr dealt $best
+        lassign [lindex $entry 1] row_a column_a row_b column_b
+        place $row_a $column_a unit $::unit [bottom_net $side $best]
+        place $row_b $column_b unit $::unit [bottom_net $side $best]
+    }
+}
+
+proc bottom_net {side half} {
+    if {$half eq "T0"} {
+        return VSS
+    }
+    return "B${side}[string index $half 0][string range $half 1 end]"
+}
+
+place_side P 0 4
+place_side N 2 6
+
+# Give each CDAC cell of a column its own Metal4 track
+set column_tracks {}
+for {set column 0} {$column < $columns} {incr column} {
+    set track 0
+    for {set row 0} {$row < $rows} {incr row} {
+        lassign $cell($row,$column) kind size bottom
+        if {$kind ne "dummy" && ![dict exists $piece_bottom [lindex $row_top $row]]} {
+            set track_of($row,$column) [expr {[column_x $column] - 0.3 + $track * $track_pitch}]
+            incr track
+        }
+    }
+}
+
+# Draw every capacitor: Metal5 plate with a via tab, MIM and its contact
+proc draw_capacitor {row column} {
+    lassign $::cell($row,$column) kind size bottom
+    set x [column_x $column]
+    set y [row_y $row]
+    set center_x [expr {$x + $::unit / 2.0}]
+    set center_y [expr {$y + $::unit / 2.0}]
+    set half [expr {$size / 2.0}]
+    if {$kind eq "small"} {
+        set track_x $::track_of($row,$column)
+        set plate_left [expr {$center_x - $half - 0.61}]
+        set plate_right [expr {$center_x + $half + 0.61}]
+        rect m5 $plate_left [expr {$y - 1.1}] $plate_right [expr {$center_y + $half + 0.61}]
+        rect m5 [expr {min($track_x - 0.15, $plate_left)}] [expr {$y - 1.1}] \
+            [expr {max($track_x + 0.15, $plate_right)}] [expr {$y - 0.8}]
+        set contact [expr {max(1.14, $size - 1.2)}]
+    } else {
+        rect m5 [expr {$x - 0.6}] [expr {$y - 1.1}] [expr {$x + $::unit + 0.6}] [expr {$y + $::unit + 0.6}]
+        set contact [expr {$::unit - 1.2}]
+    }
+    square mimcap $center_x $center_y $size
+    square mimcc $center_x $center_y $contact
+    if {$contact < 1.7} {
+        square m6 $center_x $center_y 1.7
+    }
+    set ::contact_size($row,$column) $contact
+}
+
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set column -1} {$column <= $columns} {incr column} {
+        draw_capacitor $row $column
+    }
+}
+
+# Join TopMetal1 between neighbours of one top net, and Metal5 between neighbours of one bottom net
+proc top_net {row column} {
+    lassign $::cell($row,$column) kind
+    if {$kind eq "dummy"} {
+        return VSS
+    }
+    return [lindex $::row_top $row]
+}
+
+proc join_sideways {row column} {
+    set next [expr {$column + 1}]
+    set x [column_x $column]
+    set y [row_y $row]
+    set center_y [expr {$y + $::unit / 2.0}]
+    set center_x [expr {$x + $::unit / 2.0}]
+    set right [expr {$center_x + $::contact_size($row,$column) / 2.0 - 0.1}]
+    set left [expr {$center_x + $::pitch_x - $::contact_size($row,$next) / 2.0 + 0.1}]
+    if {[top_net $row $column] eq [top_net $row $next]} {
+        rect m6 $right [expr {$center_y - 0.83}] $left [expr {$center_y + 0.83}]
+    }
+    lassign $::cell($row,$column) kind_a size_a bottom_a
+    lassign $::cell($row,$next) kind_b size_b bottom_b
+    if {$bottom_a eq $bottom_b && $kind_a ne "small" && $kind_b ne "small"
+            && ($bottom_a eq "VSS" || [dict exists $::piece_bottom [lindex $::row_top $row]])} {
+        rect m5 [expr {$x + $::unit + 0.5}] [expr {$y - 1.1}] [expr {$x + $::pitch_x - 0.5}] [expr {$y + $::unit + 0.6}]
+    }
+}
+
+proc join_upwards {row column} {
+    set x [column_x $column]
+    set y [row_y $row]
+    set center_x [expr {$x + $::unit / 2.0}]
+    set center_y [expr {$y + $::unit / 2.0}]
+    rect m6 [expr {$center_x - 0.83}] [expr {$center_y + $::contact_size($row,$column) / 2.0 - 0.1}] \
+        [expr {$center_x + 0.83}] [expr {$center_y + $::pitch_y - $::contact_size([expr {$row + 1}],$column) / 2.0 + 0.1}]
+    rect m5 [expr {$x - 0.6}] [expr {$y + $::unit + 0.5}] [expr {$x + $::unit + 0.6}] [expr {$y + $::pitch_y - 1.0}]
+}
+
+for {set row -1} {$row <= $rows} {incr row} {
+    for {set column -1} {$column < $columns} {incr column} {
+        join_sideways $row $column
+    }
+}
+foreach column [list -1 $columns] {
+    for {set row -1} {$row < $rows} {incr row} {
+        join_upwards $row $column
+    }
+}
+
+# Drop the CDAC bottom plates on their column tracks
+foreach key [array names track_of] {
+    lassign [split $key ,] row column
+    set x $track_of($key)
+    set y [expr {[row_y $row] - 0.95}]
+    via via4 m4 v m5 v $x $y
+    lappend metal4_drops([lindex $cell($key) 2]) [list $x $y]
+}
+
+# Take each piece's bottom plates out to the left on Metal3
+set left_line {B1 -9.2 A2 -9.75 A3 -10.3 B4 -10.85}
+for {set row 0} {$row < $rows} {incr row} {
+    set top [lindex $row_top $row]
+    if {![dict exists $piece_bottom $top]} {
+        continue
+    }
+    set net [dict get $piece_bottom $top]
+    set x [expr {[column_x 1] + 4.9}]
+    set y [expr {[row_y $row] - 0.95}]
+    set line_x [dict get $left_line $net]
+    via via4 m4 h m5 h $x $y
+    rect m4 [expr {$x - 0.65}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via via3 m3 h m4 h [expr {$x - 0.5}] $y
+    rect m3 [expr {$line_x - 0.15}] [expr {$y - 0.15}] [expr {$x - 0.5}] [expr {$y + 0.15}]
+    via via3 m3 h m4 v $line_x $y
+    if {![info exists left_top($net)] || $y > $left_top($net)} {
+        set left_top($net) $y
+    }
+}
+foreach {net line_x} $left_line {
+    lappend metal4_drops($net) [list $line_x $left_top($net)]
+}
+
+# Tie the dummy ring to VSS at its lower left corner, top plates through TopVia1
+set corner_x [column_x -1]
+set corner_y [row_y -1]
+rect m5 [expr {$corner_x - 2.6}] [expr {$corner_y - 1.1}] [expr {$corner_x - 0.5}] [expr {$corner_y + $unit + 0.6}]
+rect m6 [expr {$corner_x - 2.6}] [expr {$corner_y + 0.6}] [expr {$corner_x + 1.0}] [expr {$corner_y + $unit - 0.6}]
+square m5 [expr {$corner_x - 1.6}] [expr {$corner_y + $unit / 2.0}] 0.9
+square via5 [expr {$corner_x - 1.6}] [expr {$corner_y + $unit / 2.0}] 0.62
+via via4 m4 v m5 v [expr {$corner_x - 1.6}] [expr {$corner_y - 0.8}]
+lappend metal4_drops(VSS) [list [expr {$corner_x - 1.6}] [expr {$corner_y - 0.8}]]
+
+# Top-plate buses on TopMetal2, one column each, joined to every row of their net
+set buses {A1 2 TOPP 4 TOPN 6 B2 8 B3 10 A4 12}
+dict for {net column} $buses {
+    set x [expr {[column_x $column] + $unit / 2.0}]
+    set highest -1e9
+    for {set row 0} {$row < $rows} {incr row} {
+        if {[lindex $row_top $row] eq $net} {
+            set y [expr {[row_y $row] + $unit / 2.0}]
+            square via6 $x $y 1.9
+            set highest [expr {max($highest, $y)}]
+        }
+    }
+    set bus_top($net) $highest
+}
+
+# Device rows: each entry is a PMOS and an NMOS sharing one slot, as w drain gate source
+set switch_pairs {
+    {1 INTB INT VDDA 0.5 INTB INT VSS}
+    {2 INT_ON INTB VDDA 1 INT_ON INTB VSS}
+    {0.6 INT_OFF INT_ON VDDA 0.3 INT_OFF INT_ON VSS}
+    {1 STACKB STACK VDDA 0.5 STACKB STACK VSS}
+    {2 STACK_ON STACKB VDDA 1 STACK_ON STACKB VSS}
+    {0.6 STACK_OFF STACK_ON VDDA 0.3 STACK_OFF STACK_ON VSS}
+    {1 EQB EQ VDDA 0.5 EQB EQ VSS}
+    {2 EQ_ON EQB VDDA 1 EQ_ON EQB VSS}
+    {0.6 EQ_OFF EQ_ON VDDA 0.3 EQ_OFF EQ_ON VSS}
+    {1 GRSTB GRST VDDA 0.5 GRSTB GRST VSS}
+    {1 GRX INT_ON VDDA 0.5 GRST_ON INT_ON VSS}
+    {1 GRST_ON GRSTB GRX 0.5 GRST_ON GRSTB VSS}
+    {1 GRST_OFF GRST_ON VDDA 0.5 GRST_OFF GRST_ON VSS}
+    {2 A1 INT_OFF TOPP 1 A1 INT_ON TOPP}
+    {2 B1 INT_OFF TOPN 1 B1 INT_ON TOPN}
+    {2 A2 INT_OFF TOPP 1 A2 INT_ON TOPP}
+    {2 B2 INT_OFF TOPN 1 B2 INT_ON TOPN}
+    {2 A3 INT_OFF TOPP 1 A3 INT_ON TOPP}
+    {2 B3 INT_OFF TOPN 1 B3 INT_ON TOPN}
+    {2 A4 INT_OFF TOPP 1 A4 INT_ON TOPP}
+    {2 B4 INT_OFF TOPN 1 B4 INT_ON TOPN}
+    {2 TOPP STACK_OFF B1 1 TOPP STACK_ON B1}
+    {2 A1 STACK_OFF B2 1 A1 STACK_ON B2}
+    {2 A2 STACK_OFF GATEP 1 A2 STACK_ON GATEP}
+    {2 TOPN STACK_OFF A3 1 TOPN STACK_ON A3}
+    {2 B3 STACK_OFF A4 1 B3 STACK_ON A4}
+    {2 B4 STACK_OFF GATEN 1 B4 STACK_ON GATEN}
+    {1 GATEP GRST_OFF TOPP 0.5 GATEP GRST_ON TOPP}
+    {1 GATEN GRST_OFF TOPN 0.5 GATEN GRST_ON TOPN}
+    {2 TOPP EQ_OFF TOPN 1 TOPP EQ_ON TOPN}
+}
+set inverter_pairs {}
+for {set bit 10} {$bit >= 1} {incr bit -1} {
+    lappend inverter_pairs [list 0.6 DPB$bit DP$bit VDDA 0.3 DPB$bit DP$bit VSS]
+    lappend inverter_pairs [list 0.6 DNB$bit DN$bit VDDA 0.3 DNB$bit DN$bit VSS]
+}
+set driver_width {10 4 9 2 8 1 7 0.6 6 0.6 5 0.6 4 0.3 3 0.3 2 0.3 1 0.3 0 0.3}
+set driver_pairs {}
+dict for {bit width} $driver_width {
+    set half [expr {$width / 2.0}]
+    set inputs [list BPA$bit DP$bit BNA$bit DN$bit]
+    if {$bit > 0} {
+        lappend inputs BPB$bit DNB$bit BNB$bit DPB$bit
+    }
+    foreach {plate input} $inputs {
+        lappend driver_pairs [list $width $plate $input VREF $half $plate $input VSS]
+    }
+}
+
+# Generate each device size once, and note where its terminals are
+proc device_cell {kind width contact} {
+    set width [format %g $width]
+    set name "${kind}_[string map {. p} $width]_$contact"
+    if {[info exists ::pins($name)]} {
+        return $name
+    }
+    load $name -silent
+    set top [expr {$contact eq "top"}]
+    set parameters [dict merge [sg13g2::sg13_lv_${kind}_defaults] [list w $width l 0.13 nf 1 guard 0 \
+        topc $top botc [expr {!$top}] full_metal 0 viasrc 0 viadrn 0 viagate 0 doports 1]]
+    sg13g2::sg13_lv_${kind}_draw $parameters
+    set pins {}
+    foreach pin {D S G} {
+        findlabel $pin
+        lassign [box values] x1 y1 x2 y2
+        dict set pins $pin [list [expr {round(($x1 + $x2) / 2.0) / 200.0}] [expr {round(($y1 + $y2) / 2.0) / 200.0}]]
+    }
+    set ::pins($name) $pins
+    lappend ::device_cells $name
+    load cap_core
+    return $name
+}
+
+# Place a device and bring its terminals to Metal2, gate away from the channel side
+proc place_device {kind width contact x y drain gate source} {
+    set name [device_cell $kind $width $contact]
+    box values 0 0 0 0
+    getcell $name child 0 0 parent [snap $x] [snap $y]
+    set away [expr {$contact eq "top" ? 1 : -1}]
+    foreach {pin net side} [list D $drain -1 S $source 1] {
+        lassign [dict get $::pins($name) $pin] pin_x pin_y
+        set via_x [expr {$x + $side * 0.75}]
+        set via_y [expr {$y + $pin_y}]
+        rect m1 [expr {min($via_x, $x + $pin_x)}] [expr {$via_y - 0.1}] [expr {max($via_x, $x + $pin_x)}] [expr {$via_y + 0.1}]
+        via via1 m1 h m2 v $via_x $via_y
+        lappend ::risers($net) [list $via_x $via_y]
+    }
+    lassign [dict get $::pins($name) G] pin_x pin_y
+    set gate_x [expr {$x + $pin_x}]
+    set gate_y [expr {$y + $pin_y}]
+    set via_y [expr {$gate_y + $away * 0.5}]
+    rect m1 [expr {$gate_x - 0.09}] [expr {min($gate_y, $via_y)}] [expr {$gate_x + 0.09}] [expr {max($gate_y, $via_y)}]
+    via via1 m1 v m2 v $gate_x $via_y
+    lappend ::risers($gate) [list $gate_x $via_y]
+}
+
+# Channel tracks, top to bottom: PMOS-only nets first and VSS last, so no two risers of one slot cross
+set tracks {VREF VDDA GRX INT_OFF STACK_OFF EQ_OFF GRST_OFF {}
+    TOPP TOPN GATEP GATEN A1 B1 A2 B2 A3 B3 A4 B4 {}
+    INT STACK GRST EQ INTB STACKB EQB GRSTB INT_ON STACK_ON EQ_ON GRST_ON}
+foreach prefix {BPA BPB BNA BNB DPB DNB DP DN} {
+    for {set bit 10} {$bit >= 0} {incr bit -1} {
+        if {$bit > 0 || $prefix in {BPA BNA DP DN}} {
+            lappend tracks $prefix$bit
+        }
+    }
+}
+lappend tracks VSS
+
+set row_pmos -12.6
+set channel_top [expr {$row_pmos - 3.4}]
+set index 0
+foreach net $tracks {
+    if {$net ne ""} {
+        set track_y($net) [expr {$channel_top - $index * $track_pitch}]
+    }
+    incr index
+}
+set channel_bottom [expr {$channel_top - ($index - 1) * $track_pitch}]
+set row_nmos [expr {$channel_bottom - 3.0}]
+
+# Place the devices: switches and buffers, then inverters on VDDA, then the VREF drivers
+puts "placing the switches and drivers"
+set slot_pitch 2.0
+set first_x -6.0
+set slot 0
+set groups {}
+foreach {supply pairs} [list VDDA [concat $switch_pairs $inverter_pairs] VREF $driver_pairs] {
+    set group_first [expr {$first_x + $slot * $slot_pitch}]
+    foreach pair $pairs {
+        lassign $pair pmos_width pmos_drain pmos_gate pmos_source nmos_width nmos_drain nmos_gate nmos_source
+        set x [expr {$first_x + $slot * $slot_pitch}]
+        place_device pmos $pmos_width bottom $x $row_pmos $pmos_drain $pmos_gate $pmos_source
+        place_device nmos $nmos_width top $x $row_nmos $nmos_drain $nmos_gate $nmos_source
+        incr slot
+    }
+    lappend groups [list $supply $group_first [expr {$first_x + ($slot - 1) * $slot_pitch}]]
+    incr slot 3
+}
+
+# Wells with their tap strips: one n-well per PMOS supply, one substrate strip under the NMOS row
+foreach group $groups {
+    lassign $group supply left right
+    rect nwell [expr {$left - 2.0}] [expr {$row_pmos - 2.7}] [expr {$right + 1.2}] [expr {$row_pmos + 3.5}]
+    rect nsd [expr {$left - 1.6}] [expr {$row_pmos + 2.8}] [expr {$right + 0.9}] [expr {$row_pmos + 3.1}]
+    rect m1 [expr {$left - 1.6}] [expr {$row_pmos + 2.82}] [expr {$right + 0.9}] [expr {$row_pmos + 3.08}]
+    rect nsc [expr {$left - 1.53}] [expr {$row_pmos + 2.87}] [expr {$right + 0.83}] [expr {$row_pmos + 3.03}]
+    via via1 m1 h m2 v [expr {$left - 1.25}] [expr {$row_pmos + 2.95}]
+    lappend risers($supply) [list [expr {$left - 1.25}] [expr {$row_pmos + 2.95}]]
+}
+set last_x [lindex [lindex $groups end] 2]
+rect psd [expr {$first_x - 1.6}] [expr {$row_nmos - 1.95}] [expr {$last_x + 1.0}] [expr {$row_nmos - 1.65}]
+rect m1 [expr {$first_x - 1.6}] [expr {$row_nmos - 1.93}] [expr {$last_x + 1.0}] [expr {$row_nmos - 1.67}]
+rect psc [expr {$first_x - 1.53}] [expr {$row_nmos - 1.88}] [expr {$last_x + 0.93}] [expr {$row_nmos - 1.72}]
+via via1 m1 h m2 v [expr {$first_x - 1.25}] [expr {$row_nmos - 1.8}]
+lappend risers(VSS) [list [expr {$first_x - 1.25}] [expr {$row_nmos - 1.8}]]
+
+# Bring each top-plate bus down to its track, stepping aside from the column tracks
+dict for {net column} $buses {
+    set x [expr {[column_x $column] + $unit / 2.0}]
+    set y $track_y($net)
+    set side [expr {[column_x $column] + 5.0}]
+    rect m7 [expr {$x - 1.0}] [expr {$y - 0.95}] [expr {$x + 1.0}] [expr {$bus_top($net) + 0.95}]
+    square via6 $x $y 1.9
+    rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$side + 0.95}] [expr {$y + 0.95}]
+    rect m5 [expr {$side - 0.65}] [expr {$y - 0.45}] [expr {$side + 0.45}] [expr {$y + 0.45}]
+    square via5 $side $y 0.62
+    via via4 m4 h m5 h [expr {$side - 0.5}] $y
+    rect m4 [expr {$side - 0.65}] [expr {$y - 0.15}] [expr {$side + 0.65}] [expr {$y + 0.15}]
+    via via3 m3 h m4 h [expr {$side + 0.5}] $y
+    lappend track_points($net) [expr {$side + 0.5}]
+}
+
+# Draw the channel: a Metal3 track per net, Metal2 risers from the devices, Metal4 drops from the array
+puts "wiring the channel"
+foreach net $tracks {
+    if {$net eq ""} {
+        continue
+    }
+    set y $track_y($net)
+    set points {}
+    if {[info exists track_points($net)]} {
+        set points $track_points($net)
+    }
+    if {[info exists risers($net)]} {
+        foreach point $risers($net) {
+            lassign $point x start
+            rect m2 [expr {$x - 0.105}] [expr {min($start, $y)}] [expr {$x + 0.105}] [expr {max($start, $y)}]
+            via via2 m2 v m3 h $x $y
+            lappend points $x
+        }
+    }
+    if {[info exists metal4_drops($net)]} {
+        foreach point $metal4_drops($net) {
+            lassign $point x start
+            rect m4 [expr {$x - 0.1}] [expr {min($start, $y)}] [expr {$x + 0.1}] [expr {max($start, $y)}]
+            via via3 m3 h m4 v $x $y
+            lappend points $x
+        }
+    }
+    set points [lsort -real $points]
+    set left [lindex $points 0]
+    set right [expr {max([lindex $points end], $left + 0.7)}]
+    rect m3 [expr {$left - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
+    set track_left($net) $left
+}
+
+# Label every port on its track
+set ports {TOPP TOPN GATEP GATEN INT STACK GRST EQ VREF VDDA VSS}
+for {set bit 10} {$bit >= 0} {incr bit -1} {
+    lappend ports DP$bit DN$bit
+}
+foreach net $ports {
+    square m3 $track_left($net) $track_y($net) 0.2
+    label $net c m3
+    port make
+}
+
+# Write the cell, its devices and the GDS
+select top cell
+puts "cap_core spans [lmap value [box values] {expr {$value / 200.0}}] um"
+writeall force
+gds write cap_core
+puts "wrote build/layout/cap_core.mag and cap_core.gds"
+quit -noprompt
