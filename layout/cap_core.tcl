@@ -46,21 +46,27 @@ proc column_x {column} {
     return [expr {$column * $::pitch_x}]
 }
 
+# Rows above the CDAC are spread by 1 um to weaken the coupling between the pieces' bottom plates
 proc row_y {row} {
-    return [expr {$row * $::pitch_y}]
+    return [expr {$row * $::pitch_y + max(0, $row - $::dac_rows + 1) * 1.0}]
 }
 
-# Rows of the inner array, bottom to top, named by their top-plate net
-set row_top {TOPP A1 TOPN B2 TOPP B3 TOPN A4 A4 TOPN B3 TOPP B2 TOPN A1 TOPP}
+# Rows bottom to top, named by their top-plate net: the CDAC in rows 0 to 7, the pieces above
+set row_top {TOPP TOPP TOPN TOPN TOPN TOPN TOPP TOPP A1 B2 B3 A4 A4 B3 B2 A1}
 set piece_bottom {A1 B1 B2 A2 B3 A3 A4 B4}
 set columns 20
 set rows 16
+set dac_rows 8
 
 proc place {row column kind size bottom} {
     set ::cell($row,$column) [list $kind $size $bottom]
 }
 
-# Dummy ring and row-end dummies
+proc is_piece_row {row} {
+    return [dict exists $::piece_bottom [lindex $::row_top $row]]
+}
+
+# Dummy ring
 for {set row -1} {$row <= $rows} {incr row} {
     for {set column -1} {$column <= $columns} {incr column} {
         if {$row < 0 || $row >= $rows || $column < 0 || $column >= $columns} {
@@ -69,31 +75,34 @@ for {set row -1} {$row <= $rows} {incr row} {
     }
 }
 
-# Integration pieces, 18 units a row, two rows a piece placed symmetrically about the centre
-for {set row 0} {$row < $rows} {incr row} {
-    set top [lindex $row_top $row]
-    if {[dict exists $piece_bottom $top]} {
-        place $row 0 dummy $unit VSS
-        place $row [expr {$columns - 1}] dummy $unit VSS
-        for {set column 1} {$column < $columns - 1} {incr column} {
-            place $row $column unit $unit [dict get $piece_bottom $top]
-        }
+# Pieces: 18 units a row, each piece in two rows mirrored about the centre of the piece rows
+for {set row $dac_rows} {$row < $rows} {incr row} {
+    set bottom [dict get $piece_bottom [lindex $row_top $row]]
+    place $row 0 dummy $unit VSS
+    place $row [expr {$columns - 1}] dummy $unit VSS
+    for {set column 1} {$column < $columns - 1} {incr column} {
+        place $row $column unit $unit $bottom
     }
 }
 
-# CDAC halves of one side in four rows, every unit pair mirrored through the array centre
+proc bottom_net {side half} {
+    if {$half eq "T0"} {
+        return VSS
+    }
+    return "B${side}$half"
+}
+
+# CDAC halves of one side in four rows, every unit pair mirrored through the centre of the CDAC rows
 proc place_side {side outer inner} {
     set last [expr {$::columns - 1}]
-    set outer_mirror [expr {$::rows - 1 - $outer}]
-    set inner_mirror [expr {$::rows - 1 - $inner}]
-    set rail [expr {$side eq "P" ? "GATEP" : "GATEN"}]
-    set lower [string tolower $side]
+    set outer_mirror [expr {$::dac_rows - 1 - $outer}]
+    set inner_mirror [expr {$::dac_rows - 1 - $inner}]
 
-    # Fill the ends of the outer rows with dummies and C_B
+    # End the outer rows with dummies and C_B
     place $outer 0 dummy $::unit VSS
     place $outer $last dummy $::unit VSS
-    place $outer_mirror $last dummy $::unit VSS
-    place $outer_mirror 0 unit $::unit $rail
+    place $outer_mirror 0 dummy $::unit VSS
+    place $outer_mirror $last bypass $::unit GATE$side
 
     # Put weight 16 and the single cmims of weights 8 to 1 and the terminations at the centre
     set singles {
@@ -123,8 +132,8 @@ proc place_side {side outer inner} {
     set ranked {}
     foreach pair $pairs {
         lassign $pair row column
-        set dx [expr {($column - 9.5) * $::pitch_x}]
-        set dy [expr {($row - 7.5) * $::pitch_y}]
+        set dx [expr {($column - ($::columns - 1) / 2.0) * $::pitch_x}]
+        set dy [expr {($row - ($::dac_rows - 1) / 2.0) * $::pitch_y}]
         lappend ranked [list [expr {hypot($dx, $dy)}] $pair]
     }
     set ranked [lsort -real -index 0 $ranked]
@@ -151,23 +160,18 @@ proc place_side {side outer inner} {
     }
 }
 
-proc bottom_net {side half} {
-    if {$half eq "T0"} {
-        return VSS
-    }
-    return "B${side}[string index $half 0][string range $half 1 end]"
-}
+place_side P 0 1
+place_side N 2 3
 
-place_side P 0 4
-place_side N 2 6
-
-# Give each CDAC cell of a column its own Metal4 track
-set column_tracks {}
+# Give each CDAC cell of a column its own Metal4 track, run down under the cells below it
 for {set column 0} {$column < $columns} {incr column} {
     set track 0
-    for {set row 0} {$row < $rows} {incr row} {
-        lassign $cell($row,$column) kind size bottom
-        if {$kind ne "dummy" && ![dict exists $piece_bottom [lindex $row_top $row]]} {
+    for {set row 0} {$row < $dac_rows} {incr row} {
+        lassign $cell($row,$column) kind
+        if {$kind eq "bypass"} {
+            break
+        }
+        if {$kind in {unit small}} {
             set track_of($row,$column) [expr {[column_x $column] - 0.3 + $track * $track_pitch}]
             incr track
         }
@@ -190,6 +194,9 @@ proc draw_capacitor {row column} {
         rect m5 [expr {min($track_x - 0.15, $plate_left)}] [expr {$y - 1.1}] \
             [expr {max($track_x + 0.15, $plate_right)}] [expr {$y - 0.8}]
         set contact [expr {max(1.14, $size - 1.2)}]
+    } elseif {$kind eq "unit" && [is_piece_row $row] && $column != $::columns - 2} {
+        rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $::unit + 0.6}] [expr {$y + $::unit + 0.6}]
+        set contact [expr {$::unit - 1.2}]
     } else {
         rect m5 [expr {$x - 0.6}] [expr {$y - 1.1}] [expr {$x + $::unit + 0.6}] [expr {$y + $::unit + 0.6}]
         set contact [expr {$::unit - 1.2}]
@@ -230,9 +237,10 @@ proc join_sideways {row column} {
     }
     lassign $::cell($row,$column) kind_a size_a bottom_a
     lassign $::cell($row,$next) kind_b size_b bottom_b
-    if {$bottom_a eq $bottom_b && $kind_a ne "small" && $kind_b ne "small"
-            && ($bottom_a eq "VSS" || [dict exists $::piece_bottom [lindex $::row_top $row]])} {
+    if {$kind_a eq "dummy" && $kind_b eq "dummy"} {
         rect m5 [expr {$x + $::unit + 0.5}] [expr {$y - 1.1}] [expr {$x + $::pitch_x - 0.5}] [expr {$y + $::unit + 0.6}]
+    } elseif {$row >= 0 && $row < $::rows && [is_piece_row $row] && $bottom_a eq $bottom_b} {
+        rect m5 [expr {$x + $::unit + 0.5}] [expr {$y - 0.6}] [expr {$x + $::pitch_x - 0.5}] [expr {$y + $::unit + 0.6}]
     }
 }
 
@@ -242,8 +250,8 @@ proc join_upwards {row column} {
     set center_x [expr {$x + $::unit / 2.0}]
     set center_y [expr {$y + $::unit / 2.0}]
     rect m6 [expr {$center_x - 0.83}] [expr {$center_y + $::contact_size($row,$column) / 2.0 - 0.1}] \
-        [expr {$center_x + 0.83}] [expr {$center_y + $::pitch_y - $::contact_size([expr {$row + 1}],$column) / 2.0 + 0.1}]
-    rect m5 [expr {$x - 0.6}] [expr {$y + $::unit + 0.5}] [expr {$x + $::unit + 0.6}] [expr {$y + $::pitch_y - 1.0}]
+        [expr {$center_x + 0.83}] [expr {[row_y [expr {$row + 1}]] + $::unit / 2.0 - $::contact_size([expr {$row + 1}],$column) / 2.0 + 0.1}]
+    rect m5 [expr {$x - 0.6}] [expr {$y + $::unit + 0.5}] [expr {$x + $::unit + 0.6}] [expr {[row_y [expr {$row + 1}]] - 1.0}]
 }
 
 for {set row -1} {$row <= $rows} {incr row} {
@@ -266,28 +274,36 @@ foreach key [array names track_of] {
     lappend metal4_drops([lindex $cell($key) 2]) [list $x $y]
 }
 
-# Take each piece's bottom plates out to the left on Metal3
-set left_line {B1 -9.2 A2 -9.75 A3 -10.3 B4 -10.85}
+# Take the pieces and C_B out to the right on Metal3, clear of the CDAC tracks. The long Metal4 lines
+# down to the channel are 1 um apart, and the lines tied to the top plates while stacked are kept
+# 4 um from those tied to the gates, because a coupling between the two adds to C_B.
+set right_line {B1 139.0 A3 140.0 A2 144.0 GATEP 145.0 GATEN 146.0 B4 147.0}
+set right_x 136.0
 for {set row 0} {$row < $rows} {incr row} {
-    set top [lindex $row_top $row]
-    if {![dict exists $piece_bottom $top]} {
-        continue
-    }
-    set net [dict get $piece_bottom $top]
-    set x [expr {[column_x 1] + 4.9}]
-    set y [expr {[row_y $row] - 0.95}]
-    set line_x [dict get $left_line $net]
-    via via4 m4 h m5 h $x $y
-    rect m4 [expr {$x - 0.65}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    via via3 m3 h m4 h [expr {$x - 0.5}] $y
-    rect m3 [expr {$line_x - 0.15}] [expr {$y - 0.15}] [expr {$x - 0.5}] [expr {$y + 0.15}]
-    via via3 m3 h m4 v $line_x $y
-    if {![info exists left_top($net)] || $y > $left_top($net)} {
-        set left_top($net) $y
+    for {set column 0} {$column < $columns} {incr column} {
+        lassign $cell($row,$column) kind size net
+        set above_bypass [expr {$kind eq "unit" && $row < $dac_rows && ![info exists track_of($row,$column)]}]
+        if {$above_bypass} {
+            dict set right_line $net $right_x
+            set right_x [expr {$right_x + $track_pitch}]
+        }
+        if {$kind eq "bypass" || $above_bypass || ([is_piece_row $row] && $column == $columns - 2)} {
+            set x [expr {[column_x $column] + 4.9}]
+            set y [expr {[row_y $row] - 0.95}]
+            set line_x [dict get $right_line $net]
+            via via4 m4 h m5 h $x $y
+            rect m4 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.65}] [expr {$y + 0.11}]
+            via via3 m3 h m4 h [expr {$x + 0.5}] $y
+            rect m3 [expr {$x + 0.5}] [expr {$y - 0.11}] [expr {$line_x + 0.15}] [expr {$y + 0.11}]
+            via via3 m3 h m4 v $line_x $y
+            if {![info exists right_top($net)] || $y > $right_top($net)} {
+                set right_top($net) $y
+            }
+        }
     }
 }
-foreach {net line_x} $left_line {
-    lappend metal4_drops($net) [list $line_x $left_top($net)]
+foreach {net line_x} $right_line {
+    lappend metal4_drops($net) [list $line_x $right_top($net)]
 }
 
 # Tie the dummy ring to VSS at its lower left corner, top plates through TopVia1
@@ -301,7 +317,7 @@ via via4 m4 v m5 v [expr {$corner_x - 1.6}] [expr {$corner_y - 0.8}]
 lappend metal4_drops(VSS) [list [expr {$corner_x - 1.6}] [expr {$corner_y - 0.8}]]
 
 # Top-plate buses on TopMetal2, one column each, joined to every row of their net
-set buses {A1 2 TOPP 4 TOPN 6 B2 8 B3 10 A4 12}
+set buses {A1 8 B2 10 B3 12 A4 14 TOPP 16 TOPN 18}
 dict for {net column} $buses {
     set x [expr {[column_x $column] + $unit / 2.0}]
     set highest -1e9
@@ -315,7 +331,7 @@ dict for {net column} $buses {
     set bus_top($net) $highest
 }
 
-# Device rows: each entry is a PMOS and an NMOS sharing one slot, as w drain gate source
+# Device pairs, a PMOS and an NMOS sharing one slot, each as w drain gate source
 set switch_pairs {
     {1 INTB INT VDDA 0.5 INTB INT VSS}
     {2 INT_ON INTB VDDA 1 INT_ON INTB VSS}
@@ -366,6 +382,36 @@ dict for {bit width} $driver_width {
     }
 }
 
+# Channel tracks, top to bottom. The CDAC nets run left of the array edge and the network's nets right
+# of it, so both sets share the same heights. PMOS-only nets lie above NMOS-only nets, so the two
+# risers of one slot never overlap.
+set dac_tracks {VREF VDDA}
+foreach prefix {BPA BPB BNA BNB DPB DNB DP DN} {
+    for {set bit 10} {$bit >= 0} {incr bit -1} {
+        if {$bit > 0 || $prefix in {BPA BNA DP DN}} {
+            lappend dac_tracks $prefix$bit
+        }
+    }
+}
+lappend dac_tracks VSS
+set network_tracks {{} {} GRX INT_OFF STACK_OFF EQ_OFF GRST_OFF {} {}
+    TOPP {} B1 {} A3 {} TOPN {} {} A1 {} B2 {} B3 {} A4 {} {} A2 {} GATEP {} GATEN {} B4 {} {}
+    INT STACK GRST EQ INTB STACKB EQB GRSTB INT_ON STACK_ON EQ_ON GRST_ON}
+
+set row_pmos -12.6
+set channel_top [expr {$row_pmos - 3.4}]
+foreach tracks [list $dac_tracks $network_tracks] {
+    set index 0
+    foreach net $tracks {
+        if {$net ne ""} {
+            set track_y($net) [expr {$channel_top - $index * $track_pitch}]
+        }
+        incr index
+    }
+}
+set row_nmos [expr {$track_y(VSS) - 3.0}]
+set row_nmos_network [expr {$track_y(GRST_ON) - 3.0}]
+
 # Generate each device size once, and note where its terminals are
 proc device_cell {kind width contact} {
     set width [format %g $width]
@@ -385,13 +431,13 @@ proc device_cell {kind width contact} {
         dict set pins $pin [list [expr {round(($x1 + $x2) / 2.0) / 200.0}] [expr {round(($y1 + $y2) / 2.0) / 200.0}]]
     }
     set ::pins($name) $pins
-    lappend ::device_cells $name
     load cap_core
     return $name
 }
 
-# Place a device and bring its terminals to Metal2, gate away from the channel side
-proc place_device {kind width contact x y drain gate source} {
+# Place a device and bring its terminals to Metal2, gate away from the channel; NMOS sources on VSS
+# go straight down to the substrate tap strip in Metal1
+proc place_device {kind width contact x y drain gate source {tap_y 0}} {
     set name [device_cell $kind $width $contact]
     box values 0 0 0 0
     getcell $name child 0 0 parent [snap $x] [snap $y]
@@ -401,6 +447,10 @@ proc place_device {kind width contact x y drain gate source} {
         set via_x [expr {$x + $side * 0.75}]
         set via_y [expr {$y + $pin_y}]
         rect m1 [expr {min($via_x, $x + $pin_x)}] [expr {$via_y - 0.1}] [expr {max($via_x, $x + $pin_x)}] [expr {$via_y + 0.1}]
+        if {$kind eq "nmos" && $net eq "VSS"} {
+            rect m1 [expr {$via_x - 0.09}] $tap_y [expr {$via_x + 0.09}] [expr {$via_y + 0.1}]
+            continue
+        }
         via via1 m1 h m2 v $via_x $via_y
         lappend ::risers($net) [list $via_x $via_y]
     }
@@ -413,86 +463,65 @@ proc place_device {kind width contact x y drain gate source} {
     lappend ::risers($gate) [list $gate_x $via_y]
 }
 
-# Channel tracks, top to bottom: PMOS-only nets first and VSS last, so no two risers of one slot cross
-set tracks {VREF VDDA GRX INT_OFF STACK_OFF EQ_OFF GRST_OFF {}
-    TOPP TOPN GATEP GATEN A1 B1 A2 B2 A3 B3 A4 B4 {}
-    INT STACK GRST EQ INTB STACKB EQB GRSTB INT_ON STACK_ON EQ_ON GRST_ON}
-foreach prefix {BPA BPB BNA BNB DPB DNB DP DN} {
-    for {set bit 10} {$bit >= 0} {incr bit -1} {
-        if {$bit > 0 || $prefix in {BPA BNA DP DN}} {
-            lappend tracks $prefix$bit
-        }
-    }
-}
-lappend tracks VSS
-
-set row_pmos -12.6
-set channel_top [expr {$row_pmos - 3.4}]
-set index 0
-foreach net $tracks {
-    if {$net ne ""} {
-        set track_y($net) [expr {$channel_top - $index * $track_pitch}]
-    }
-    incr index
-}
-set channel_bottom [expr {$channel_top - ($index - 1) * $track_pitch}]
-set row_nmos [expr {$channel_bottom - 3.0}]
-
-# Place the devices: switches and buffers, then inverters on VDDA, then the VREF drivers
+# Place the devices: CDAC inverters and drivers left of the array edge, the network's switches right of it
 puts "placing the switches and drivers"
 set slot_pitch 2.0
-set first_x -6.0
-set slot 0
 set groups {}
-foreach {supply pairs} [list VDDA [concat $switch_pairs $inverter_pairs] VREF $driver_pairs] {
-    set group_first [expr {$first_x + $slot * $slot_pitch}]
+set device_groups [list VDDA -6.0 $row_nmos $inverter_pairs VREF 40.0 $row_nmos $driver_pairs \
+    VDDA 152.0 $row_nmos_network $switch_pairs]
+foreach {supply first_x nmos_y pairs} $device_groups {
+    set x $first_x
+    set tap_y [expr {$nmos_y - 1.8}]
     foreach pair $pairs {
         lassign $pair pmos_width pmos_drain pmos_gate pmos_source nmos_width nmos_drain nmos_gate nmos_source
-        set x [expr {$first_x + $slot * $slot_pitch}]
         place_device pmos $pmos_width bottom $x $row_pmos $pmos_drain $pmos_gate $pmos_source
-        place_device nmos $nmos_width top $x $row_nmos $nmos_drain $nmos_gate $nmos_source
-        incr slot
+        place_device nmos $nmos_width top $x $nmos_y $nmos_drain $nmos_gate $nmos_source $tap_y
+        set x [expr {$x + $slot_pitch}]
     }
-    lappend groups [list $supply $group_first [expr {$first_x + ($slot - 1) * $slot_pitch}]]
-    incr slot 3
+    lappend groups [list $supply $first_x [expr {$x - $slot_pitch}] $tap_y]
 }
 
-# Wells with their tap strips: one n-well per PMOS supply, one substrate strip under the NMOS row
+# Wells with their tap strips: one n-well per PMOS group, substrate strips under the NMOS
 foreach group $groups {
-    lassign $group supply left right
+    lassign $group supply left right tap_y
     rect nwell [expr {$left - 2.0}] [expr {$row_pmos - 2.7}] [expr {$right + 1.2}] [expr {$row_pmos + 3.5}]
     rect nsd [expr {$left - 1.6}] [expr {$row_pmos + 2.8}] [expr {$right + 0.9}] [expr {$row_pmos + 3.1}]
     rect m1 [expr {$left - 1.6}] [expr {$row_pmos + 2.82}] [expr {$right + 0.9}] [expr {$row_pmos + 3.08}]
     rect nsc [expr {$left - 1.53}] [expr {$row_pmos + 2.87}] [expr {$right + 0.83}] [expr {$row_pmos + 3.03}]
     via via1 m1 h m2 v [expr {$left - 1.25}] [expr {$row_pmos + 2.95}]
     lappend risers($supply) [list [expr {$left - 1.25}] [expr {$row_pmos + 2.95}]]
+    rect psd [expr {$left - 1.6}] [expr {$tap_y - 0.15}] [expr {$right + 1.0}] [expr {$tap_y + 0.15}]
+    rect m1 [expr {$left - 1.6}] [expr {$tap_y - 0.13}] [expr {$right + 1.0}] [expr {$tap_y + 0.13}]
+    rect psc [expr {$left - 1.53}] [expr {$tap_y - 0.08}] [expr {$right + 0.93}] [expr {$tap_y + 0.08}]
+    via via1 m1 h m2 v [expr {$left - 1.25}] $tap_y
+    lappend risers(VSS) [list [expr {$left - 1.25}] $tap_y]
 }
-set last_x [lindex [lindex $groups end] 2]
-rect psd [expr {$first_x - 1.6}] [expr {$row_nmos - 1.95}] [expr {$last_x + 1.0}] [expr {$row_nmos - 1.65}]
-rect m1 [expr {$first_x - 1.6}] [expr {$row_nmos - 1.93}] [expr {$last_x + 1.0}] [expr {$row_nmos - 1.67}]
-rect psc [expr {$first_x - 1.53}] [expr {$row_nmos - 1.88}] [expr {$last_x + 0.93}] [expr {$row_nmos - 1.72}]
-via via1 m1 h m2 v [expr {$first_x - 1.25}] [expr {$row_nmos - 1.8}]
-lappend risers(VSS) [list [expr {$first_x - 1.25}] [expr {$row_nmos - 1.8}]]
 
-# Bring each top-plate bus down to its track, stepping aside from the column tracks
+# Bring each top-plate bus to its track: down past the network's tracks, across, and back up beside the
+# switches. The later buses turn higher and rise further left, so no two buses cross.
+set step 0
 dict for {net column} $buses {
     set x [expr {[column_x $column] + $unit / 2.0}]
     set y $track_y($net)
-    set side [expr {[column_x $column] + 5.0}]
-    rect m7 [expr {$x - 1.0}] [expr {$y - 0.95}] [expr {$x + 1.0}] [expr {$bus_top($net) + 0.95}]
-    square via6 $x $y 1.9
-    rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$side + 0.95}] [expr {$y + 0.95}]
-    rect m5 [expr {$side - 0.65}] [expr {$y - 0.45}] [expr {$side + 0.45}] [expr {$y + 0.45}]
-    square via5 $side $y 0.62
-    via via4 m4 h m5 h [expr {$side - 0.5}] $y
-    rect m4 [expr {$side - 0.65}] [expr {$y - 0.15}] [expr {$side + 0.65}] [expr {$y + 0.15}]
-    via via3 m3 h m4 h [expr {$side + 0.5}] $y
-    lappend track_points($net) [expr {$side + 0.5}]
+    set side [expr {176.0 - $step * 5.0}]
+    set turn [expr {$channel_top - 14.0 - (5 - $step) * 4.5}]
+    rect m7 [expr {$x - 1.0}] [expr {$turn - 1.0}] [expr {$x + 1.0}] [expr {$bus_top($net) + 0.95}]
+    rect m7 [expr {$x - 1.0}] [expr {$turn - 1.0}] [expr {$side + 1.0}] [expr {$turn + 1.0}]
+    rect m7 [expr {$side - 1.0}] [expr {$turn - 1.0}] [expr {$side + 1.0}] [expr {$y + 0.95}]
+    square via6 $side $y 1.9
+    rect m6 [expr {$side - 0.95}] [expr {$y - 0.95}] [expr {$side + 2.1}] [expr {$y + 0.95}]
+    rect m5 [expr {$side + 0.85}] [expr {$y - 0.45}] [expr {$side + 1.85}] [expr {$y + 0.45}]
+    square via5 [expr {$side + 1.4}] $y 0.62
+    via via4 m4 h m5 h [expr {$side + 1.0}] $y
+    rect m4 [expr {$side + 0.85}] [expr {$y - 0.11}] [expr {$side + 2.05}] [expr {$y + 0.11}]
+    via via3 m3 h m4 h [expr {$side + 1.9}] $y
+    lappend track_points($net) [expr {$side + 1.9}]
+    incr step
 }
 
 # Draw the channel: a Metal3 track per net, Metal2 risers from the devices, Metal4 drops from the array
 puts "wiring the channel"
-foreach net $tracks {
+foreach net [concat $dac_tracks $network_tracks] {
     if {$net eq ""} {
         continue
     }
@@ -504,7 +533,7 @@ foreach net $tracks {
     if {[info exists risers($net)]} {
         foreach point $risers($net) {
             lassign $point x start
-            rect m2 [expr {$x - 0.105}] [expr {min($start, $y)}] [expr {$x + 0.105}] [expr {max($start, $y)}]
+            rect m2 [expr {$x - 0.11}] [expr {min($start, $y)}] [expr {$x + 0.11}] [expr {max($start, $y)}]
             via via2 m2 v m3 h $x $y
             lappend points $x
         }
@@ -512,7 +541,7 @@ foreach net $tracks {
     if {[info exists metal4_drops($net)]} {
         foreach point $metal4_drops($net) {
             lassign $point x start
-            rect m4 [expr {$x - 0.1}] [expr {min($start, $y)}] [expr {$x + 0.1}] [expr {max($start, $y)}]
+            rect m4 [expr {$x - 0.11}] [expr {min($start, $y)}] [expr {$x + 0.11}] [expr {max($start, $y)}]
             via via3 m3 h m4 v $x $y
             lappend points $x
         }
@@ -520,7 +549,7 @@ foreach net $tracks {
     set points [lsort -real $points]
     set left [lindex $points 0]
     set right [expr {max([lindex $points end], $left + 0.7)}]
-    rect m3 [expr {$left - 0.15}] [expr {$y - 0.1}] [expr {$right + 0.15}] [expr {$y + 0.1}]
+    rect m3 [expr {$left - 0.15}] [expr {$y - 0.11}] [expr {$right + 0.15}] [expr {$y + 0.11}]
     set track_left($net) $left
 }
 
