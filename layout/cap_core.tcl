@@ -46,17 +46,17 @@ proc column_x {column} {
     return [expr {$column * $::pitch_x}]
 }
 
-# Rows above the CDAC are spread by 1 um to weaken the coupling between the pieces' bottom plates
+# Piece rows are spread by 1 um to weaken the coupling between the pieces' bottom plates
 proc row_y {row} {
-    return [expr {$row * $::pitch_y + max(0, $row - $::dac_rows + 1) * 1.0}]
+    return [expr {$row * $::pitch_y + min($row, $::piece_rows) * 1.0}]
 }
 
-# Rows bottom to top, named by their top-plate net: the CDAC in rows 0 to 7, the pieces above
-set row_top {TOPP TOPP TOPN TOPN TOPN TOPN TOPP TOPP A1 B2 B3 A4 A4 B3 B2 A1}
+# Rows bottom to top, named by their top-plate net: the pieces in rows 0 to 7, the CDAC above
+set row_top {A1 B2 B3 A4 A4 B3 B2 A1 TOPP TOPN TOPN TOPP TOPP TOPN TOPN TOPP}
 set piece_bottom {A1 B1 B2 A2 B3 A3 A4 B4}
 set columns 20
 set rows 16
-set dac_rows 8
+set piece_rows 8
 
 proc place {row column kind size bottom} {
     set ::cell($row,$column) [list $kind $size $bottom]
@@ -76,7 +76,7 @@ for {set row -1} {$row <= $rows} {incr row} {
 }
 
 # Pieces: 18 units a row, each piece in two rows mirrored about the centre of the piece rows
-for {set row $dac_rows} {$row < $rows} {incr row} {
+for {set row 0} {$row < $piece_rows} {incr row} {
     set bottom [dict get $piece_bottom [lindex $row_top $row]]
     place $row 0 dummy $unit VSS
     place $row [expr {$columns - 1}] dummy $unit VSS
@@ -95,8 +95,8 @@ proc bottom_net {side half} {
 # CDAC halves of one side in four rows, every unit pair mirrored through the centre of the CDAC rows
 proc place_side {side outer inner} {
     set last [expr {$::columns - 1}]
-    set outer_mirror [expr {$::dac_rows - 1 - $outer}]
-    set inner_mirror [expr {$::dac_rows - 1 - $inner}]
+    set outer_mirror [expr {$::piece_rows + $::rows - 1 - $outer}]
+    set inner_mirror [expr {$::piece_rows + $::rows - 1 - $inner}]
 
     # End the outer rows with dummies and C_B
     place $outer 0 dummy $::unit VSS
@@ -133,7 +133,7 @@ proc place_side {side outer inner} {
     foreach pair $pairs {
         lassign $pair row column
         set dx [expr {($column - ($::columns - 1) / 2.0) * $::pitch_x}]
-        set dy [expr {($row - ($::dac_rows - 1) / 2.0) * $::pitch_y}]
+        set dy [expr {($row - ($::piece_rows + $::rows - 1) / 2.0) * $::pitch_y}]
         lappend ranked [list [expr {hypot($dx, $dy)}] $pair]
     }
     set ranked [lsort -real -index 0 $ranked]
@@ -160,17 +160,14 @@ proc place_side {side outer inner} {
     }
 }
 
-place_side P 0 1
-place_side N 2 3
+place_side P 15 12
+place_side N 14 13
 
-# Give each CDAC cell of a column its own Metal4 track, run down under the cells below it
+# Give each CDAC cell of a column its own Metal4 track, run up under the cells above it
 for {set column 0} {$column < $columns} {incr column} {
     set track 0
-    for {set row 0} {$row < $dac_rows} {incr row} {
+    for {set row $piece_rows} {$row < $rows} {incr row} {
         lassign $cell($row,$column) kind
-        if {$kind eq "bypass"} {
-            break
-        }
         if {$kind in {unit small}} {
             set track_of($row,$column) [expr {[column_x $column] - 0.3 + $track * $track_pitch}]
             incr track
@@ -265,29 +262,54 @@ foreach column [list -1 $columns] {
     }
 }
 
+# Channels: a PMOS row, a Metal3 track per net and an NMOS row. The CDAC's lies above the array and
+# the network's below it. Nets used by the PMOS alone come first, so the two risers of one slot never
+# overlap.
+set dac_tracks {VREF VDDA}
+foreach prefix {BPA BPB BNA BNB DPB DNB DP DN} {
+    for {set bit 10} {$bit >= 0} {incr bit -1} {
+        if {$bit > 0 || $prefix in {BPA BNA DP DN}} {
+            lappend dac_tracks $prefix$bit
+        }
+    }
+}
+lappend dac_tracks VSS
+set network_tracks {VDDA GRX INT_OFF STACK_OFF EQ_OFF GRST_OFF {} {}
+    TOPP {} B1 {} A3 {} TOPN {} {} A1 {} B2 {} B3 {} A4 {} {} A2 {} GATEP {} GATEN {} B4 {} {}
+    INT STACK GRST EQ INTB STACKB EQB GRSTB INT_ON STACK_ON EQ_ON GRST_ON VSS}
+
+set array_top [expr {[row_y $rows] + $unit + 0.6}]
+set array_bottom [expr {[row_y -1] - 1.1}]
+foreach {block tracks edge direction} [list dac $dac_tracks $array_top 1 network $network_tracks $array_bottom -1] {
+    set row_pmos($block) [expr {$edge + $direction * 4.0}]
+    set index 0
+    foreach net $tracks {
+        if {$net ne ""} {
+            set track_y($block,$net) [expr {$row_pmos($block) + $direction * (3.4 + $index * $track_pitch)}]
+        }
+        incr index
+    }
+    set row_nmos($block) [expr {$row_pmos($block) + $direction * (3.4 + ($index - 1) * $track_pitch + 3.0)}]
+    set direction_of($block) $direction
+}
+
 # Drop the CDAC bottom plates on their column tracks
 foreach key [array names track_of] {
     lassign [split $key ,] row column
     set x $track_of($key)
     set y [expr {[row_y $row] - 0.95}]
     via via4 m4 v m5 v $x $y
-    lappend metal4_drops([lindex $cell($key) 2]) [list $x $y]
+    lappend metal4_drops(dac,[lindex $cell($key) 2]) [list $x $y]
 }
 
-# Take the pieces and C_B out to the right on Metal3, clear of the CDAC tracks. The long Metal4 lines
-# down to the channel are 1 um apart, and the lines tied to the top plates while stacked are kept
-# 4 um from those tied to the gates, because a coupling between the two adds to C_B.
+# Take the pieces and C_B out to the right on Metal3. The long Metal4 lines down to the channel are
+# 1 um apart, and the lines tied to the top plates while stacked are kept 4 um from those tied to the
+# gates, because a coupling between the two adds to C_B.
 set right_line {B1 139.0 A3 140.0 A2 144.0 GATEP 145.0 GATEN 146.0 B4 147.0}
-set right_x 136.0
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         lassign $cell($row,$column) kind size net
-        set above_bypass [expr {$kind eq "unit" && $row < $dac_rows && ![info exists track_of($row,$column)]}]
-        if {$above_bypass} {
-            dict set right_line $net $right_x
-            set right_x [expr {$right_x + $track_pitch}]
-        }
-        if {$kind eq "bypass" || $above_bypass || ([is_piece_row $row] && $column == $columns - 2)} {
+        if {$kind eq "bypass" || ([is_piece_row $row] && $column == $columns - 2)} {
             set x [expr {[column_x $column] + 4.9}]
             set y [expr {[row_y $row] - 0.95}]
             set line_x [dict get $right_line $net]
@@ -303,21 +325,28 @@ for {set row 0} {$row < $rows} {incr row} {
     }
 }
 foreach {net line_x} $right_line {
-    lappend metal4_drops($net) [list $line_x $right_top($net)]
+    lappend metal4_drops(network,$net) [list $line_x $right_top($net)]
 }
 
-# Tie the dummy ring to VSS at its lower left corner, top plates through TopVia1
+# Tie the dummy ring to VSS at its upper left corner, top plates through TopVia1
 set corner_x [column_x -1]
-set corner_y [row_y -1]
+set corner_y [row_y $rows]
 rect m5 [expr {$corner_x - 2.6}] [expr {$corner_y - 1.1}] [expr {$corner_x - 0.5}] [expr {$corner_y + $unit + 0.6}]
 rect m6 [expr {$corner_x - 2.6}] [expr {$corner_y + 0.6}] [expr {$corner_x + 1.0}] [expr {$corner_y + $unit - 0.6}]
 square m5 [expr {$corner_x - 1.6}] [expr {$corner_y + $unit / 2.0}] 0.9
 square via5 [expr {$corner_x - 1.6}] [expr {$corner_y + $unit / 2.0}] 0.62
-via via4 m4 v m5 v [expr {$corner_x - 1.6}] [expr {$corner_y - 0.8}]
-lappend metal4_drops(VSS) [list [expr {$corner_x - 1.6}] [expr {$corner_y - 0.8}]]
+via via4 m4 v m5 v [expr {$corner_x - 1.6}] [expr {$corner_y + $unit + 0.3}]
+lappend metal4_drops(dac,VSS) [list [expr {$corner_x - 1.6}] [expr {$corner_y + $unit + 0.3}]]
 
-# Top-plate buses on TopMetal2, one column each, joined to every row of their net
-set buses {A1 8 B2 10 B3 12 A4 14 TOPP 16 TOPN 18}
+# Join the supplies of the two channels on the left of the array
+foreach {net x} {VSS -9.4 VDDA -10.4} {
+    lappend metal4_drops(dac,$net) [list $x $track_y(network,$net)]
+    lappend metal4_drops(network,$net) [list $x $track_y(network,$net)]
+}
+
+# Top-plate buses on TopMetal2, one column each, joined to every row of their net and run straight
+# down to their track, where a via stack reaches Metal3 beside the bus
+set buses {TOPP 13 A1 14 B2 15 B3 16 A4 17 TOPN 18}
 dict for {net column} $buses {
     set x [expr {[column_x $column] + $unit / 2.0}]
     set highest -1e9
@@ -328,7 +357,16 @@ dict for {net column} $buses {
             set highest [expr {max($highest, $y)}]
         }
     }
-    set bus_top($net) $highest
+    set y $track_y(network,$net)
+    rect m7 [expr {$x - 1.0}] [expr {$y - 0.95}] [expr {$x + 1.0}] [expr {$highest + 0.95}]
+    square via6 $x $y 1.9
+    rect m6 [expr {$x - 0.95}] [expr {$y - 0.95}] [expr {$x + 2.1}] [expr {$y + 0.95}]
+    rect m5 [expr {$x + 0.85}] [expr {$y - 0.45}] [expr {$x + 1.85}] [expr {$y + 0.45}]
+    square via5 [expr {$x + 1.4}] $y 0.62
+    via via4 m4 h m5 h [expr {$x + 1.0}] $y
+    rect m4 [expr {$x + 0.85}] [expr {$y - 0.11}] [expr {$x + 2.05}] [expr {$y + 0.11}]
+    via via3 m3 h m4 h [expr {$x + 1.9}] $y
+    lappend track_points(network,$net) [expr {$x + 1.9}]
 }
 
 # Device pairs, a PMOS and an NMOS sharing one slot, each as w drain gate source
@@ -382,36 +420,6 @@ dict for {bit width} $driver_width {
     }
 }
 
-# Channel tracks, top to bottom. The CDAC nets run left of the array edge and the network's nets right
-# of it, so both sets share the same heights. PMOS-only nets lie above NMOS-only nets, so the two
-# risers of one slot never overlap.
-set dac_tracks {VREF VDDA}
-foreach prefix {BPA BPB BNA BNB DPB DNB DP DN} {
-    for {set bit 10} {$bit >= 0} {incr bit -1} {
-        if {$bit > 0 || $prefix in {BPA BNA DP DN}} {
-            lappend dac_tracks $prefix$bit
-        }
-    }
-}
-lappend dac_tracks VSS
-set network_tracks {{} {} GRX INT_OFF STACK_OFF EQ_OFF GRST_OFF {} {}
-    TOPP {} B1 {} A3 {} TOPN {} {} A1 {} B2 {} B3 {} A4 {} {} A2 {} GATEP {} GATEN {} B4 {} {}
-    INT STACK GRST EQ INTB STACKB EQB GRSTB INT_ON STACK_ON EQ_ON GRST_ON}
-
-set row_pmos -12.6
-set channel_top [expr {$row_pmos - 3.4}]
-foreach tracks [list $dac_tracks $network_tracks] {
-    set index 0
-    foreach net $tracks {
-        if {$net ne ""} {
-            set track_y($net) [expr {$channel_top - $index * $track_pitch}]
-        }
-        incr index
-    }
-}
-set row_nmos [expr {$track_y(VSS) - 3.0}]
-set row_nmos_network [expr {$track_y(GRST_ON) - 3.0}]
-
 # Generate each device size once, and note where its terminals are
 proc device_cell {kind width contact} {
     set width [format %g $width]
@@ -435,131 +443,117 @@ proc device_cell {kind width contact} {
     return $name
 }
 
-# Place a device and bring its terminals to Metal2, gate away from the channel; NMOS sources on VSS
-# go straight down to the substrate tap strip in Metal1
-proc place_device {kind width contact x y drain gate source {tap_y 0}} {
+# Place a device and bring its terminals to Metal2, gate toward the channel; NMOS sources on VSS go
+# straight to the substrate tap strip in Metal1
+proc place_device {block kind x y drain gate source width tap_y} {
+    set toward [expr {$kind eq "pmos" ? $::direction_of($block) : -$::direction_of($block)}]
+    set contact [expr {$toward > 0 ? "top" : "bottom"}]
     set name [device_cell $kind $width $contact]
     box values 0 0 0 0
     getcell $name child 0 0 parent [snap $x] [snap $y]
-    set away [expr {$contact eq "top" ? 1 : -1}]
     foreach {pin net side} [list D $drain -1 S $source 1] {
         lassign [dict get $::pins($name) $pin] pin_x pin_y
         set via_x [expr {$x + $side * 0.75}]
         set via_y [expr {$y + $pin_y}]
         rect m1 [expr {min($via_x, $x + $pin_x)}] [expr {$via_y - 0.1}] [expr {max($via_x, $x + $pin_x)}] [expr {$via_y + 0.1}]
         if {$kind eq "nmos" && $net eq "VSS"} {
-            rect m1 [expr {$via_x - 0.09}] $tap_y [expr {$via_x + 0.09}] [expr {$via_y + 0.1}]
+            rect m1 [expr {$via_x - 0.09}] [expr {min($tap_y, $via_y - 0.1)}] [expr {$via_x + 0.09}] [expr {max($tap_y, $via_y + 0.1)}]
             continue
         }
         via via1 m1 h m2 v $via_x $via_y
-        lappend ::risers($net) [list $via_x $via_y]
+        lappend ::risers($block,$net) [list $via_x $via_y]
     }
     lassign [dict get $::pins($name) G] pin_x pin_y
     set gate_x [expr {$x + $pin_x}]
     set gate_y [expr {$y + $pin_y}]
-    set via_y [expr {$gate_y + $away * 0.5}]
+    set via_y [expr {$gate_y + $toward * 0.5}]
     rect m1 [expr {$gate_x - 0.09}] [expr {min($gate_y, $via_y)}] [expr {$gate_x + 0.09}] [expr {max($gate_y, $via_y)}]
     via via1 m1 v m2 v $gate_x $via_y
-    lappend ::risers($gate) [list $gate_x $via_y]
+    lappend ::risers($block,$gate) [list $gate_x $via_y]
 }
 
-# Place the devices: CDAC inverters and drivers left of the array edge, the network's switches right of it
+# Place the devices: CDAC inverters and drivers above the array, the network's switches below it
 puts "placing the switches and drivers"
 set slot_pitch 2.0
 set groups {}
-set device_groups [list VDDA -6.0 $row_nmos $inverter_pairs VREF 40.0 $row_nmos $driver_pairs \
-    VDDA 152.0 $row_nmos_network $switch_pairs]
-foreach {supply first_x nmos_y pairs} $device_groups {
+foreach {block supply first_x pairs} [list dac VDDA -6.0 $inverter_pairs dac VREF 40.0 $driver_pairs \
+        network VDDA 90.0 $switch_pairs] {
+    set direction $direction_of($block)
+    set tap_y [expr {$row_nmos($block) + $direction * 1.8}]
     set x $first_x
-    set tap_y [expr {$nmos_y - 1.8}]
     foreach pair $pairs {
         lassign $pair pmos_width pmos_drain pmos_gate pmos_source nmos_width nmos_drain nmos_gate nmos_source
-        place_device pmos $pmos_width bottom $x $row_pmos $pmos_drain $pmos_gate $pmos_source
-        place_device nmos $nmos_width top $x $nmos_y $nmos_drain $nmos_gate $nmos_source $tap_y
+        place_device $block pmos $x $row_pmos($block) $pmos_drain $pmos_gate $pmos_source $pmos_width $tap_y
+        place_device $block nmos $x $row_nmos($block) $nmos_drain $nmos_gate $nmos_source $nmos_width $tap_y
         set x [expr {$x + $slot_pitch}]
     }
-    lappend groups [list $supply $first_x [expr {$x - $slot_pitch}] $tap_y]
+    lappend groups [list $block $supply $first_x [expr {$x - $slot_pitch}] $tap_y]
 }
 
-# Wells with their tap strips: one n-well per PMOS group, substrate strips under the NMOS
+# Wells with their tap strips on the side away from the channel: an n-well per PMOS group, substrate
+# strips beyond the NMOS
 foreach group $groups {
-    lassign $group supply left right tap_y
-    rect nwell [expr {$left - 2.0}] [expr {$row_pmos - 2.7}] [expr {$right + 1.2}] [expr {$row_pmos + 3.5}]
-    rect nsd [expr {$left - 1.6}] [expr {$row_pmos + 2.8}] [expr {$right + 0.9}] [expr {$row_pmos + 3.1}]
-    rect m1 [expr {$left - 1.6}] [expr {$row_pmos + 2.82}] [expr {$right + 0.9}] [expr {$row_pmos + 3.08}]
-    rect nsc [expr {$left - 1.53}] [expr {$row_pmos + 2.87}] [expr {$right + 0.83}] [expr {$row_pmos + 3.03}]
-    via via1 m1 h m2 v [expr {$left - 1.25}] [expr {$row_pmos + 2.95}]
-    lappend risers($supply) [list [expr {$left - 1.25}] [expr {$row_pmos + 2.95}]]
+    lassign $group block supply left right tap_y
+    set direction $direction_of($block)
+    set y $row_pmos($block)
+    set well_tap [expr {$y - $direction * 2.95}]
+    rect nwell [expr {$left - 2.0}] [expr {$y - $direction * 3.5}] [expr {$right + 1.2}] [expr {$y + $direction * 2.7}]
+    rect nsd [expr {$left - 1.6}] [expr {$well_tap - 0.15}] [expr {$right + 0.9}] [expr {$well_tap + 0.15}]
+    rect m1 [expr {$left - 1.6}] [expr {$well_tap - 0.13}] [expr {$right + 0.9}] [expr {$well_tap + 0.13}]
+    rect nsc [expr {$left - 1.53}] [expr {$well_tap - 0.08}] [expr {$right + 0.83}] [expr {$well_tap + 0.08}]
+    via via1 m1 h m2 v [expr {$left - 1.25}] $well_tap
+    lappend risers($block,$supply) [list [expr {$left - 1.25}] $well_tap]
     rect psd [expr {$left - 1.6}] [expr {$tap_y - 0.15}] [expr {$right + 1.0}] [expr {$tap_y + 0.15}]
     rect m1 [expr {$left - 1.6}] [expr {$tap_y - 0.13}] [expr {$right + 1.0}] [expr {$tap_y + 0.13}]
     rect psc [expr {$left - 1.53}] [expr {$tap_y - 0.08}] [expr {$right + 0.93}] [expr {$tap_y + 0.08}]
     via via1 m1 h m2 v [expr {$left - 1.25}] $tap_y
-    lappend risers(VSS) [list [expr {$left - 1.25}] $tap_y]
+    lappend risers($block,VSS) [list [expr {$left - 1.25}] $tap_y]
 }
 
-# Bring each top-plate bus to its track: down past the network's tracks, across, and back up beside the
-# switches. The later buses turn higher and rise further left, so no two buses cross.
-set step 0
-dict for {net column} $buses {
-    set x [expr {[column_x $column] + $unit / 2.0}]
-    set y $track_y($net)
-    set side [expr {176.0 - $step * 5.0}]
-    set turn [expr {$channel_top - 14.0 - (5 - $step) * 4.5}]
-    rect m7 [expr {$x - 1.0}] [expr {$turn - 1.0}] [expr {$x + 1.0}] [expr {$bus_top($net) + 0.95}]
-    rect m7 [expr {$x - 1.0}] [expr {$turn - 1.0}] [expr {$side + 1.0}] [expr {$turn + 1.0}]
-    rect m7 [expr {$side - 1.0}] [expr {$turn - 1.0}] [expr {$side + 1.0}] [expr {$y + 0.95}]
-    square via6 $side $y 1.9
-    rect m6 [expr {$side - 0.95}] [expr {$y - 0.95}] [expr {$side + 2.1}] [expr {$y + 0.95}]
-    rect m5 [expr {$side + 0.85}] [expr {$y - 0.45}] [expr {$side + 1.85}] [expr {$y + 0.45}]
-    square via5 [expr {$side + 1.4}] $y 0.62
-    via via4 m4 h m5 h [expr {$side + 1.0}] $y
-    rect m4 [expr {$side + 0.85}] [expr {$y - 0.11}] [expr {$side + 2.05}] [expr {$y + 0.11}]
-    via via3 m3 h m4 h [expr {$side + 1.9}] $y
-    lappend track_points($net) [expr {$side + 1.9}]
-    incr step
-}
-
-# Draw the channel: a Metal3 track per net, Metal2 risers from the devices, Metal4 drops from the array
-puts "wiring the channel"
-foreach net [concat $dac_tracks $network_tracks] {
-    if {$net eq ""} {
-        continue
-    }
-    set y $track_y($net)
-    set points {}
-    if {[info exists track_points($net)]} {
-        set points $track_points($net)
-    }
-    if {[info exists risers($net)]} {
-        foreach point $risers($net) {
-            lassign $point x start
-            rect m2 [expr {$x - 0.11}] [expr {min($start, $y)}] [expr {$x + 0.11}] [expr {max($start, $y)}]
-            via via2 m2 v m3 h $x $y
-            lappend points $x
+# Draw the channels: Metal2 risers from the devices and Metal4 drops from the array onto the tracks
+puts "wiring the channels"
+foreach {block tracks} [list dac $dac_tracks network $network_tracks] {
+    foreach net $tracks {
+        if {$net eq ""} {
+            continue
         }
-    }
-    if {[info exists metal4_drops($net)]} {
-        foreach point $metal4_drops($net) {
-            lassign $point x start
-            rect m4 [expr {$x - 0.11}] [expr {min($start, $y)}] [expr {$x + 0.11}] [expr {max($start, $y)}]
-            via via3 m3 h m4 v $x $y
-            lappend points $x
+        set y $track_y($block,$net)
+        set points {}
+        if {[info exists track_points($block,$net)]} {
+            set points $track_points($block,$net)
         }
+        if {[info exists risers($block,$net)]} {
+            foreach point $risers($block,$net) {
+                lassign $point x start
+                rect m2 [expr {$x - 0.11}] [expr {min($start, $y)}] [expr {$x + 0.11}] [expr {max($start, $y)}]
+                via via2 m2 v m3 h $x $y
+                lappend points $x
+            }
+        }
+        if {[info exists metal4_drops($block,$net)]} {
+            foreach point $metal4_drops($block,$net) {
+                lassign $point x start
+                rect m4 [expr {$x - 0.11}] [expr {min($start, $y)}] [expr {$x + 0.11}] [expr {max($start, $y)}]
+                via via3 m3 h m4 v $x $y
+                lappend points $x
+            }
+        }
+        set points [lsort -real $points]
+        set left [lindex $points 0]
+        set right [expr {max([lindex $points end], $left + 0.7)}]
+        rect m3 [expr {$left - 0.15}] [expr {$y - 0.11}] [expr {$right + 0.15}] [expr {$y + 0.11}]
+        set track_left($block,$net) $left
     }
-    set points [lsort -real $points]
-    set left [lindex $points 0]
-    set right [expr {max([lindex $points end], $left + 0.7)}]
-    rect m3 [expr {$left - 0.15}] [expr {$y - 0.11}] [expr {$right + 0.15}] [expr {$y + 0.11}]
-    set track_left($net) $left
 }
 
 # Label every port on its track
-set ports {TOPP TOPN GATEP GATEN INT STACK GRST EQ VREF VDDA VSS}
+set ports {network TOPP network TOPN network GATEP network GATEN network INT network STACK network GRST
+    network EQ dac VREF dac VDDA dac VSS}
 for {set bit 10} {$bit >= 0} {incr bit -1} {
-    lappend ports DP$bit DN$bit
+    lappend ports dac DP$bit dac DN$bit
 }
-foreach net $ports {
-    square m3 $track_left($net) $track_y($net) 0.2
+foreach {block net} $ports {
+    square m3 $track_left($block,$net) $track_y($block,$net) 0.2
     label $net c m3
     port make
 }
