@@ -51,8 +51,10 @@ proc row_y {row} {
     return [expr {$row * $::pitch_y + min($row, $::piece_rows) * 1.0}]
 }
 
-# Rows bottom to top, named by their top-plate net: the pieces in rows 0 to 7, the CDAC above
-set row_top {A1 B2 B3 A4 A4 B3 B2 A1 TOPP TOPN TOPN TOPP TOPP TOPN TOPN TOPP}
+# Rows bottom to top, named by their top-plate net: the N stack's pieces, the P stack's pieces, then the
+# CDAC. The two stacks meet in one pair of rows only, where both plates of each row sit at the same
+# level of their stacks, because a coupling across the stacks raises the passive gain.
+set row_top {B3 A4 A4 B3 A1 B2 B2 A1 TOPP TOPN TOPN TOPP TOPP TOPN TOPN TOPP}
 set piece_bottom {A1 B1 B2 A2 B3 A3 A4 B4}
 set columns 20
 set rows 16
@@ -75,7 +77,7 @@ for {set row -1} {$row <= $rows} {incr row} {
     }
 }
 
-# Pieces: 18 units a row, each piece in two rows mirrored about the centre of the piece rows
+# Pieces: 18 units a row, the two pieces of a stack in rows mirrored about the centre of its four rows
 for {set row 0} {$row < $piece_rows} {incr row} {
     set bottom [dict get $piece_bottom [lindex $row_top $row]]
     place $row 0 dummy $unit VSS
@@ -84,6 +86,10 @@ for {set row 0} {$row < $piece_rows} {incr row} {
         place $row $column unit $unit $bottom
     }
 }
+
+# Put C_B at the end of a piece row whose bottom plates share its top plate's level, next to its bus
+place 0 0 bypass $unit GATEN
+place [expr {$piece_rows - 1}] [expr {$columns - 1}] bypass $unit GATEP
 
 proc bottom_net {side half} {
     if {$half eq "T0"} {
@@ -98,11 +104,11 @@ proc place_side {side outer inner} {
     set outer_mirror [expr {$::piece_rows + $::rows - 1 - $outer}]
     set inner_mirror [expr {$::piece_rows + $::rows - 1 - $inner}]
 
-    # End the outer rows with dummies and C_B
-    place $outer 0 dummy $::unit VSS
-    place $outer $last dummy $::unit VSS
-    place $outer_mirror 0 dummy $::unit VSS
-    place $outer_mirror $last bypass $::unit GATE$side
+    # End the outer rows with dummies
+    foreach row [list $outer $outer_mirror] {
+        place $row 0 dummy $::unit VSS
+        place $row $last dummy $::unit VSS
+    }
 
     # Put weight 16 and the single cmims of weights 8 to 1 and the terminations at the centre
     set singles {
@@ -198,6 +204,9 @@ proc draw_capacitor {row column} {
         rect m5 [expr {$x - 0.6}] [expr {$y - 1.1}] [expr {$x + $::unit + 0.6}] [expr {$y + $::unit + 0.6}]
         set contact [expr {$::unit - 1.2}]
     }
+    if {$kind eq "bypass"} {
+        rect m5 [expr {$x + 4.5}] [expr {$y - 1.7}] [expr {$x + $::unit + 0.6}] [expr {$y - 1.0}]
+    }
     square mimcap $center_x $center_y $size
     square mimcc $center_x $center_y $contact
     if {$contact < 1.7} {
@@ -214,9 +223,12 @@ for {set row -1} {$row <= $rows} {incr row} {
 
 # Join TopMetal1 between neighbours of one top net, and Metal5 between neighbours of one bottom net
 proc top_net {row column} {
-    lassign $::cell($row,$column) kind
+    lassign $::cell($row,$column) kind size bottom
     if {$kind eq "dummy"} {
         return VSS
+    }
+    if {$kind eq "bypass"} {
+        return [string map {GATE TOP} $bottom]
     }
     return [lindex $::row_top $row]
 }
@@ -302,30 +314,30 @@ foreach key [array names track_of] {
     lappend metal4_drops(dac,[lindex $cell($key) 2]) [list $x $y]
 }
 
-# Take the pieces and C_B out to the right on Metal3. The long Metal4 lines down to the channel are
-# 1 um apart, and the lines tied to the top plates while stacked are kept 4 um from those tied to the
-# gates, because a coupling between the two adds to C_B.
-set right_line {B1 139.0 A3 140.0 A2 144.0 GATEP 145.0 GATEN 146.0 B4 147.0}
+# Take the pieces and C_B out sideways on Metal3. The long Metal4 lines down to the channel are 1 um
+# apart, and the lines of the top-plate level are kept 4 um from those of the gate level, because a
+# coupling between the two adds to C_B.
+set side_line {B1 139.0 A3 140.0 A2 144.0 GATEP 145.0 B4 146.0 GATEN -12.5}
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         lassign $cell($row,$column) kind size net
         if {$kind eq "bypass" || ([is_piece_row $row] && $column == $columns - 2)} {
             set x [expr {[column_x $column] + 4.9}]
-            set y [expr {[row_y $row] - 0.95}]
-            set line_x [dict get $right_line $net]
+            set y [expr {[row_y $row] - ($kind eq "bypass" ? 1.55 : 0.95)}]
+            set line_x [dict get $side_line $net]
             via via4 m4 h m5 h $x $y
             rect m4 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.65}] [expr {$y + 0.11}]
             via via3 m3 h m4 h [expr {$x + 0.5}] $y
-            rect m3 [expr {$x + 0.5}] [expr {$y - 0.11}] [expr {$line_x + 0.15}] [expr {$y + 0.11}]
+            rect m3 [expr {min($x + 0.35, $line_x - 0.15)}] [expr {$y - 0.11}] [expr {max($x + 0.65, $line_x + 0.15)}] [expr {$y + 0.11}]
             via via3 m3 h m4 v $line_x $y
-            if {![info exists right_top($net)] || $y > $right_top($net)} {
-                set right_top($net) $y
+            if {![info exists side_top($net)] || $y > $side_top($net)} {
+                set side_top($net) $y
             }
         }
     }
 }
-foreach {net line_x} $right_line {
-    lappend metal4_drops(network,$net) [list $line_x $right_top($net)]
+foreach {net line_x} $side_line {
+    lappend metal4_drops(network,$net) [list $line_x $side_top($net)]
 }
 
 # Tie the dummy ring to VSS at its upper left corner, top plates through TopVia1
@@ -344,17 +356,49 @@ foreach {net x} {VSS -9.4 VDDA -10.4} {
     lappend metal4_drops(network,$net) [list $x $track_y(network,$net)]
 }
 
-# Top-plate buses on TopMetal2, one column each, joined to every row of their net and run straight
-# down to their track, where a via stack reaches Metal3 beside the bus
-set buses {TOPP 13 A1 14 B2 15 B3 16 A4 17 TOPN 18}
+# Top-plate buses on TopMetal2, run straight down to their track, where a via stack reaches Metal3
+# beside the bus. The pieces' buses join their rows inside the array. TOPP and TOPN keep outside it,
+# on opposite sides, so neither crosses a piece of the other stack.
+set buses {A1 14 B2 15 B3 16 A4 17 TOPP right TOPN left}
 dict for {net column} $buses {
-    set x [expr {[column_x $column] + $unit / 2.0}]
     set highest -1e9
+    if {$column eq "right"} {
+        set x 151.0
+    } elseif {$column eq "left"} {
+        set x -15.5
+    } else {
+        set x [expr {[column_x $column] + $unit / 2.0}]
+    }
     for {set row 0} {$row < $rows} {incr row} {
-        if {[lindex $row_top $row] eq $net} {
-            set y [expr {[row_y $row] + $unit / 2.0}]
+        if {[lindex $row_top $row] ne $net} {
+            continue
+        }
+        set y [expr {[row_y $row] + $unit / 2.0}]
+        set highest [expr {max($highest, $y)}]
+        if {$column ni {left right}} {
             square via6 $x $y 1.9
-            set highest [expr {max($highest, $y)}]
+            continue
+        }
+        set end [expr {$column eq "right" ? $columns - 1 : 0}]
+        set step [expr {$column eq "right" ? -1 : 1}]
+        while {[lindex $cell($row,$end) 0] eq "dummy"} {
+            incr end $step
+        }
+        set end_x [expr {[column_x $end] + $unit / 2.0}]
+        square via6 $end_x $y 1.9
+        rect m7 [expr {min($x, $end_x) - 1.0}] [expr {$y - 1.0}] [expr {max($x, $end_x) + 1.0}] [expr {$y + 1.0}]
+    }
+    if {$column in {left right}} {
+        set end [expr {$column eq "right" ? $columns - 1 : 0}]
+        for {set row 0} {$row < $piece_rows} {incr row} {
+            lassign $cell($row,$end) kind size bottom
+            if {$kind eq "bypass" && [string map {GATE TOP} $bottom] eq $net} {
+                set end_x [expr {[column_x $end] + $unit / 2.0}]
+                set y [expr {[row_y $row] + $unit / 2.0}]
+                square via6 $end_x $y 1.9
+                rect m7 [expr {min($x, $end_x) - 1.0}] [expr {$y - 1.0}] [expr {max($x, $end_x) + 1.0}] [expr {$y + 1.0}]
+                set highest [expr {max($highest, $y)}]
+            }
         }
     }
     set y $track_y(network,$net)
@@ -369,7 +413,8 @@ dict for {net column} $buses {
     lappend track_points(network,$net) [expr {$x + 1.9}]
 }
 
-# Device pairs, a PMOS and an NMOS sharing one slot, each as w drain gate source
+# Device pairs, a PMOS and an NMOS sharing one slot, each as w drain gate source. The switches are
+# ordered so that neighbouring slots meet on one net, or on two nets of one level of the stacks.
 set switch_pairs {
     {1 INTB INT VDDA 0.5 INTB INT VSS}
     {2 INT_ON INTB VDDA 1 INT_ON INTB VSS}
@@ -384,23 +429,23 @@ set switch_pairs {
     {1 GRX INT_ON VDDA 0.5 GRST_ON INT_ON VSS}
     {1 GRST_ON GRSTB GRX 0.5 GRST_ON GRSTB VSS}
     {1 GRST_OFF GRST_ON VDDA 0.5 GRST_OFF GRST_ON VSS}
-    {2 A1 INT_OFF TOPP 1 A1 INT_ON TOPP}
-    {2 B1 INT_OFF TOPN 1 B1 INT_ON TOPN}
-    {2 A2 INT_OFF TOPP 1 A2 INT_ON TOPP}
-    {2 B2 INT_OFF TOPN 1 B2 INT_ON TOPN}
-    {2 A3 INT_OFF TOPP 1 A3 INT_ON TOPP}
-    {2 B3 INT_OFF TOPN 1 B3 INT_ON TOPN}
-    {2 A4 INT_OFF TOPP 1 A4 INT_ON TOPP}
-    {2 B4 INT_OFF TOPN 1 B4 INT_ON TOPN}
-    {2 TOPP STACK_OFF B1 1 TOPP STACK_ON B1}
-    {2 A1 STACK_OFF B2 1 A1 STACK_ON B2}
     {2 A2 STACK_OFF GATEP 1 A2 STACK_ON GATEP}
-    {2 TOPN STACK_OFF A3 1 TOPN STACK_ON A3}
-    {2 B3 STACK_OFF A4 1 B3 STACK_ON A4}
-    {2 B4 STACK_OFF GATEN 1 B4 STACK_ON GATEN}
     {1 GATEP GRST_OFF TOPP 0.5 GATEP GRST_ON TOPP}
-    {1 GATEN GRST_OFF TOPN 0.5 GATEN GRST_ON TOPN}
-    {2 TOPP EQ_OFF TOPN 1 TOPP EQ_ON TOPN}
+    {2 TOPP INT_OFF A1 1 TOPP INT_ON A1}
+    {2 A1 STACK_OFF B2 1 A1 STACK_ON B2}
+    {2 B2 INT_OFF TOPN 1 B2 INT_ON TOPN}
+    {2 TOPN INT_OFF B1 1 TOPN INT_ON B1}
+    {2 B1 STACK_OFF TOPP 1 B1 STACK_ON TOPP}
+    {2 TOPP INT_OFF A2 1 TOPP INT_ON A2}
+    {2 GATEN STACK_OFF B4 1 GATEN STACK_ON B4}
+    {2 B4 INT_OFF TOPN 1 B4 INT_ON TOPN}
+    {1 TOPN GRST_OFF GATEN 0.5 TOPN GRST_ON GATEN}
+    {2 TOPN EQ_OFF TOPP 1 TOPN EQ_ON TOPP}
+    {2 TOPP INT_OFF A3 1 TOPP INT_ON A3}
+    {2 A3 STACK_OFF TOPN 1 A3 STACK_ON TOPN}
+    {2 TOPN INT_OFF B3 1 TOPN INT_ON B3}
+    {2 B3 STACK_OFF A4 1 B3 STACK_ON A4}
+    {2 A4 INT_OFF TOPP 1 A4 INT_ON TOPP}
 }
 set inverter_pairs {}
 for {set bit 10} {$bit >= 1} {incr bit -1} {
@@ -474,10 +519,9 @@ proc place_device {block kind x y drain gate source width tap_y} {
 
 # Place the devices: CDAC inverters and drivers above the array, the network's switches below it
 puts "placing the switches and drivers"
-set slot_pitch 2.0
 set groups {}
-foreach {block supply first_x pairs} [list dac VDDA -6.0 $inverter_pairs dac VREF 40.0 $driver_pairs \
-        network VDDA 90.0 $switch_pairs] {
+foreach {block supply first_x slot_pitch pairs} [list dac VDDA -6.0 2.0 $inverter_pairs dac VREF 40.0 2.0 $driver_pairs \
+        network VDDA 60.0 3.0 $switch_pairs] {
     set direction $direction_of($block)
     set tap_y [expr {$row_nmos($block) + $direction * 1.8}]
     set x $first_x
