@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main continuous netlists rtl test pytest signoff clean
+.PHONY: all main continuous netlists rtl layout test pytest signoff clean
 
 all: main
 
@@ -38,6 +38,14 @@ build/rtl/sar_cosim.vvp: rtl/sar_control.sv rtl/sar_cosim.sv
 
 rtl: build/rtl/sar_cosim.vvp
 
+# Draw the capacitor core in Magic; stdin is closed so that a script error ends Magic
+build/layout/cap_core.gds: layout/cap_core.tcl
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/cap_core.tcl < /dev/null
+	@test -s $@ || (echo "Magic wrote no $@"; exit 1)
+
+layout: build/layout/cap_core.gds
+
 # Convert a -1 dBFS tone on the whole circuit at tt
 main: netlists rtl
 	signoff sim signoff/coast_shaper.toml adc_typical --corner tt | tee build/main.log
@@ -52,7 +60,7 @@ pytest: netlists rtl
 	$(PYTHON) -m pytest -v
 
 # Sign off every configuration, then report bench times and open items whatever the verdict
-signoff: netlists rtl
+signoff: netlists rtl layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \

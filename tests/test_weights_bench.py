@@ -26,8 +26,9 @@ def run_weights(tmp_path, patch):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True)
     print("building the netlists")
     subprocess.run(["make", "netlists"], cwd=copy, check=True)
-    print("running the weights bench at tt without mismatch")
-    subprocess.run(["signoff", "sim", "signoff/coast_shaper.toml", "weights", "--corner", "tt", "--samples", "0"],
+    print("running the weights bench on the schematic at tt without mismatch")
+    subprocess.run(["signoff", "sim", "signoff/coast_shaper.toml", "weights", "--corner", "tt", "--samples", "0",
+                    "--schematic"],
                    cwd=copy, check=True, timeout=900)
     log = copy / "build/signoff/coast_shaper.sim.weights/spec/weights/tt/run.log"
     figures = {name: float(value) for name, value in FIGURE.findall(log.read_text())}
