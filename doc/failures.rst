@@ -31,6 +31,38 @@ Stacking loss moves the NTF zero to 0.73
    48 units, 5.3 times the CDAC instead of the 4 times that the specification sets, so the pieces stay at
    36 units and the case stays open on the pending list.
 
+Top plates broken by half-grid rounding
+   The first extracted core failed LVS with two groups of TOPP and TOPN units cut off their rows. The unit
+   centres lie on a half step of Magic's 5 nm grid, so a TopMetal1 join computed from one centre ended 5 nm
+   short of a contact square computed from another. Every join now overlaps its contacts by 0.1 um, and each
+   square is placed by its lower edge and an exact width (``signoff run signoff/cap_core.toml --only drc,lvs``).
+
+CDAC tracks under the pieces
+   With the CDAC below the pieces and every CDAC track run down under them, ``weights`` on the extracted core
+   gave weight errors of +1.6 to +2.1 LSB for w256 and -1.2 LSB for w64, and an LSB of 1.27 mV against
+   1.62 mV on the schematic (``signoff sim signoff/cap_core.toml weights``, tt, 10 samples). The pieces' bottom
+   plates ride on the top plates while stacked, so every track under them coupled a weight's bottom plate to
+   a top plate. The network's switches also sat at the foot of a 66 um channel, and their top-plate risers ran
+   beside the gate risers. The CDAC now lies above the pieces with its tracks running up, and the switches
+   have their own channel below the array (w256 within -0.14 to 0.27 LSB over 10 samples, LSB 1.484 mV).
+
+Passive gain over 4 on the extracted array
+   ``network_gain`` on the extracted core gave G = 4.19, then 4.06 once the switches had moved, against the
+   specification's 3.5 to 4.0 (``signoff sim signoff/coast_shaper.toml network_gain``, tt). Rerunning the
+   extracted deck with classes of wiring capacitance removed showed that the couplings between the P and N
+   stacks across different levels (a top plate to the other stack's middle node or gate) moved G by 0.17,
+   more than the middle nodes' capacitance to ground (0.04). They came from interleaved piece rows, from
+   TOPP and TOPN buses crossing the pieces, from the two C_B cells in adjacent rows, and from neighbouring
+   switch risers. The stacks now meet in one pair of rows at the same level, TOPP and TOPN run outside the
+   array on opposite sides, each C_B sits beside its own bus, and the switches are ordered so that
+   neighbours share a net or a level (G = 3.959, 3.960 and 3.927 at tt, slow_cold and fast_hot).
+
+NTF zero lower on the extracted array
+   ``network_gain`` on the extracted core gives a = 0.680 at tt (0.663 to 0.713 over the corners) against
+   0.735 on the schematic, because the gates, the C_B bottom plates and the middle nodes now carry their
+   wiring capacitance, and the stack charges it and loses it at each gate reset. The case stays open with
+   the NTF zero window on the pending list.
+
 SAR control and its d_cosim boundary
 ------------------------------------
 

@@ -6,8 +6,8 @@ quantization error over a 62.5 kHz band (an oversampling ratio of 16). The resid
 conversion is shared with four integration pieces, and in the next conversion the pieces are stacked in series
 between the CDAC top plates and the comparator gates. The comparator then sees the new residue plus about four
 times the integrated one, which gives the noise transfer function 1 - a z^-1 with no amplifier and no
-residue-sampling capacitor. The design is a first cut on transistors: the capacitor core is not drawn yet, and
-the model and the start-up search are not built.
+residue-sampling capacitor. The design is a first cut on transistors with a drawn capacitor core (described
+in the document Capacitor core layout). The model and the start-up search are not built.
 
 ```
  VINP -[bootstrap_switch]- TOPP --+-- cdac, P side (bottom plates to VREF or VSS)
@@ -20,15 +20,16 @@ the model and the start-up search are not built.
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, simulated by the named
-bench. No figure comes from the model or an extracted layout yet.
+The rows marked extracted simulate the drawn capacitor core as Magic extracts it, from `signoff sim` runs of
+the named bench. Every other figure is from the schematic with junction areas and estimated wire loads,
+the capacitor core included. No figure comes from the model yet.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Passive gain G | 3.87 | 3.90 | 3.88 | 3.5 to 4.0, extracted | network_gain |
-| NTF zero a (full stack, open and integrate cycle) | 0.730 | 0.761 | 0.726 | 0.78 to 0.82 (plan) | network_gain |
+| Passive gain G, extracted | 3.959 | 3.960 | 3.927 | 3.5 to 4.0, extracted | network_gain |
+| NTF zero a (full stack, open and integrate cycle), extracted | 0.680 | 0.713 | 0.663 | 0.78 to 0.82 (plan) | network_gain |
 | Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
-| Weight errors w256, w128, w64, w32, 10 mismatch samples | within 0.34 LSB | | | within 4 LSB, extracted | weights |
+| Weight errors w256, w128, w64, w32, 10 mismatch samples, extracted | within 0.47 LSB | | | within 4 LSB, extracted | weights |
 | Comparator decision time, 1 mV | 1.15 ns | 3.90 ns | 0.63 ns | 5 ns | comparator_delay |
 | Comparator noise at 105 C (a .noise estimate) | 221 uV | 189 uV | 253 uV | 300 uV rms | comparator_noise |
 | Boosted drive in the first track phase | 1.001 | 1.002 | 1.001 | at least 0.95 | bootstrap_startup |
@@ -61,8 +62,8 @@ what the converter resolves: the shaped quantization noise of a 62.5 kHz band ne
 model will give. Before the input switch was mended the same bench gave 65.7 dB (a `signoff sim` run), with the third harmonic at
 -65.7 dBc and 0.232 LSB of error on the linearity bench.
 
-Every figure in the table is from the `signoff run` of `make test` in a clean clone of the committed design
-(`.ci/run`, 35.5 minutes of wall time and 307 CPU-minutes on 8 cores, with one other ngspice run beside it). Rows that are not met, and the parts that
+Every figure in the table that is not marked extracted is from the `signoff run` of `make test` in a clean
+clone of the design before the core was drawn (`.ci/run`, 35.5 minutes of wall time and 307 CPU-minutes on 8 cores, with one other ngspice run beside it). Rows that are not met, and the parts that
 are not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
 
 ## Ports
@@ -89,6 +90,7 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 |---|---|
 | `make` | netlists the xschem cells, compiles the logic for d_cosim and converts a -1 dBFS tone on the whole circuit at tt, printing its SNDR and analog power |
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/`, prints each bench's wall and CPU time and `signoff/pending` |
+| `make layout` | draws the capacitor core in Magic into `build/layout/` (`make test` builds it first) |
 | `make continuous` | converts the typical tone as one continuous 136-conversion record at tt, about two CPU-hours, outside CI |
 
 `.ci/run` installs what the build uses and calls `make test`.
@@ -98,7 +100,8 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `bootstrap_switch`, `strongarm_comparator`, `cdac`, `integration_network`, and the MOS symbols with junction areas |
-| `spice/` | `cap_core` (CDAC and integration network, the future drawn core), `coast_shaper` (the whole circuit) and `sar_logic` (the d_cosim boundary) |
+| `spice/` | `cap_core` (CDAC and integration network, the drawn core), `coast_shaper` (the whole circuit) and `sar_logic` (the d_cosim boundary) |
+| `layout/` | the Magic script that draws `cap_core` |
 | `rtl/` | `sar_control` and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one for each bench that signoff runs |
 | `coastshaper/`, `scripts/` | measurements and records of the whole-circuit runs, the segment and DC-level runners, the logic bench and the bench-time report |
