@@ -484,6 +484,7 @@ proc device_cell {kind width contact} {
         dict set pins $pin [list [expr {round(($x1 + $x2) / 2.0) / 200.0}] [expr {round(($y1 + $y2) / 2.0) / 200.0}]]
     }
     set ::pins($name) $pins
+    lappend ::device_cells $name
     load cap_core
     return $name
 }
@@ -605,7 +606,7 @@ foreach {block net} $ports {
 # Write the cell, its devices and the GDS
 select top cell
 puts "cap_core spans [lmap value [box values] {expr {$value / 200.0}}] um"
-writeall force
+writeall force cap_core {*}$device_cells
 gds write cap_core
 puts "wrote build/layout/cap_core.mag and cap_core.gds"
 quit -noprompt
