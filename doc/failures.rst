@@ -63,6 +63,14 @@ NTF zero lower on the extracted array
    wiring capacitance, and the stack charges it and loses it at each gate reset. The case stays open with
    the NTF zero window on the pending list.
 
+Top-plate parasitic over the plan's 5 % of C_T
+   On the extracted core the weights bench reads an LSB of 1.484 mV against 1.623 mV on the schematic, a
+   top-plate parasitic of about 9 % of C_T with the stacked pieces' bottom plates included (``signoff run
+   signoff/cap_core.toml``, tt). The full scale shrinks with it, and ``adc_corners`` at tt on the extracted
+   core reaches 543.5 LSB in one counted conversion, the end of the code range, where the schematic peaks at
+   497.5 LSB (``signoff sim signoff/coast_shaper.toml adc_corners``, tt). TOPP alone carries 121 fF of
+   wiring, mostly to VSS through the dummy ring and its bus, and to TOPN. This is open.
+
 SAR control and its d_cosim boundary
 ------------------------------------
 

@@ -108,10 +108,24 @@ These figures are from ``signoff run signoff/cap_core.toml`` and from ``signoff 
    * - NTF zero a at tt, slow_cold, fast_hot
      - 0.680, 0.713, 0.663
      - 0.735 at tt
+   * - Weight errors w256, w128, w64, w32, 10 mismatch samples, models configuration
+     - within -0.46 to 0.31 LSB
+     -
+   * - ``adc_corners`` largest code error after a gain and offset fit
+     - 0.84 LSB
+     - 0.93 LSB
+   * - ``adc_corners`` largest wrong-decision distance
+     - 0 mV
+     - 0.47 mV
+   * - ``adc_corners`` largest code, and codes at full scale
+     - 543.5 LSB, 1
+     - 497.5 LSB, 0
 
 The LSB figure shows a top-plate parasitic of about 9 % of C_T on the extracted core, against 5 % in the
 plan. It comes mostly from the dummy ring, the coupling between TOPP and TOPN, and the pieces' bottom plates,
-which sit on the top plates while stacked.
+which sit on the top plates while stacked. It shrinks the range by the same amount, so the -1 dBFS tone of
+``adc_corners`` drives one of its counted conversions to full scale at tt. The schematic figures in this
+table are from the same benches run with ``--schematic``, without the estimated wire loads.
 
 Planted fault
 -------------

@@ -41,6 +41,7 @@ the capacitor core included. No figure comes from the model yet.
 | Third harmonic, same record | -99.1 dBc | | | | adc_typical |
 | Analog power, VDDA and VREF, same record | 11.6 uW | | | 40 uW | adc_typical |
 | Largest code error after a gain and offset fit, 8 conversions | 0.50 LSB | 0.98 LSB | 0.73 LSB | 2 LSB | adc_corners |
+| Same, extracted core | 0.84 LSB | | | 2 LSB | adc_corners |
 | Largest distance of a wrong decision from the fitted threshold | 1.26 mV (128 conversions), 0.67 mV | 1.20 mV | 0.96 mV | 2 mV (project) | adc_typical, adc_corners |
 
 `adc_typical` builds its 128-conversion record from eight segments that run side by side. Each segment starts
