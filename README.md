@@ -6,8 +6,8 @@ quantization error over a 62.5 kHz band (an oversampling ratio of 16). The resid
 conversion is shared with four integration pieces, and in the next conversion the pieces are stacked in series
 between the CDAC top plates and the comparator gates. The comparator then sees the new residue plus about four
 times the integrated one, which gives the noise transfer function 1 - a z^-1 with no amplifier and no
-residue-sampling capacitor. The design is a first cut on transistors: the capacitor core is not drawn yet, and
-the model and the start-up search are not built.
+residue-sampling capacitor. The design is a first cut on transistors with a drawn capacitor core (described
+in the document Capacitor core layout). The model and the start-up search are not built.
 
 ```
  VINP -[bootstrap_switch]- TOPP --+-- cdac, P side (bottom plates to VREF or VSS)
@@ -20,12 +20,16 @@ the model and the start-up search are not built.
 
 ## Results
 
-Every figure below is from the schematic with junction areas and estimated wire loads, simulated by the named
-bench. No figure comes from the model or an extracted layout yet.
+The rows marked extracted simulate the drawn capacitor core as Magic extracts it, from `signoff sim` runs of
+the named bench. Every other figure is from the schematic with junction areas and estimated wire loads,
+the capacitor core included. No figure comes from the model yet.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Passive gain G | 3.88 | 3.92 | 3.90 | 3.5 to 4.0, extracted | network_gain |
+| Passive gain G, extracted core before the kick compensation | 3.959 | 3.960 | 3.927 | 3.5 to 4.0, extracted | network_gain |
+| NTF zero a, extracted core before the kick compensation | 0.680 | 0.713 | 0.663 | 0.78 to 0.82 (plan) | network_gain |
+| Weight errors w256, w128, w64, w32, 10 mismatch samples, extracted | within 0.47 LSB | | | within 4 LSB, extracted | weights |
+| Passive gain G, schematic | 3.88 | 3.92 | 3.90 | 3.5 to 4.0, extracted | network_gain |
 | NTF zero a (full stack, open and integrate cycle) | 0.722 | 0.752 | 0.718 | 0.78 to 0.82 (plan) | network_gain |
 | Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
 | Weight errors w256, w128, w64, w32, 10 mismatch samples | within 0.34 LSB | | | within 4 LSB, extracted | weights |
@@ -43,6 +47,7 @@ bench. No figure comes from the model or an extracted layout yet.
 | Analog power, VDDA and VREF, same record | 11.6 uW | | | 40 uW | adc_typical |
 | Largest code error after a gain and offset fit, 8 conversions | 0.64 LSB | 0.71 LSB | 0.71 LSB | 2 LSB | adc_corners |
 | Largest distance of a wrong decision from the fitted threshold | 1.26 mV (128 conversions, before the kick compensation), 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_typical, adc_corners |
+| Same, extracted core before the kick compensation | 0.84 LSB | | | 2 LSB | adc_corners |
 
 `adc_typical` builds its 128-conversion record from eight segments that run side by side. Each segment starts
 from reset eight conversions before its 16 kept ones, with the tone's phase continued, because the loop forgets
@@ -110,6 +115,7 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 |---|---|
 | `make` | netlists the xschem cells, compiles the logic for d_cosim and converts a -1 dBFS tone on the whole circuit at tt, printing its SNDR and analog power |
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/`, prints each bench's wall and CPU time and `signoff/pending` |
+| `make layout` | draws the capacitor core in Magic into `build/layout/` (`make test` builds it first) |
 | `make continuous` | converts the typical tone as one continuous 136-conversion record at tt, about two CPU-hours, outside CI |
 | `make crossed` | runs each block's shortest bench at ten crossings of supply, temperature, MOS and passive corners, three runs at a time, outside CI, and writes the table in `doc/crossed_corners.rst` |
 
@@ -120,7 +126,8 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `bootstrap_switch`, `strongarm_comparator`, `cdac`, `integration_network`, and the MOS symbols with junction areas |
-| `spice/` | `cap_core` (CDAC and integration network, the future drawn core), `coast_shaper` (the whole circuit) and `sar_logic` (the d_cosim boundary) |
+| `spice/` | `cap_core` (CDAC and integration network, the drawn core), `coast_shaper` (the whole circuit) and `sar_logic` (the d_cosim boundary) |
+| `layout/` | the Magic script that draws `cap_core` |
 | `rtl/` | `sar_control` and its d_cosim wrapper |
 | `benches/` | ngspice testbenches, one for each bench that signoff runs |
 | `coastshaper/`, `scripts/` | measurements and records of the whole-circuit runs, the segment and DC-level runners, the logic bench and the bench-time report |
