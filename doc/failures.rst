@@ -64,12 +64,89 @@ NTF zero lower on the extracted array
    the NTF zero window on the pending list.
 
 Top-plate parasitic over the plan's 5 % of C_T
-   On the extracted core the weights bench reads an LSB of 1.484 mV against 1.623 mV on the schematic, a
-   top-plate parasitic of about 9 % of C_T with the stacked pieces' bottom plates included (``signoff run
-   signoff/cap_core.toml``, tt). The full scale shrinks with it, and ``adc_corners`` at tt on the extracted
-   core reaches 543.5 LSB in one counted conversion, the end of the code range, where the schematic peaks at
-   497.5 LSB (``signoff sim signoff/coast_shaper.toml adc_corners``, tt). TOPP alone carries 121 fF of
-   wiring, mostly to VSS through the dummy ring and its bus, and to TOPN. This is open.
+   On the first drawn core the weights bench read an LSB of 1.484 mV against 1.623 mV on the schematic, a
+   top-plate parasitic of about 9 % of C_T with the stacked pieces' plates included (``signoff run
+   signoff/cap_core.toml``, tt). The full scale shrank with it, and ``adc_corners`` at tt on that core
+   reached 543.5 LSB in one counted conversion, the end of the code range, where the schematic peaks at
+   497.5 LSB. TOPP carried 121 fF of wiring, 41 fF of it to VSS and 19 fF to TOPN, because the CDAC rows
+   alternated between the sides and each side left the array on four TopMetal2 stubs.
+
+   The attempts below were compared on the couplings of ``signoff extract signoff/cap_core.toml``, the LSB
+   of ``signoff sim signoff/cap_core.toml weights --samples 2`` and G and a of ``signoff sim
+   signoff/coast_shaper.toml network_gain`` at tt, slow_cold and fast_hot, all on the extracted core. LVS
+   matched in every extraction. DRC was run on the kept layout only (zero violations).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 9 9 9 10 20 9
+
+      * - Layout
+        - TOPP to VSS (fF)
+        - TOPN to VSS (fF)
+        - TOPP to TOPN (fF)
+        - LSB (mV)
+        - G at tt, slow_cold, fast_hot
+        - a at tt
+      * - First cut, alternating rows
+        - 41.2
+        - 40.1
+        - 19.3
+        - 1.484
+        - 3.959, 3.960, 3.927
+        - 0.680
+      * - Sides grouped 3 um apart, each side's rows strapped and taken out on one stub, buses on opposite
+          sides
+        - 31.6
+        - 43.9
+        - 3.3
+        - 1.508 to 1.509
+        - 3.957, 3.956, 3.925
+        - 0.682
+      * - Same, CDAC moved 3 um further from the pieces
+        - 34.5
+        - 44.1
+        - 3.3
+        - not run
+        - not run
+        - not run
+      * - Same as the second, straps two columns further in
+        - 32.1
+        - 44.4
+        - 3.3
+        - not run
+        - not run
+        - not run
+      * - Both buses on the right, the N side's C_B moved beside them
+        - 31.6
+        - 42.0
+        - 3.8
+        - 1.512 to 1.514
+        - 3.937, 3.960, 3.939
+        - 0.687
+      * - Second layout with unit contacts of 2.0 um
+        - 32.2
+        - 43.6
+        - 1.8
+        - 1.510 to 1.512
+        - 3.955, 3.953, 3.922
+        - 0.682
+      * - Both buses on the right with unit contacts of 2.0 um (kept)
+        - 32.2
+        - 41.7
+        - 2.3
+        - 1.514 to 1.516
+        - 3.935, 3.957, 3.936
+        - 0.687
+
+   Grouping the sides removed most of the coupling between TOPP and TOPN. Moving the CDAC away from the
+   pieces cut TOPP to A1 from 5.1 to 2.9 fF but added more to VSS, because every spread row opens more of
+   the substrate to the TopMetal wires, so it was dropped. The smaller contacts cut the coupling of each
+   top plate to its own units' Metal5 margins by about 11 fF a side, yet raised the LSB by 0.2 % only.
+   The kept layout leaves the LSB at 1.515 mV, short of the 1.575 mV aimed at, and TOPP and TOPN at 32 and
+   42 fF to VSS, against 15 fF aimed at. Extractions of the GDS with both buses on the right, before the
+   contacts shrank, with parts of it erased, put the remaining VSS load at about 12 fF a side in the units'
+   own rows, 3 fF (TOPP) and 8 fF (TOPN) in the dummy ring, about 9 fF a side in the switch channel and
+   8 fF (TOPP) and 13 fF (TOPN) in the buses beside the array. This is open.
 
 SAR control and its d_cosim boundary
 ------------------------------------

@@ -15,10 +15,11 @@ The picture is drawn from the GDS by ``scripts/layout_png.py`` (KLayout in batch
 Array
 -----
 
-Every unit is a cap_cmim of 4.755 um square on its own Metal5 plate. The inner array has 20 columns and 16
-rows at a pitch of 6.6 um by 7.0 um (8.0 um in the piece rows), and a ring of dummy units surrounds it, so the
-array holds 22 by 18 cells. Both plates of every dummy are tied to VSS at the upper left corner, so LVS drops
-them as shorted. The rows, from the bottom, are:
+Every unit is a cap_cmim of 4.755 um square on its own Metal5 plate, with a top-plate contact of 2.0 um square
+at its centre. The inner array has 20 columns and 16 rows at a pitch of 6.6 um by 7.0 um (8.0 um in the piece
+rows), and a ring of dummy units surrounds it, so the array holds 22 by 18 cells. The two CDAC sides are kept
+3 um further apart than the other rows. Both plates of every dummy are tied to VSS at the upper left corner,
+so LVS drops them as shorted. The rows, from the bottom, are:
 
 .. list-table::
    :header-rows: 1
@@ -29,36 +30,39 @@ them as shorted. The rows, from the bottom, are:
      - Contents
    * - 0 to 3
      - B3, A4, A4, B3
-     - pieces CI3 and CI4 of the N stack, 18 units a row; C_B of the N side at the left end of row 0
+     - pieces CI3 and CI4 of the N stack, 18 units a row; C_B of the N side at the right end of row 0
    * - 4 to 7
      - A1, B2, B2, A1
      - pieces CI1 and CI2 of the P stack; C_B of the P side at the right end of row 7
-   * - 8, 11, 12, 15
+   * - 8 to 11
      - TOPP
      - CDAC, P side
-   * - 9, 10, 13, 14
+   * - 12 to 15
      - TOPN
      - CDAC, N side
 
-Each piece fills two rows that are mirrored about the centre of its stack's four rows. The pieces' top plates (A1, B2, B3 and A4) are the middle stack nodes, so no
-Metal5 plate sits on one. The CDAC units of one
-side come in pairs mirrored through the centre of the CDAC rows, so every half has its centroid there. The
-pairs are ranked by their distance from that centre and dealt to the halves in proportion to their size,
-which spreads every weight over the CDAC rows. Weight 16 and the single cmims of weights 8 to 1 and of the
-terminations sit in columns 7 to 12 of the inner rows (11 and 12 for P, 10 and 13 for N). The ends of the
-outer CDAC rows and of the piece rows hold further dummies.
+Each piece fills two rows that are mirrored about the centre of its stack's four rows. The pieces' top plates
+(A1, B2, B3 and A4) are the middle stack nodes, so no Metal5 plate sits on one. The CDAC units of one side
+come in pairs mirrored through the centre of that side's four rows, so every half of the side has its
+centroid there. The pairs are ranked by their distance from that centre and dealt to the halves in
+proportion to their size, which spreads every weight over the side's rows. Weight 16 and the single cmims
+of weights 8 to 1 and of the terminations sit in columns 7 to 12 of the inner rows (9 and 10 for P, 13 and
+14 for N). The ends of the outer CDAC rows and of the piece rows hold further dummies.
 
-Note that the two stacks are not interleaved. Where a row of one stack meets a row of the other, the coupling
-between plates at different levels of the two stacks raises the passive gain, so the stacks meet in one pair
-of rows only (rows 3 and 4), whose plates sit at the same level of both stacks. The first arrangement, with
-the pieces interleaved about one centroid, gave a passive gain of 4.04 at tt on the extracted array.
+Note that neither the stacks nor the CDAC sides are interleaved. Where a row of one stack meets a row of the
+other, the coupling between plates at different levels of the two stacks raises the passive gain, so the
+stacks meet in one pair of rows only (rows 3 and 4), whose plates sit at the same level of both stacks. The
+CDAC sides meet in one pair of rows too (rows 11 and 12), because every TOPP row next to a TOPN row adds
+about 5 fF between them, and that coupling counts twice for a differential signal.
 
 Wiring
 ------
 
 Top plates are joined along each row in TopMetal1. The pieces' rows are joined by TopMetal2 buses inside the
-array, one column each. TOPP and TOPN leave the array on TopMetal2 stubs, on the right and on the left, so
-that neither crosses a piece of the other stack.
+array, one column each. The four rows of each CDAC side are joined by a TopMetal2 strap over column 18 and
+leave the array on one stub at the side's lowest row. Both buses run down on the right of the array, TOPP
+at x = 153 um and TOPN at x = 164 um, next to the switches, so their channel tracks stay short and neither
+bus crosses a piece. The stub from the N side's C_B passes under the TOPP bus on a TopMetal1 jumper.
 
 Each CDAC cell has its own Metal4 track, which runs up under the cells above it to the CDAC channel. No track
 runs under a piece, because the pieces ride on the top plates and the gates while stacked. The bottom plates
@@ -71,8 +75,10 @@ track in the channel on Metal2. All ports are labelled on their tracks.
 Results
 -------
 
-These figures are from ``signoff run signoff/cap_core.toml`` and from ``signoff sim`` runs of
-``signoff/coast_shaper.toml`` on the extracted core, all at tt unless stated.
+These figures are from ``signoff run signoff/cap_core.toml``, from ``signoff extract signoff/cap_core.toml``
+and from ``signoff sim`` runs on the extracted core, all at tt unless stated. The LSB comes from the
+``weights`` bench of ``signoff/cap_core.toml`` with two mismatch samples, and the schematic figures are from
+the same benches run with ``--schematic``, without the estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -88,48 +94,50 @@ These figures are from ``signoff run signoff/cap_core.toml`` and from ``signoff 
      - 482 devices and 33 ports match
      -
    * - Area
-     - 39,409 um2 (169.6 by 232.3 um)
+     - 41,577 um2 (176.7 by 235.3 um)
      -
    * - Wiring capacitance
-     - 3,509 fF
+     - 3,478 fF
      -
    * - Extraction time (pex)
-     - 11 s
+     - 3 s
+     -
+   * - Wiring on TOPP, and on TOPN
+     - 84.5 fF, 91.7 fF
+     -
+   * - TOPP to VSS, TOPN to VSS, TOPP to TOPN
+     - 32.2 fF, 41.7 fF, 2.3 fF
      -
    * - Weight 256 error, 10 mismatch samples, core alone
-     - -0.14 to 0.27 LSB
+     - -0.57 to -0.07 LSB
      -
    * - LSB on the floating top plates, core alone
-     - 1.484 mV
+     - 1.514 to 1.516 mV
      - 1.623 mV
    * - Passive gain G at tt, slow_cold, fast_hot
-     - 3.959, 3.960, 3.927
+     - 3.935, 3.957, 3.936
      - 3.856 at tt
    * - NTF zero a at tt, slow_cold, fast_hot
-     - 0.680, 0.713, 0.663
+     - 0.687, 0.723, 0.677
      - 0.735 at tt
    * - Weight errors w256, w128, w64, w32, 10 mismatch samples, models configuration
-     - within -0.46 to 0.31 LSB
+     - within -0.61 to 0.32 LSB
      -
-   * - ``adc_corners`` largest code error after a gain and offset fit
-     - 0.84 LSB
-     - 0.93 LSB
-   * - ``adc_corners`` largest wrong-decision distance
-     - 0 mV
-     - 0.47 mV
-   * - ``adc_corners`` largest code, and codes at full scale
-     - 543.5 LSB, 1
-     - 497.5 LSB, 0
 
-The LSB figure shows a top-plate parasitic of about 9 % of C_T on the extracted core, against 5 % in the
-plan. It comes mostly from the dummy ring, the coupling between TOPP and TOPN, and the pieces' bottom plates,
-which sit on the top plates while stacked. It shrinks the range by the same amount, so the -1 dBFS tone of
-``adc_corners`` drives one of its counted conversions to full scale at tt. The schematic figures in this
-table are from the same benches run with ``--schematic``, without the estimated wire loads.
+The LSB shows a top-plate parasitic of about 7 % of C_T on the extracted core, against 5 % in the plan, so
+the full-scale range is still short of the plan. What remains on TOPP and TOPN is mostly capacitance to the
+substrate, from the units' own rows, from the buses beside the array and from the switch channel. The
+stacked pieces' plates also load the top plates while stacked.
+
+The whole-circuit figures of ``adc_corners`` on the extracted core were taken on the first arrangement,
+with alternating TOPP and TOPN rows and a wiring load of 121 fF on TOPP. They are a largest code error of
+0.84 LSB after a gain and offset fit (0.93 LSB on the schematic), no wrong decision (0.47 mV on the
+schematic), and a largest code of 543.5 LSB with one code at full scale (497.5 LSB and none on the
+schematic).
 
 Planted fault
 -------------
 
-``tests/cases/cap_core_w256_unit_on_w128.patch`` places one unit of the P side's weight-256 A half again with
-the bottom plate of the weight-128 A half. ``signoff run signoff/cap_core.toml`` rebuilds the layout with
-``make layout`` and LVS catches it (the two halves then hold 15 and 9 units).
+``tests/cases/cap_core_w256_unit_on_w128.patch`` places one unit of the P side's weight-256 A half (row 9,
+column 0) again with the bottom plate of the weight-128 A half. ``signoff run signoff/cap_core.toml``
+rebuilds the layout with ``make layout`` and LVS catches it (the two halves then hold 15 and 9 units).

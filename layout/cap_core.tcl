@@ -14,6 +14,10 @@ set pitch_x 6.6
 set pitch_y 7.0
 set track_pitch 0.55
 
+# Keep the units' top-plate contacts well inside the MIM, because the TopMetal1 edge couples to the
+# margin of the unit's own Metal5 plate and adds to the top-plate load
+set unit_contact 2.0
+
 # Work in the internal grid of 5 nm to avoid rounding slips
 proc snap {value} {
     return [expr {round($value * 200.0)}]
@@ -46,15 +50,21 @@ proc column_x {column} {
     return [expr {$column * $::pitch_x}]
 }
 
-# Piece rows are spread by 1 um to weaken the coupling between the pieces' bottom plates
+# Piece rows are spread by 1 um to weaken the coupling between the pieces' bottom plates, and the two
+# CDAC sides are kept 3 um further apart to weaken the coupling between TOPP and TOPN
 proc row_y {row} {
-    return [expr {$row * $::pitch_y + min($row, $::piece_rows) * 1.0}]
+    set y [expr {$row * $::pitch_y + min($row, $::piece_rows) * 1.0}]
+    if {$row >= $::piece_rows + 4} {
+        set y [expr {$y + $::side_gap}]
+    }
+    return $y
 }
 
 # Rows bottom to top, named by their top-plate net: the N stack's pieces, the P stack's pieces, then the
-# CDAC. The two stacks meet in one pair of rows only, where both plates of each row sit at the same
-# level of their stacks, because a coupling across the stacks raises the passive gain.
-set row_top {B3 A4 A4 B3 A1 B2 B2 A1 TOPP TOPN TOPN TOPP TOPP TOPN TOPN TOPP}
+# CDAC's P and N sides. The two stacks meet in one pair of rows only, where both plates of each row sit
+# at the same level of their stacks, because a coupling across the stacks raises the passive gain.
+set row_top {B3 A4 A4 B3 A1 B2 B2 A1 TOPP TOPP TOPP TOPP TOPN TOPN TOPN TOPN}
+set side_gap 3.0
 set piece_bottom {A1 B1 B2 A2 B3 A3 A4 B4}
 set columns 20
 set rows 16
@@ -87,8 +97,8 @@ for {set row 0} {$row < $piece_rows} {incr row} {
     }
 }
 
-# Put C_B at the end of a piece row whose bottom plates share its top plate's level, next to its bus
-place 0 0 bypass $unit GATEN
+# Put C_B at the end of a piece row whose bottom plates share its top plate's level, on the buses' side
+place 0 [expr {$columns - 1}] bypass $unit GATEN
 place [expr {$piece_rows - 1}] [expr {$columns - 1}] bypass $unit GATEP
 
 proc bottom_net {side half} {
@@ -98,11 +108,13 @@ proc bottom_net {side half} {
     return "B${side}$half"
 }
 
-# CDAC halves of one side in four rows, every unit pair mirrored through the centre of the CDAC rows
-proc place_side {side outer inner} {
+# CDAC halves of one side in its own four rows, every unit pair mirrored through their centre
+proc place_side {side first} {
     set last [expr {$::columns - 1}]
-    set outer_mirror [expr {$::piece_rows + $::rows - 1 - $outer}]
-    set inner_mirror [expr {$::piece_rows + $::rows - 1 - $inner}]
+    set outer $first
+    set inner [expr {$first + 1}]
+    set outer_mirror [expr {$first + 3}]
+    set inner_mirror [expr {$first + 2}]
 
     # End the outer rows with dummies
     foreach row [list $outer $outer_mirror] {
@@ -139,7 +151,7 @@ proc place_side {side outer inner} {
     foreach pair $pairs {
         lassign $pair row column
         set dx [expr {($column - ($::columns - 1) / 2.0) * $::pitch_x}]
-        set dy [expr {($row - ($::piece_rows + $::rows - 1) / 2.0) * $::pitch_y}]
+        set dy [expr {($row - $first - 1.5) * $::pitch_y}]
         lappend ranked [list [expr {hypot($dx, $dy)}] $pair]
     }
     set ranked [lsort -real -index 0 $ranked]
@@ -166,8 +178,8 @@ proc place_side {side outer inner} {
     }
 }
 
-place_side P 15 12
-place_side N 14 13
+place_side P 8
+place_side N 12
 
 # Give each CDAC cell of a column its own Metal4 track, run up under the cells above it
 for {set column 0} {$column < $columns} {incr column} {
@@ -206,6 +218,9 @@ proc draw_capacitor {row column} {
     }
     if {$kind eq "bypass"} {
         rect m5 [expr {$x + 4.5}] [expr {$y - 1.7}] [expr {$x + $::unit + 0.6}] [expr {$y - 1.0}]
+    }
+    if {$kind in {unit bypass}} {
+        set contact $::unit_contact
     }
     square mimcap $center_x $center_y $size
     square mimcc $center_x $center_y $contact
@@ -317,7 +332,7 @@ foreach key [array names track_of] {
 # Take the pieces and C_B out sideways on Metal3. The long Metal4 lines down to the channel are 1 um
 # apart, and the lines of the top-plate level are kept 4 um from those of the gate level, because a
 # coupling between the two adds to C_B.
-set side_line {B1 139.0 A3 140.0 A2 144.0 GATEP 145.0 B4 146.0 GATEN -12.5}
+set side_line {B1 139.0 A3 140.0 A2 144.0 GATEP 145.0 B4 146.0 GATEN 147.0}
 for {set row 0} {$row < $rows} {incr row} {
     for {set column 0} {$column < $columns} {incr column} {
         lassign $cell($row,$column) kind size net
@@ -357,47 +372,65 @@ foreach {net x} {VSS -9.4 VDDA -10.4} {
 }
 
 # Top-plate buses on TopMetal2, run straight down to their track, where a via stack reaches Metal3
-# beside the bus. The pieces' buses join their rows inside the array. TOPP and TOPN keep outside it,
-# on opposite sides, so neither crosses a piece of the other stack.
-set buses {A1 14 B2 15 B3 16 A4 17 TOPP right TOPN left}
+# beside the bus. The pieces' buses join their rows inside the array. The rows of TOPP and of TOPN are
+# joined by a strap over their own units and leave the array on one stub at the side's lowest row. Both
+# buses run down on the right, next to the switches, to keep their channel tracks short.
+set buses {A1 14 B2 15 B3 16 A4 17 TOPP outside TOPN outside}
+set outside_x {TOPP 153.0 TOPN 164.0}
+set drawn_buses {}
 dict for {net column} $buses {
     set highest -1e9
-    if {$column eq "right"} {
-        set x 151.0
-    } elseif {$column eq "left"} {
-        set x -15.5
+    if {$column eq "outside"} {
+        set x [dict get $outside_x $net]
     } else {
         set x [expr {[column_x $column] + $unit / 2.0}]
     }
+    set strap {}
     for {set row 0} {$row < $rows} {incr row} {
         if {[lindex $row_top $row] ne $net} {
             continue
         }
         set y [expr {[row_y $row] + $unit / 2.0}]
-        set highest [expr {max($highest, $y)}]
-        if {$column ni {left right}} {
+        if {$column ne "outside"} {
+            set highest [expr {max($highest, $y)}]
             square via6 $x $y 1.9
             continue
         }
-        set end [expr {$column eq "right" ? $columns - 1 : 0}]
-        set step [expr {$column eq "right" ? -1 : 1}]
-        while {[lindex $cell($row,$end) 0] eq "dummy"} {
-            incr end $step
+        if {$strap eq ""} {
+            set end [expr {$columns - 1}]
+            while {[lindex $cell($row,$end) 0] eq "dummy"} {
+                incr end -1
+            }
+            set strap_x [expr {[column_x $end] + $unit / 2.0}]
+            set strap $y
+            set highest $y
+            rect m7 [expr {min($x, $strap_x) - 1.0}] [expr {$y - 1.0}] [expr {max($x, $strap_x) + 1.0}] [expr {$y + 1.0}]
         }
-        set end_x [expr {[column_x $end] + $unit / 2.0}]
-        square via6 $end_x $y 1.9
-        rect m7 [expr {min($x, $end_x) - 1.0}] [expr {$y - 1.0}] [expr {max($x, $end_x) + 1.0}] [expr {$y + 1.0}]
+        square via6 $strap_x $y 1.9
+        rect m7 [expr {$strap_x - 1.0}] [expr {$strap - 1.0}] [expr {$strap_x + 1.0}] [expr {$y + 1.0}]
     }
-    if {$column in {left right}} {
-        set end [expr {$column eq "right" ? $columns - 1 : 0}]
+    if {$column eq "outside"} {
+        set end [expr {$columns - 1}]
         for {set row 0} {$row < $piece_rows} {incr row} {
             lassign $cell($row,$end) kind size bottom
             if {$kind eq "bypass" && [string map {GATE TOP} $bottom] eq $net} {
                 set end_x [expr {[column_x $end] + $unit / 2.0}]
                 set y [expr {[row_y $row] + $unit / 2.0}]
                 square via6 $end_x $y 1.9
-                rect m7 [expr {min($x, $end_x) - 1.0}] [expr {$y - 1.0}] [expr {max($x, $end_x) + 1.0}] [expr {$y + 1.0}]
                 set highest [expr {max($highest, $y)}]
+                set start $end_x
+
+                # Pass under a bus drawn before on a TopMetal1 jumper
+                foreach other $drawn_buses {
+                    if {$other > $end_x && $other < $x} {
+                        rect m7 [expr {$start - 1.0}] [expr {$y - 1.0}] [expr {$other - 3.0}] [expr {$y + 1.0}]
+                        square via6 [expr {$other - 4.0}] $y 1.9
+                        rect m6 [expr {$other - 4.95}] [expr {$y - 0.95}] [expr {$other + 4.95}] [expr {$y + 0.95}]
+                        square via6 [expr {$other + 4.0}] $y 1.9
+                        set start [expr {$other + 4.0}]
+                    }
+                }
+                rect m7 [expr {$start - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
             }
         }
     }
@@ -411,6 +444,9 @@ dict for {net column} $buses {
     rect m4 [expr {$x + 0.85}] [expr {$y - 0.11}] [expr {$x + 2.05}] [expr {$y + 0.11}]
     via via3 m3 h m4 h [expr {$x + 1.9}] $y
     lappend track_points(network,$net) [expr {$x + 1.9}]
+    if {$column eq "outside"} {
+        lappend drawn_buses $x
+    }
 }
 
 # Device pairs, a PMOS and an NMOS sharing one slot, each as w drain gate source. The switches are

@@ -26,10 +26,10 @@ the capacitor core included. No figure comes from the model yet.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Passive gain G, extracted | 3.959 | 3.960 | 3.927 | 3.5 to 4.0, extracted | network_gain |
-| NTF zero a (full stack, open and integrate cycle), extracted | 0.680 | 0.713 | 0.663 | 0.78 to 0.82 (plan) | network_gain |
+| Passive gain G, extracted | 3.935 | 3.957 | 3.936 | 3.5 to 4.0, extracted | network_gain |
+| NTF zero a (full stack, open and integrate cycle), extracted | 0.687 | 0.723 | 0.677 | 0.78 to 0.82 (plan) | network_gain |
 | Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
-| Weight errors w256, w128, w64, w32, 10 mismatch samples, extracted | within 0.47 LSB | | | within 4 LSB, extracted | weights |
+| Weight errors w256, w128, w64, w32, 10 mismatch samples, extracted | within 0.61 LSB | | | within 4 LSB, extracted | weights |
 | Comparator decision time, 1 mV | 1.15 ns | 3.90 ns | 0.63 ns | 5 ns | comparator_delay |
 | Comparator noise at 105 C (a .noise estimate) | 221 uV | 189 uV | 253 uV | 300 uV rms | comparator_noise |
 | Boosted drive in the first track phase | 1.001 | 1.002 | 1.001 | at least 0.95 | bootstrap_startup |
@@ -41,7 +41,7 @@ the capacitor core included. No figure comes from the model yet.
 | Third harmonic, same record | -99.1 dBc | | | | adc_typical |
 | Analog power, VDDA and VREF, same record | 11.6 uW | | | 40 uW | adc_typical |
 | Largest code error after a gain and offset fit, 8 conversions | 0.50 LSB | 0.98 LSB | 0.73 LSB | 2 LSB | adc_corners |
-| Same, extracted core | 0.84 LSB | | | 2 LSB | adc_corners |
+| Same, extracted core with alternating CDAC rows | 0.84 LSB | | | 2 LSB | adc_corners |
 | Largest distance of a wrong decision from the fitted threshold | 1.26 mV (128 conversions), 0.67 mV | 1.20 mV | 0.96 mV | 2 mV (project) | adc_typical, adc_corners |
 
 `adc_typical` builds its 128-conversion record from eight segments that run side by side. Each segment starts
