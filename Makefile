@@ -81,8 +81,11 @@ signoff: netlists rtl layout
 	  echo "signoff run $$config"; \
 	  signoff run $$config || status=1; \
 	done; \
-	echo "Bench run times:"; \
-	$(PYTHON) scripts/bench_times.py || status=1; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "Bench run times of $$name:"; \
+	  $(PYTHON) scripts/bench_times.py build/signoff/$$name/spec || status=1; \
+	done; \
 	echo "Open items (signoff/pending):"; \
 	cat signoff/pending; \
 	exit $$status

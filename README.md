@@ -26,9 +26,9 @@ the capacitor core included. No figure comes from the model yet.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Passive gain G, extracted core before the kick compensation | 3.959 | 3.960 | 3.927 | 3.5 to 4.0, extracted | network_gain |
-| NTF zero a, extracted core before the kick compensation | 0.680 | 0.713 | 0.663 | 0.78 to 0.82 (plan) | network_gain |
-| Weight errors w256, w128, w64, w32, 10 mismatch samples, extracted | within 0.47 LSB | | | within 4 LSB, extracted | weights |
+| Passive gain G, extracted core, comparator before the kick compensation | 3.935 | 3.957 | 3.936 | 3.5 to 4.0, extracted | network_gain |
+| NTF zero a, extracted core, comparator before the kick compensation | 0.687 | 0.723 | 0.677 | 0.78 to 0.82 (plan) | network_gain |
+| Weight errors w256, w128, w64, w32, 10 mismatch samples, extracted | within 0.61 LSB | | | within 4 LSB, extracted | weights |
 | Passive gain G, schematic | 3.88 | 3.92 | 3.90 | 3.5 to 4.0, extracted | network_gain |
 | NTF zero a (full stack, open and integrate cycle) | 0.722 | 0.752 | 0.718 | 0.78 to 0.82 (plan) | network_gain |
 | Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
@@ -47,7 +47,7 @@ the capacitor core included. No figure comes from the model yet.
 | Analog power, VDDA and VREF, same record | 11.6 uW | | | 40 uW | adc_typical |
 | Largest code error after a gain and offset fit, 8 conversions | 0.64 LSB | 0.71 LSB | 0.71 LSB | 2 LSB | adc_corners |
 | Largest distance of a wrong decision from the fitted threshold | 1.26 mV (128 conversions, before the kick compensation), 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_typical, adc_corners |
-| Same, extracted core before the kick compensation | 0.84 LSB | | | 2 LSB | adc_corners |
+| Same, first extracted core with alternating CDAC rows | 0.84 LSB | | | 2 LSB | adc_corners |
 
 `adc_typical` builds its 128-conversion record from eight segments that run side by side. Each segment starts
 from reset eight conversions before its 16 kept ones, with the tone's phase continued, because the loop forgets
