@@ -190,7 +190,9 @@ its whole-circuit deck (Review of the first cut, sections F1 to F7).
      - low
      - The pieces stay at four times the CDAC, as the specification sets, and the model is to carry the loss.
      - The locked ``ntf_agreement`` row, which needs the model. Until then ``network_gain`` prints ``a`` and
-       ``adc_corners`` prints the fitted ``ntf_zero``.
+       ``adc_corners`` prints the fitted ``ntf_zero``. The project row ``ntf_zero_window`` (0.78 to 0.82) is
+       kept and stays on the pending list, because a smaller or no C_B raised a only to 0.749 and 0.769 while
+       G reached 3.97 and 4.08 (Design failures, section Capacitor core).
    * - F7
      - The input switch pulls its bulk and boost plate down before its gate, so its turn-off depends on the
        input. First conversions after reset bend by 0.23 LSB and the third harmonic holds SNDR at 65.7 dB.
