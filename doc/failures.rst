@@ -156,6 +156,24 @@ Top-plate parasitic over the plan's 5 % of C_T
    own rows, 3 fF (TOPP) and 8 fF (TOPN) in the dummy ring, about 9 fF a side in the switch channel and
    8 fF (TOPP) and 13 fF (TOPN) in the buses beside the array. This is open.
 
+Linearity lost on the extracted core
+   With the drawn core in every whole-circuit bench, ``linearity`` gave 0.396, 0.438 and 0.671 LSB at tt,
+   slow_cold and fast_hot (``make test`` in a clean clone), against 0.023 LSB at tt on the schematic core
+   with the same comparator (``signoff sim --schematic``). The codes at the nine levels stay within 1 LSB of
+   a straight line, but the top-plate residue no longer fills them in: at 0 V the code is -1.5 LSB with a
+   residue of +1.47 mV, and every residue is positive. Just before each strobe the gates follow the top
+   plates by 0.85 to 0.88 at -0.79 V and by 0.79 to 0.83 at +0.79 V, so the decisions see an offset of up to
+   0.2 mV that depends on the input and that the top plates do not carry. A rescaled residue does not help
+   (the best scale leaves 0.385 LSB), so the error is not a wrong LSB.
+
+   The extracted netlist couples the P stack's bottom piece plate B1 to the P side's CDAC bottom plates,
+   unequally between the two halves of a weight (0.82 fF to the A half of weight 256 against 0.20 fF to its
+   B half, 0.82 fF to the B half of weight 128 against 0.61 fF to its A half), and the middle stack node A1
+   by 20 to 86 aF to the same plates. B1 is tied to TOPP through a stack switch during the decisions, so its
+   coupling acts as an unequal split of the weights' halves. A1 sits in the middle of the stack, so charge
+   from a switching half reaches the gate there without passing the top plate. These two paths are the
+   leads to follow, and the case stays open on the pending list.
+
 SAR control and its d_cosim boundary
 ------------------------------------
 

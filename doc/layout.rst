@@ -124,16 +124,20 @@ the same benches run with ``--schematic``, without the estimated wire loads.
      - within -0.61 to 0.32 LSB
      -
 
-The LSB shows a top-plate parasitic of about 7 % of C_T on the extracted core, against 5 % in the plan, so
+Against the nominal 1.654 mV, the LSB shows a top-plate parasitic of about 9 % of C_T on the extracted core
+(about 7 % more than on the schematic), against 5 % in the plan, so
 the full-scale range is still short of the plan. What remains on TOPP and TOPN is mostly capacitance to the
 substrate, from the units' own rows, from the buses beside the array and from the switch channel. The
 stacked pieces' plates also load the top plates while stacked.
 
-The whole-circuit figures of ``adc_corners`` on the extracted core were taken on the first arrangement,
-with alternating TOPP and TOPN rows and a wiring load of 121 fF on TOPP. They are a largest code error of
-0.84 LSB after a gain and offset fit (0.93 LSB on the schematic), no wrong decision (0.47 mV on the
-schematic), and a largest code of 543.5 LSB with one code at full scale (497.5 LSB and none on the
-schematic).
+In the whole circuit the extracted core shortens the range. On the first arrangement, with alternating TOPP
+and TOPN rows and 121 fF of wiring on TOPP, ``adc_corners`` at tt reached 543.5 LSB, the end of the code
+range, and the -1 dBFS tone of ``adc_typical`` clipped for five conversions at each peak (65.99 dB, a
+``signoff sim`` run). On the kept arrangement the ``signoff run`` of ``make test`` in a clean clone gives a
+largest code of 533.5 LSB at tt and 539.5 LSB at fast_hot in ``adc_corners``, code errors of 0.49 and 0.85 LSB
+after the fit, and 71.58 dB in ``adc_typical``. The first conversions of ``linearity`` bend by 0.40 to
+0.67 LSB on the extracted core, against 0.023 LSB on the schematic core (Design failures, section
+Capacitor core).
 
 Planted fault
 -------------

@@ -20,19 +20,18 @@ in the document Capacitor core layout). The model and the start-up search are no
 
 ## Results
 
-The rows marked extracted simulate the drawn capacitor core as Magic extracts it, from `signoff sim` runs of
-the named bench. Every other figure is from the schematic with junction areas and estimated wire loads,
-the capacitor core included. No figure comes from the model yet.
+The capacitor core is drawn, and every bench that holds it simulates the core as Magic extracts it
+(capacitance only). The comparator, the input switches and the logic buffers are simulated from their
+schematics with junction areas and estimated wire loads. Unless a row says otherwise, each figure is from the
+`signoff run` of `make test` in a clean clone (`.ci/run`) of this design. No figure comes from the model yet.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Passive gain G, extracted core, comparator before the kick compensation | 3.935 | 3.957 | 3.936 | 3.5 to 4.0, extracted | network_gain |
-| NTF zero a, extracted core, comparator before the kick compensation | 0.687 | 0.723 | 0.677 | 0.78 to 0.82 (plan) | network_gain |
-| Weight errors w256, w128, w64, w32, 10 mismatch samples, extracted | within 0.61 LSB | | | within 4 LSB, extracted | weights |
-| Passive gain G, schematic | 3.88 | 3.92 | 3.90 | 3.5 to 4.0, extracted | network_gain |
-| NTF zero a (full stack, open and integrate cycle) | 0.722 | 0.752 | 0.718 | 0.78 to 0.82 (plan) | network_gain |
-| Decision-11 step | 0.500 LSB | | | 0.5 LSB | network_gain |
-| Weight errors w256, w128, w64, w32, 10 mismatch samples | within 0.34 LSB | | | within 4 LSB, extracted | weights |
+| Passive gain G | 3.951 | 3.968 | 3.952 | 3.5 to 4.0 | network_gain |
+| NTF zero a (full stack, open and integrate cycle) | 0.680 | 0.717 | 0.671 | 0.78 to 0.82 (project) | network_gain |
+| Decision-11 step | 0.500 LSB | 0.501 LSB | 0.499 LSB | 0.5 LSB | network_gain |
+| Worst weight error of w256, w128, w64, w32, 10 mismatch samples | -0.61 LSB (w256) | | | within 4 LSB | weights |
+| w256 error on the core alone, 10 mismatch samples | within 0.57 LSB | | | within 4 LSB | weights of `signoff/cap_core.toml` |
 | Comparator decision time, 0.8 to 1 mV through its stack path | 1.20 ns | 3.35 ns | 0.67 ns | 5 ns | comparator_delay |
 | Differential kick on the gates, first 100 ps after the strobe | 60 uV | 31 uV | 137 uV | | comparator_delay |
 | Comparator noise at 105 C (a .noise estimate) | 224 uV | 191 uV | 253 uV | 300 uV rms | comparator_noise |
@@ -41,55 +40,64 @@ the capacitor core included. No figure comes from the model yet.
 | Input switch on-resistance, 0 to 0.9 V | 306 ohm | 443 ohm | 287 ohm | 500 ohm (plan) | bootstrap_startup |
 | Input switch, largest voltage between two terminals | 1.232 V | 1.235 V | 1.348 V | 1.32 V (plan) | bootstrap_startup |
 | Input switch hold leakage | 0.07 nA | 0.0001 nA | 9.4 nA | judged by linearity | bootstrap_startup |
-| First conversions at nine DC inputs, largest error after a gain and offset fit | 0.026 LSB | 0.042 LSB | 0.044 LSB | 0.1 LSB (project) | linearity |
-| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 99.1 dB | | | 70 dB | adc_typical |
-| Third harmonic, same record | -99.1 dBc | | | | adc_typical |
-| Analog power, VDDA and VREF, same record | 11.6 uW | | | 40 uW | adc_typical |
-| Largest code error after a gain and offset fit, 8 conversions | 0.64 LSB | 0.71 LSB | 0.71 LSB | 2 LSB | adc_corners |
-| Largest distance of a wrong decision from the fitted threshold | 1.26 mV (128 conversions, before the kick compensation), 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_typical, adc_corners |
-| Same, first extracted core with alternating CDAC rows | 0.84 LSB | | | 2 LSB | adc_corners |
+| First conversions at nine DC inputs, largest error after a gain and offset fit | 0.396 LSB | 0.438 LSB | 0.671 LSB | 0.1 LSB (project) | linearity |
+| Same, schematic core (`signoff sim --schematic`) | 0.023 LSB | | | 0.1 LSB (project) | linearity |
+| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 71.58 dB | | | 70 dB | adc_typical |
+| Analog power, VDDA and VREF, same record | 16.99 uW | | | 40 uW | adc_typical |
+| Largest distance of a wrong decision from the fitted threshold, same record | 0.077 mV | | | 2 mV (project) | adc_typical |
+| Largest code error after a gain and offset fit, 8 conversions | 0.49 LSB | 1.41 LSB | 0.85 LSB | 2 LSB | adc_corners |
+| Largest distance of a wrong decision from the fitted threshold | 0 mV | 0.75 mV | 0 mV | 2 mV (project) | adc_corners |
+| Largest code of the same conversions, of 543.5 LSB | 533.5 LSB | 530.5 LSB | 539.5 LSB | | adc_corners |
+| Drawn core: DRC errors, LVS, area | 0, matched, 41,577 um2 | | | | `signoff/cap_core.toml` |
+
+The drawn core costs the converter range and linearity. The top-plate parasitic of the extracted core is about
+9 % of C_T against the plan's 5 %, so the LSB on the top plates falls from 1.62 to 1.52 mV and a -1 dBFS tone
+of the 1.8 Vpp full scale comes close to the end of the 543.5 LSB code range. The first drawn core, with
+more parasitic, put the tone at 546 LSB, clipped it for five conversions at each peak and gave 65.99 dB
+(`signoff sim`); with the LSB 2 % larger the present core leaves the tone at about 535 LSB. On the
+extracted core the first conversions after reset also bend by 0.4 to 0.67 LSB, against 0.023 LSB with the
+schematic core and the same comparator. The gates follow the top plates by 0.85 to 0.88 at -0.79 V and by
+0.79 to 0.83 at +0.79 V, so the decisions see an input-dependent offset of up to 0.2 mV that the top-plate
+residue does not show. Its cause is not found yet, and `static_linearity` stands in `signoff/pending`.
+The SNDR row is met with 1.6 dB to spare. Before the core was drawn the same record gave 99.1 dB, because
+with a coherent tone, noiseless devices and a symmetric circuit only the third-harmonic bin was in error.
 
 `adc_typical` builds its 128-conversion record from eight segments that run side by side. Each segment starts
 from reset eight conversions before its 16 kept ones, with the tone's phase continued, because the loop forgets
-its state within a few conversions (its pole is near zero). The devices are noiseless in a transient and the
-circuit is symmetric, so for the coherent tone the in-band error falls in the odd bins, and with 128 conversions
-the band holds bins 2 to 4 besides the tone. `make continuous` runs the same tone as one record for comparison.
-With the first-cut input switch the continuous record gave 66.63 dB against 65.70 dB stitched, and 116 of the
-128 codes were the same. With the mended switch it gave 91.58 dB against 99.12 dB, and 120 of the 128 codes were
-the same (`make continuous` and `signoff sim` runs, see `doc/failures.rst`).
+its state within a few conversions (its pole is near zero). With 128 conversions the band holds bins 2 to 4
+besides the tone, so the in-band figure of the converter needs the model's longer record. `make continuous`
+runs the same tone as one record for comparison. With the first-cut input switch the continuous record gave
+66.63 dB against 65.70 dB stitched, and 116 of the 128 codes were the same. With the mended switch on the
+schematic core it gave 91.58 dB against 99.12 dB, and 120 of the 128 codes were the same (`make continuous`
+and `signoff sim` runs, see `doc/failures.rst`).
 
 Every whole-circuit run forces timepoints through each decision window, because ngspice otherwise steps over
 the latch's regeneration and the simulated comparator holds or flips its decision. Each run fits the
 comparator's threshold to its own decisions and checks every decision against the sign of the gates just
 before its strobe: `wrong_decision_max_mv` is the largest distance of a wrong decision from that threshold.
 
-The SNDR of 99.1 dB is the third-harmonic bin alone, so it shows that the sampled value is no longer bent, not
-what the converter resolves: the shaped quantization noise of a 62.5 kHz band needs a longer record, which the
-model will give. Before the input switch was mended the same bench gave 65.7 dB (a `signoff sim` run), with the third harmonic at
--65.7 dBc and 0.232 LSB of error on the linearity bench.
-
-The network, comparator and `adc_corners` rows are from `signoff sim` runs of the comparator with its kick
-compensation, in which `adc_corners` put none of its 143 decisions at any corner on the wrong side of the
-fitted threshold. The `linearity` and `adc_typical` rows and the other block rows are from the `signoff run` of
-`make test` in a clean clone of the design before that change (`.ci/run`, 35.5 minutes of wall time and 307
-CPU-minutes on 8 cores, with one other ngspice run beside it). Rows that are not met, and the parts that are
-not built, stand in `signoff/pending`, which CI prints with each bench's wall and CPU time.
-
 `comparator_delay` feeds each comparator through a bench copy of its stack path: the CDAC side as a 2.36 pF cmim
 behind 200 ohm, the three stack switches with their drivers, the two pieces as single cmims, C_B and the gate
 reset. Each copy first decides the opposite sign, then the top plates swap on the falling clock edge and the
-gates follow through the stack, so they hold 0.8 to 1 mV before the measured strobe. At slow_cold the stack
-switches conduct little at mid-rail and the gates still carry up to 0.1 mV of the previous decision. `kick_uv`
-is the largest change of the differential gate voltage in the 100 ps after the buffered clock crosses half
-supply. The regeneration kicks the gates by up to 7 mV later in the decision, once the latch has committed.
-On this path the strobe's common-mode kick lifted the gates by over 100 mV and stalled the PMOS pair at
-slow_cold, so 11 fF from the clock inverter's output to each gate takes that charge back (Design failures, section Comparator).
+gates follow through the stack, so they hold 0.8 to 1 mV before the measured strobe. `kick_uv` is the largest
+change of the differential gate voltage in the 100 ps after the buffered clock crosses half supply. On this
+path the strobe's common-mode kick lifted the gates by over 100 mV and stalled the PMOS pair at slow_cold, so
+11 fF from the clock inverter's output to each gate takes that charge back (Design failures, section
+Comparator).
 
 `comparator_offset` finds the input offset at the gates by bisection on the same path at 0.45 V. The ten
 samples give 6.45, -2.56, -5.10, 6.69, 4.64, 9.48, 0.15, 6.60, -11.76 and 9.03 mV, a standard deviation of
 7.0 mV. The limit is the redundancy's 10 LSB referred to the gates, 10 x 1.8 V / 1088 x k_r with k_r = 0.923
-(the gate response to r from `network_gain` at tt). All ten samples meet it, but a 7 mV spread leaves about 3 %
-of parts outside it.
+(the gate response to r from `network_gain` at tt on the schematic core). All ten samples meet it, but a 7 mV
+spread leaves about 3 % of parts outside it.
+
+The whole `.ci/run` took 57.5 minutes of wall time on 8 cores in the first clean-clone run with the drawn core,
+where `adc_corners` ran out of its 30 minutes, and longer in the second, which gives it 60. Every bench holding the extracted core runs about
+twice as long as on the schematic core: one `adc_typical` segment takes 44 CPU-minutes against 20, so the
+45-minute aim is missed. Rows that are not met, and the parts that are not built, stand in
+`signoff/pending`, which CI prints with each bench's wall and CPU time. The crossed corners are in
+`doc/crossed_corners.rst` and the whole circuit with device mismatch in `doc/mismatch.rst`, both on the
+schematic core.
 
 ## Ports
 
@@ -117,6 +125,7 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `make test` | builds everything from source, runs pytest, runs `signoff run` on every configuration in `signoff/`, prints each bench's wall and CPU time and `signoff/pending` |
 | `make layout` | draws the capacitor core in Magic into `build/layout/` (`make test` builds it first) |
 | `make continuous` | converts the typical tone as one continuous 136-conversion record at tt, about two CPU-hours, outside CI |
+| `make mismatch` | runs `adc_corners` at tt with device mismatch at two seeds, outside CI, as recorded in `doc/mismatch.rst` |
 | `make crossed` | runs each block's shortest bench at ten crossings of supply, temperature, MOS and passive corners, three runs at a time, outside CI, and writes the table in `doc/crossed_corners.rst` |
 
 `.ci/run` installs what the build uses and calls `make test`.
@@ -132,6 +141,6 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `benches/` | ngspice testbenches, one for each bench that signoff runs |
 | `coastshaper/`, `scripts/` | measurements and records of the whole-circuit runs, the segment and DC-level runners, the logic bench and the bench-time report |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `corners/` | the crossed corners, which only `make crossed` reads |
+| `corners/`, `studies/` | the crossed corners and the whole-circuit mismatch run, which only `make crossed` and `make mismatch` read |
 | `tests/` | pytest, Icarus benches, and the test cases in `tests/cases/` |
 | `doc/` | design review, design failures, results and the crossed corners |
