@@ -92,7 +92,8 @@ samples give 6.45, -2.56, -5.10, 6.69, 4.64, 9.48, 0.15, 6.60, -11.76 and 9.03 m
 spread leaves about 3 % of parts outside it.
 
 The whole `.ci/run` took 57.5 minutes of wall time on 8 cores in the first clean-clone run with the drawn core,
-where `adc_corners` ran out of its 30 minutes, and longer in the second, which gives it 60. Every bench holding the extracted core runs about
+where `adc_corners` ran out of its 30 minutes, and 59.6 minutes in the second, which gives it 60 and ends
+SIGNOFF OPEN with every failing item on the pending list. Every bench holding the extracted core runs about
 twice as long as on the schematic core: one `adc_typical` segment takes 44 CPU-minutes against 20, so the
 45-minute aim is missed. Rows that are not met, and the parts that are not built, stand in
 `signoff/pending`, which CI prints with each bench's wall and CPU time. The crossed corners are in
