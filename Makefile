@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main continuous mismatch crossed netlists rtl layout test pytest signoff clean
+.PHONY: all main continuous mismatch crossed netlists rtl layout extract test pytest signoff clean
 
 all: main
 
@@ -46,6 +46,13 @@ build/layout/cap_core.gds: layout/cap_core.tcl
 
 layout: build/layout/cap_core.gds
 
+# Extract the drawn core as signoff does, for the decoder's weight check
+build/extracted/cap_core.spice: build/layout/cap_core.gds build/netlist/cap_core.spice
+	signoff extract signoff/cap_core.toml cap_core
+	@test -s $@ || (echo "signoff extract wrote no $@"; exit 1)
+
+extract: build/extracted/cap_core.spice
+
 # Convert a -1 dBFS tone on the whole circuit at tt
 main: netlists rtl
 	signoff sim signoff/coast_shaper.toml adc_typical --corner tt | tee build/main.log
@@ -71,7 +78,7 @@ crossed: netlists rtl
 	  --samples 0 -j 3 --out build/crossed | tee build/crossed.log
 	$(PYTHON) scripts/crossed_table.py build/crossed doc/crossed_corners.rst
 
-pytest: netlists rtl
+pytest: netlists rtl extract
 	$(PYTHON) -m pytest -v
 
 # Sign off every configuration, then report bench times and open items whatever the verdict

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 LSB_CODE = 32
-FULL_SCALE_CODE = 17392
+FULL_SCALE_CODE = 17400
 
 
 class MeasurementError(ValueError):

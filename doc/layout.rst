@@ -142,6 +142,6 @@ Capacitor core).
 Planted fault
 -------------
 
-``tests/cases/cap_core_w256_unit_on_w128.patch`` places one unit of the P side's weight-256 A half (row 9,
+``tests/cases/cap_core_w256_unit_on_w128.patch`` places one unit of the P side's weight-256 A half (row 10,
 column 0) again with the bottom plate of the weight-128 A half. ``signoff run signoff/cap_core.toml``
 rebuilds the layout with ``make layout`` and LVS catches it (the two halves then hold 15 and 9 units).

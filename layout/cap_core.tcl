@@ -54,21 +54,26 @@ proc column_x {column} {
 # CDAC sides are kept 3 um further apart to weaken the coupling between TOPP and TOPN
 proc row_y {row} {
     set y [expr {$row * $::pitch_y + min($row, $::piece_rows) * 1.0}]
-    if {$row >= $::piece_rows + 4} {
+    if {$row >= $::piece_rows + 5} {
         set y [expr {$y + $::side_gap}]
     }
     return $y
 }
 
-# Rows bottom to top, named by their top-plate net: the N stack's pieces, the P stack's pieces, then the
-# CDAC's P and N sides. The two stacks meet in one pair of rows only, where both plates of each row sit
-# at the same level of their stacks, because a coupling across the stacks raises the passive gain.
-set row_top {B3 A4 A4 B3 A1 B2 B2 A1 TOPP TOPP TOPP TOPP TOPN TOPN TOPN TOPN}
+# Rows bottom to top, named by their top-plate net: the N stack's pieces, the P stack's pieces, a row of
+# dummies, then the CDAC's P and N sides. The two stacks meet in one pair of rows only, where both plates
+# of each row sit at the same level of their stacks, because a coupling across the stacks raises the
+# passive gain. Every piece row's top plate is a middle node of a stack, which carries charge to a gate
+# without passing a top plate, so the dummy row keeps the switching CDAC bottom plates away from the
+# pieces: next to the P side's first row, A1 caught 0.35 fF from them, and a Metal5 shield strip between
+# the rows took only a third of that away.
+set row_top {B3 A4 A4 B3 A1 B2 B2 A1 VSS TOPP TOPP TOPP TOPP TOPN TOPN TOPN TOPN}
 set side_gap 3.0
 set piece_bottom {A1 B1 B2 A2 B3 A3 A4 B4}
 set columns 20
-set rows 16
+set rows 17
 set piece_rows 8
+set shield_row 8
 
 proc place {row column kind size bottom} {
     set ::cell($row,$column) [list $kind $size $bottom]
@@ -97,6 +102,11 @@ for {set row 0} {$row < $piece_rows} {incr row} {
     }
 }
 
+# The dummy row between the pieces and the CDAC
+for {set column 0} {$column < $columns} {incr column} {
+    place $shield_row $column dummy $unit VSS
+}
+
 # Put C_B at the end of a piece row whose bottom plates share its top plate's level, on the buses' side
 place 0 [expr {$columns - 1}] bypass $unit GATEN
 place [expr {$piece_rows - 1}] [expr {$columns - 1}] bypass $unit GATEP
@@ -109,7 +119,7 @@ proc bottom_net {side half} {
 }
 
 # CDAC halves of one side in its own four rows, every unit pair mirrored through their centre
-proc place_side {side first} {
+proc place_side {side first trim} {
     set last [expr {$::columns - 1}]
     set outer $first
     set inner [expr {$first + 1}]
@@ -124,10 +134,10 @@ proc place_side {side first} {
 
     # Put weight 16 and the single cmims of weights 8 to 1 and the terminations at the centre
     set singles {
-        9 {unit 4.755 A5 unit 4.755 B5}
-        10 {small 3.345 A4 small 3.345 B4}
-        8 {small 2.35 A3 small 2.35 B3}
-        11 {small 1.65 A2 small 1.65 B2}
+        9 {unit {4.75 4.755} A5 unit {4.75 4.755} B5}
+        10 {small 3.32 A4 small 3.32 B4}
+        8 {small 2.305 A3 small 2.305 B3}
+        11 {small 1.57 A2 small 1.57 B2}
         7 {small 1.15 A1 small 1.15 B1}
         12 {small 1.15 A0 small 1.15 T0}
     }
@@ -173,13 +183,21 @@ proc place_side {side first} {
         }
         dict incr dealt $best
         lassign [lindex $entry 1] row_a column_a row_b column_b
-        place $row_a $column_a unit $::unit [bottom_net $side $best]
-        place $row_b $column_b unit $::unit [bottom_net $side $best]
+        set size $::unit
+        if {[dict get $dealt $best] == 1 && [dict exists $trim $best]} {
+            set size [dict get $trim $best]
+        }
+        place $row_a $column_a unit $size [bottom_net $side $best]
+        place $row_b $column_b unit $size [bottom_net $side $best]
     }
 }
 
-place_side P 8
-place_side N 12
+# Trim the first pair of some halves by a few nm (width and height), to even out the fringe and the
+# coupling to the other side that each half carries in the extracted core against the LSB array
+place_side P 9 {A10 {4.775 4.78} B10 {4.77 4.77} A9 {4.775 4.77} B9 {4.775 4.77} A8 {4.765 4.755}
+    B8 {4.76 4.755} A7 {4.76 4.755} A6 {4.76 4.755} B6 {4.76 4.755}}
+place_side N 13 {A10 {4.775 4.775} B10 {4.765 4.765} A9 {4.775 4.765} B9 {4.77 4.77}
+    A8 {4.76 4.755} A7 {4.76 4.755} A6 {4.76 4.755} B6 {4.76 4.755}}
 
 # Give each CDAC cell of a column its own Metal4 track, run up under the cells above it
 for {set column 0} {$column < $columns} {incr column} {
@@ -196,11 +214,18 @@ for {set column 0} {$column < $columns} {incr column} {
 # Draw every capacitor: Metal5 plate with a via tab, MIM and its contact
 proc draw_capacitor {row column} {
     lassign $::cell($row,$column) kind size bottom
+    lassign $size width height
+    if {$height eq ""} {
+        set height $width
+    }
+    set size $width
     set x [column_x $column]
     set y [row_y $row]
     set center_x [expr {$x + $::unit / 2.0}]
     set center_y [expr {$y + $::unit / 2.0}]
     set half [expr {$size / 2.0}]
+    set mim_left [expr {[snap [expr {$center_x - $width / 2.0}]] / 200.0}]
+    set mim_bottom [expr {[snap [expr {$center_y - $height / 2.0}]] / 200.0}]
     if {$kind eq "small"} {
         set track_x $::track_of($row,$column)
         set plate_left [expr {$center_x - $half - 0.61}]
@@ -213,7 +238,8 @@ proc draw_capacitor {row column} {
         rect m5 [expr {$x - 0.6}] [expr {$y - 0.6}] [expr {$x + $::unit + 0.6}] [expr {$y + $::unit + 0.6}]
         set contact [expr {$::unit - 1.2}]
     } else {
-        rect m5 [expr {$x - 0.6}] [expr {$y - 1.1}] [expr {$x + $::unit + 0.6}] [expr {$y + $::unit + 0.6}]
+        rect m5 [expr {$mim_left - 0.6}] [expr {$y - 1.1}] [expr {$mim_left + $width + 0.6}] \
+            [expr {$mim_bottom + $height + 0.6}]
         set contact [expr {$::unit - 1.2}]
     }
     if {$kind eq "bypass"} {
@@ -222,7 +248,7 @@ proc draw_capacitor {row column} {
     if {$kind in {unit bypass}} {
         set contact $::unit_contact
     }
-    square mimcap $center_x $center_y $size
+    rect mimcap $mim_left $mim_bottom [expr {$mim_left + $width}] [expr {$mim_bottom + $height}]
     square mimcc $center_x $center_y $contact
     if {$contact < 1.7} {
         square m6 $center_x $center_y 1.7

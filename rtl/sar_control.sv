@@ -67,8 +67,10 @@ module sar_control (
     weight[6]  = 16'sd256;
     weight[7]  = 16'sd128;
     weight[8]  = 16'sd64;
-    weight[9]  = 16'sd32;
-    weight[10] = 16'sd16;
+    // Decode the two minimum cmims at their drawn weights, 1.17 and 0.59 LSB,
+    // because a cell's extracted fringe of about 0.45 fF is 20 % of c0.
+    weight[9]  = 16'sd37;
+    weight[10] = 16'sd19;
 
     decoded = 16'sd0;
     for (int j = 0; j < 11; j++) begin
@@ -83,7 +85,6 @@ module sar_control (
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       count           <= 4'd14;
-      integ           <= 1'b1;
       eq              <= 1'b1;
       dout            <= 16'sd0;
       dvalid          <= 1'b0;
@@ -95,7 +96,6 @@ module sar_control (
       correction_w32  <= 9'sd0;
     end else begin
       count    <= count_next;
-      integ    <= (count_next == 4'd14);
       eq       <= 1'b0;
       dvalid   <= (count_next == 4'd14);
       cal_done <= cal_select;
@@ -132,32 +132,38 @@ module sar_control (
     end
   end
 
-  // Phases that move on both edges: {track, strobe, stack, grst}
-  logic [3:0] level_after_rise;
-  logic [3:0] level_after_fall;
-  logic [3:0] rise_half;
-  logic [3:0] fall_half;
+  // Phases that move on both edges: {track, strobe, stack, integ, grst}
+  // The stack opens at rise 14, half a clock after decision 11 moves its
+  // termination at fall 13, because a stack switch that opens while its top
+  // plate is still moving takes a charge that depends on that decision.
+  // Integrate then closes at fall 14.
+  logic [4:0] level_after_rise;
+  logic [4:0] level_after_fall;
+  logic [4:0] rise_half;
+  logic [4:0] fall_half;
 
   always_comb begin
     level_after_rise = {count_next <= 4'd2,
                         count_next >= 4'd3 && count_next <= 4'd13,
                         count_next <= 4'd13,
+                        1'b0,
                         count_next == 4'd15};
-    level_after_fall = {count <= 4'd1, 1'b0, count <= 4'd12, 1'b0};
+    level_after_fall = {count <= 4'd1, 1'b0, count <= 4'd13, count == 4'd14, 1'b0};
   end
 
   // Each phase is the XOR of a rising-edge flop and a falling-edge flop. Only
   // one of the two flops changes at any edge, so the output cannot glitch.
+  // Integrate stays closed through reset.
   always_ff @(posedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) rise_half <= 4'b0;
+    if (!core_rst_n) rise_half <= 5'b00010;
     else rise_half <= level_after_rise ^ fall_half;
   end
 
   always_ff @(negedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) fall_half <= 4'b0;
+    if (!core_rst_n) fall_half <= 5'b0;
     else fall_half <= level_after_fall ^ rise_half;
   end
 
-  assign {track, strobe, stack, grst} = rise_half ^ fall_half;
+  assign {track, strobe, stack, integ, grst} = rise_half ^ fall_half;
 
 endmodule

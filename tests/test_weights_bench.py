@@ -13,17 +13,18 @@ PARTS = ["Makefile", "xschem", "spice", "benches", "signoff", "scripts", "coasts
 FIGURE = re.compile(r"^(error_w\d+_lsb|error_d11_lsb|lsb_mv) = (\S+)$", re.MULTILINE)
 
 
-def run_weights(tmp_path, patch):
+def run_weights(tmp_path, patch=None):
     copy = tmp_path / "project"
-    copy.mkdir()
+    copy.mkdir(parents=True)
     for part in PARTS:
         source = ROOT / part
         if source.is_dir():
             shutil.copytree(source, copy / part)
         else:
             shutil.copy(source, copy / part)
-    print(f"applying {patch.name}")
-    subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True)
+    if patch:
+        print(f"applying {patch.name}")
+        subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, check=True)
     print("building the netlists")
     subprocess.run(["make", "netlists"], cwd=copy, check=True)
     print("running the weights bench on the schematic at tt without mismatch")
@@ -40,9 +41,12 @@ def run_weights(tmp_path, patch):
 
 @pytest.mark.slow
 def test_top_plate_capacitance_is_a_gain_not_a_weight_error(tmp_path):
-    figures = run_weights(tmp_path, CASES / "cap_core_top_plate_5pct.patch")
+    # Compare with the unchanged schematic, whose trimmed units read a few hundredths of an LSB off
+    loaded = run_weights(tmp_path / "loaded", CASES / "cap_core_top_plate_5pct.patch")
+    plain = run_weights(tmp_path / "plain")
     for weight in (256, 128, 64, 32):
-        assert abs(figures[f"error_w{weight}_lsb"]) < 0.05
+        assert abs(loaded[f"error_w{weight}_lsb"] - plain[f"error_w{weight}_lsb"]) < 0.05
+    assert loaded["lsb_mv"] < 0.97 * plain["lsb_mv"]
 
 
 @pytest.mark.slow

@@ -19,8 +19,8 @@ module tb_sar_control;
       7: return 256;
       8: return 128;
       9: return 64;
-      10: return 32;
-      11: return 16;
+      10: return 37;
+      11: return 19;
       default: return 0;
     endcase
   endfunction
@@ -103,7 +103,7 @@ module tb_sar_control;
         exp_track = 1'b1;
       end
       14: begin
-        exp_integ  = 1'b1;
+        exp_stack  = 1'b0;
         exp_dvalid = 1'b1;
         exp_dout   = 16'(reference_code(pattern));
       end
@@ -120,7 +120,7 @@ module tb_sar_control;
     int j;
     case (ref_k)
       2:  exp_track = 1'b0;
-      13: exp_stack = 1'b0;
+      14: exp_integ = 1'b1;
       15: begin
         exp_grst = 1'b0;
         exp_dp   = 11'b0;
@@ -407,8 +407,8 @@ module tb_sar_control;
     directed.push_back(11'b01111111111);
     start(1'b0);
     wait_conversions(64);
-    if (codes[0] != 17392) error($sformatf("all +1 decodes to %0d", codes[0]));
-    if (codes[1] != -17392) error($sformatf("all -1 decodes to %0d", codes[1]));
+    if (codes[0] != 17400) error($sformatf("all +1 decodes to %0d", codes[0]));
+    if (codes[1] != -17400) error($sformatf("all -1 decodes to %0d", codes[1]));
     if (codes[4] != codes[5]) error($sformatf("redundant pair decodes to %0d and %0d", codes[4], codes[5]));
     if (codes[6] != codes[7]) error($sformatf("redundant pair decodes to %0d and %0d", codes[6], codes[7]));
   endtask

@@ -1,0 +1,45 @@
+#!/usr/bin/env python3
+"""Decision weights of the drawn core against the decoder"""
+
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from coastshaper import drawn  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+DECODER = re.compile(r"weight\[(\d+)\]\s*=\s*16'sd(\d+)")
+
+
+def decoder_weights(path):
+    """Weight of each bit in LSB as the decoder holds it, before any stored correction."""
+    found = {10 - int(index): int(value) / 32 for index, value in DECODER.findall(Path(path).read_text())}
+    if set(found) != set(drawn.BITS):
+        raise drawn.DrawnError(f"{path}: found the weights of bits {sorted(found)}, not 0 to 10")
+    return found
+
+
+def main():
+    netlist = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/extracted/cap_core.spice"
+    print(f"reading {netlist}", file=sys.stderr)
+    try:
+        decoder = decoder_weights(ROOT / "rtl/sar_control.sv")
+        weights = drawn.decision_weights(drawn.couplings(netlist), decoder)
+    except drawn.DrawnError as error:
+        sys.exit(f"drawn_weights: {error}")
+
+    # Compare each decision with its decoder weight
+    print(f"{'bit':>3} {'up LSB':>9} {'down LSB':>9} {'decoder':>9} {'error':>7}")
+    worst = 0.0
+    for bit in drawn.BITS:
+        up, down = weights[bit]
+        error = (up + down) / 2 - decoder[bit]
+        if bit not in (10, 9, 8, 7):
+            worst = max(worst, abs(error))
+        print(f"{bit:3d} {up:9.3f} {down:9.3f} {decoder[bit]:9.4f} {error:+7.3f}")
+    print(f"decoder_error_max_lsb = {worst:.4f}")
+
+
+if __name__ == "__main__":
+    main()
