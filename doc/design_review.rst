@@ -24,6 +24,7 @@ First review
        An unshaped 0.4 d11[n-1] term of about 170 uV stood in band.
      - high
      - Decision 11 moves one termination c0 (P side for +1, N side for -1) before integration, a 0.5 LSB step.
+       On the drawn core the minimum cmim with its fringe makes it 0.59 LSB, which the decoder uses.
      - ``network_gain`` prints ``d11_step_lsb`` (0.5 at tt); ``weights`` prints ``error_d11_lsb``;
        ``adc_typical``. The model test of the 27 uV quantization noise comes with the model, which is not built.
    * - R2

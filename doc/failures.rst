@@ -159,20 +159,53 @@ Top-plate parasitic over the plan's 5 % of C_T
 Linearity lost on the extracted core
    With the drawn core in every whole-circuit bench, ``linearity`` gave 0.396, 0.438 and 0.671 LSB at tt,
    slow_cold and fast_hot (``make test`` in a clean clone), against 0.023 LSB at tt on the schematic core
-   with the same comparator (``signoff sim --schematic``). The codes at the nine levels stay within 1 LSB of
-   a straight line, but the top-plate residue no longer fills them in: at 0 V the code is -1.5 LSB with a
-   residue of +1.47 mV, and every residue is positive. Just before each strobe the gates follow the top
-   plates by 0.85 to 0.88 at -0.79 V and by 0.79 to 0.83 at +0.79 V, so the decisions see an offset of up to
-   0.2 mV that depends on the input and that the top plates do not carry. A rescaled residue does not help
-   (the best scale leaves 0.385 LSB), so the error is not a wrong LSB.
+   with the same comparator (``signoff sim --schematic``). The attempts below were run with ``signoff sim
+   signoff/coast_shaper.toml linearity`` on the extracted core at tt unless a corner is named.
 
-   The extracted netlist couples the P stack's bottom piece plate B1 to the P side's CDAC bottom plates,
-   unequally between the two halves of a weight (0.82 fF to the A half of weight 256 against 0.20 fF to its
-   B half, 0.82 fF to the B half of weight 128 against 0.61 fF to its A half), and the middle stack node A1
-   by 20 to 86 aF to the same plates. B1 is tied to TOPP through a stack switch during the decisions, so its
-   coupling acts as an unequal split of the weights' halves. A1 sits in the middle of the stack, so charge
-   from a switching half reaches the gate there without passing the top plate. These two paths are the
-   leads to follow, and the case stays open on the pending list.
+   #. The extracted netlist coupled the P stack's middle node A1 by 0.35 fF and its bottom plate B1 by 3.7 fF
+      to the P side's CDAC bottom plates, because the last piece row sat next to the first CDAC row. A
+      Metal5 shield strip on VSS between the two rows took only a third of the A1 coupling away (Magic
+      still sees the MIM top plate's edge over it), so a row of dummy units now separates the pieces from
+      the CDAC, and no middle node or gate couples to a bottom plate. The linearity did not improve
+      (0.611 LSB), so this was not the cause.
+   #. Magic adds about 0.45 fF between every CDAC cell's top plate and its own bottom plate (the TopMetal1
+      contact and the row's TopMetal1 joins over the Metal5 margin), whatever the cell's size. That is 1 %
+      of a unit but 21 % of a 1.15 um cmim, so the weights 8 to 0.5 read 0.12 to 0.18 LSB heavy
+      (``scripts/drawn_weights.py`` on the extraction). A scratch rerun with every top-plate to bottom-plate
+      coupling set to 1.06 % of its cmim gave 0.021 LSB, which confirmed the cause. The cmims of weights 8,
+      4 and 2 were shrunk to 3.32, 2.305 and 1.57 um so that cmim and fringe together keep their weights.
+      Weights 1 and 0.5 are minimum cmims and cannot shrink, so the decoder takes them at their drawn
+      1.17 and 0.59 LSB (37 and 19 in LSB/32). Result: 0.197 LSB.
+   #. The halves of weights 256 and 128 then read 0.15 and 0.18 LSB light against the LSB array, from
+      their share of fringe and their coupling to the other side's top plate. The first unit pair dealt to
+      each of those halves was drawn 5 to 15 nm wider. Result: 0.088 LSB at tt, 0.141 LSB at fast_hot.
+   #. The same trims on the halves of weights 64, 32, 32 and 16 left every decision within 0.01 LSB of the
+      decoder. Result: 0.050 LSB at tt and 0.113 LSB at fast_hot. Most of what remained followed the sign
+      of decision 11: the termination moved at the falling edge where the stack also opened, so the stack
+      switches took a charge that depended on that decision, and the step as taken was 0.623 LSB at tt
+      and 0.630 LSB at fast_hot against 0.585 LSB from the capacitances.
+   #. The stack now opens at rise 14, half a clock after decision 11, and integrate closes at fall 14
+      (``rtl/sar_control.sv``). Result: 0.014 LSB at tt, 0.081 LSB at fast_hot, 0.378 LSB at slow_cold.
+
+   At slow_cold the error sits at the two inputs of -0.1975 and +0.1975 V (-0.371 and +0.378 LSB), where one
+   side's top plate tracks near 0.55 V. There the stack switches, with 1.08 V on their gates at -40 C,
+   hardly conduct, and the gates settle toward the top plates with a time constant of tens of nanoseconds,
+   through tracking and through every decision (the gate moved from -140.6 to -163.5 mV over the last
+   60 ns before the first strobe, against -167.7 mV at tt). The stack takes its share of the sampled charge
+   late, and decision 3 was taken on gates about 11 mV away from where the top plates put them. The earlier phase timing gives
+   the same 0.352 LSB (a scratch run of the same decks with the earlier control), so this is the stack
+   path, not the new timing.
+
+   Wider stack switches settle it, but raise the passive gain. Scratch runs of the same slow_cold decks
+   with the extracted netlist's stack switches scaled (and their drivers with them) took the deviation of
+   the -0.1975 V point from the line through its neighbours from 0.386 LSB to -0.068 LSB with all three
+   switches of each side four times wider, and to 0.043 LSB with the outer two four times and the middle
+   one twice as wide. ``network_gain`` on the same netlists at tt gave G = 4.003, 3.987 and, with only the
+   outer two widened, 3.979, against 3.957 as drawn, and slow_cold already stands at 3.976 against the
+   specification's 4.0. A layout with the outer switches in four slots and the middle ones in two passed
+   DRC and LVS at 48,655 um2 and was not taken further. The wider switches need a lower G first, for
+   example a larger C_B, which lowers a as well, so ``static_linearity`` stays on the pending list for
+   slow_cold.
 
 SAR control and its d_cosim boundary
 ------------------------------------

@@ -27,11 +27,11 @@ schematics with junction areas and estimated wire loads. Unless a row says other
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench |
 |---|---|---|---|---|---|
-| Passive gain G | 3.951 | 3.968 | 3.952 | 3.5 to 4.0 | network_gain |
+| Passive gain G | 3.957 | 3.976 | 3.959 | 3.5 to 4.0 | network_gain |
 | NTF zero a (full stack, open and integrate cycle) | 0.680 | 0.717 | 0.671 | 0.78 to 0.82 (project) | network_gain |
-| Decision-11 step | 0.500 LSB | 0.501 LSB | 0.499 LSB | 0.5 LSB | network_gain |
-| Worst weight error of w256, w128, w64, w32, 10 mismatch samples | -0.61 LSB (w256) | | | within 4 LSB | weights |
-| w256 error on the core alone, 10 mismatch samples | within 0.57 LSB | | | within 4 LSB | weights of `signoff/cap_core.toml` |
+| Decision-11 step against the weight-1 step | 0.499 | 0.500 | 0.499 | 0.5 | network_gain |
+| Weight errors of w256, w128, w64, w32, 10 mismatch samples | -0.35 to 0.24 LSB (w256) | | | within 4 LSB | weights |
+| w256 error on the core alone, 10 mismatch samples | -0.42 to 0.17 LSB | | | within 4 LSB | weights of `signoff/cap_core.toml` |
 | Comparator decision time, 0.8 to 1 mV through its stack path | 1.20 ns | 3.35 ns | 0.67 ns | 5 ns | comparator_delay |
 | Differential kick on the gates, first 100 ps after the strobe | 60 uV | 31 uV | 137 uV | | comparator_delay |
 | Comparator noise at 105 C (a .noise estimate) | 224 uV | 191 uV | 253 uV | 300 uV rms | comparator_noise |
@@ -40,27 +40,35 @@ schematics with junction areas and estimated wire loads. Unless a row says other
 | Input switch on-resistance, 0 to 0.9 V | 306 ohm | 443 ohm | 287 ohm | 500 ohm (plan) | bootstrap_startup |
 | Input switch, largest voltage between two terminals | 1.232 V | 1.235 V | 1.348 V | 1.32 V (plan) | bootstrap_startup |
 | Input switch hold leakage | 0.07 nA | 0.0001 nA | 9.4 nA | judged by linearity | bootstrap_startup |
-| First conversions at nine DC inputs, largest error after a gain and offset fit | 0.396 LSB | 0.438 LSB | 0.671 LSB | 0.1 LSB (project) | linearity |
-| Same, schematic core (`signoff sim --schematic`) | 0.023 LSB | | | 0.1 LSB (project) | linearity |
-| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 71.58 dB | | | 70 dB | adc_typical |
+| First conversions at nine DC inputs, largest error after a gain and offset fit | 0.014 LSB | 0.378 LSB | 0.081 LSB | 0.1 LSB (project) | linearity |
+| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 76.68 dB (third harmonic -76.82 dBc) | | | 70 dB | adc_typical |
 | Analog power, VDDA and VREF, same record | 16.99 uW | | | 40 uW | adc_typical |
-| Largest distance of a wrong decision from the fitted threshold, same record | 0.077 mV | | | 2 mV (project) | adc_typical |
-| Largest code error after a gain and offset fit, 8 conversions | 0.49 LSB | 1.41 LSB | 0.85 LSB | 2 LSB | adc_corners |
-| Largest distance of a wrong decision from the fitted threshold | 0 mV | 0.75 mV | 0 mV | 2 mV (project) | adc_corners |
-| Largest code of the same conversions, of 543.5 LSB | 533.5 LSB | 530.5 LSB | 539.5 LSB | | adc_corners |
-| Drawn core: DRC errors, LVS, area | 0, matched, 41,577 um2 | | | | `signoff/cap_core.toml` |
+| Largest distance of a wrong decision from the fitted threshold, same record | 0.090 mV | | | 2 mV (project) | adc_typical |
+| Largest code error after a gain and offset fit, 8 conversions | 0.74 LSB | 1.70 LSB | 0.55 LSB | 2 LSB | adc_corners |
+| Largest distance of a wrong decision from the fitted threshold | 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_corners |
+| Largest code of the same conversions, of 543.75 LSB | 535.75 LSB | 530.56 LSB | 540.25 LSB | | adc_corners |
+| Drawn core: DRC errors, LVS, area | 0, matched, 42,814 um2 | | | | `signoff/cap_core.toml` |
+| Largest gap between a decision's drawn weight and the decoder, weights 32 (redundant) to 0.5 | 0.009 LSB | | | 0.05 LSB (project test) | `scripts/drawn_weights.py` |
 
-The drawn core costs the converter range and linearity. The top-plate parasitic of the extracted core is about
-9 % of C_T against the plan's 5 %, so the LSB on the top plates falls from 1.62 to 1.52 mV and a -1 dBFS tone
-of the 1.8 Vpp full scale comes close to the end of the 543.5 LSB code range. The first drawn core, with
-more parasitic, put the tone at 546 LSB, clipped it for five conversions at each peak and gave 65.99 dB
-(`signoff sim`); with the LSB 2 % larger the present core leaves the tone at about 535 LSB. On the
-extracted core the first conversions after reset also bend by 0.4 to 0.67 LSB, against 0.023 LSB with the
-schematic core and the same comparator. The gates follow the top plates by 0.85 to 0.88 at -0.79 V and by
-0.79 to 0.83 at +0.79 V, so the decisions see an input-dependent offset of up to 0.2 mV that the top-plate
-residue does not show. Its cause is not found yet, and `static_linearity` stands in `signoff/pending`.
-The SNDR row is met with 1.6 dB to spare. Before the core was drawn the same record gave 99.1 dB, because
-with a coherent tone, noiseless devices and a symmetric circuit only the third-harmonic bin was in error.
+Every weight of the drawn core is now binary against the decoder. Magic extracts about 0.45 fF from each CDAC
+cell's top plate to its own bottom plate, which is 1 % of a unit but 21 % of a minimum cmim, so the small
+cmims are drawn smaller by their fringe, the two minimum cmims are decoded at their drawn 1.17 and 0.59 LSB,
+and the first unit pair of several halves is trimmed by a few nanometres (document Capacitor core layout).
+A row of dummy units keeps the switching bottom plates away from the pieces, and the stack opens half a clock
+after decision 11 moves its termination, so that its switches no longer take a charge that depends on that
+decision. The first conversions are then within 0.014 LSB of a straight line at tt and 0.081 LSB at
+fast_hot. At slow_cold they miss by 0.378 LSB: at -40 C and 1.08 V the stack switches hardly conduct with a
+top plate near 0.55 V, so at inputs of +-0.2 V the gates lag the top plates by tens of nanoseconds and the
+stack takes its share of the sampled charge late. Wider switches settle it but raise G, which stands at 3.976
+against 4.0 at slow_cold, so `static_linearity` stays on the pending list (Design failures, section
+Capacitor core). The code error of `adc_corners` at slow_cold grew from 1.41 to 1.70 LSB with these changes,
+within its 2 LSB, and its cause was not examined. With binary weights the typical SNDR rose from 71.58 to
+76.68 dB.
+
+The top-plate parasitic of the extracted core is about 9 % of C_T against the plan's 5 %, so the LSB on the
+top plates is 1.51 mV against 1.62 mV on the schematic, and a -1 dBFS tone of the 1.8 Vpp full scale comes
+close to the end of the 543.75 LSB code range (536 LSB at tt in `adc_corners`). The schematic core no longer
+gives a meaningful linearity, because the decoder now holds the drawn core's weights 1 and 0.5.
 
 `adc_typical` builds its 128-conversion record from eight segments that run side by side. Each segment starts
 from reset eight conversions before its 16 kept ones, with the tone's phase continued, because the loop forgets
@@ -91,14 +99,15 @@ samples give 6.45, -2.56, -5.10, 6.69, 4.64, 9.48, 0.15, 6.60, -11.76 and 9.03 m
 (the gate response to r from `network_gain` at tt on the schematic core). All ten samples meet it, but a 7 mV
 spread leaves about 3 % of parts outside it.
 
-The whole `.ci/run` took 57.5 minutes of wall time on 8 cores in the first clean-clone run with the drawn core,
-where `adc_corners` ran out of its 30 minutes, and 59.6 minutes in the second, which gives it 60 and ends
-SIGNOFF OPEN with every failing item on the pending list. Every bench holding the extracted core runs about
-twice as long as on the schematic core: one `adc_typical` segment takes 44 CPU-minutes against 20, so the
-45-minute aim is missed. Rows that are not met, and the parts that are not built, stand in
-`signoff/pending`, which CI prints with each bench's wall and CPU time. The crossed corners are in
-`doc/crossed_corners.rst` and the whole circuit with device mismatch in `doc/mismatch.rst`, both on the
-schematic core.
+The whole `.ci/run` took 65.2 minutes of wall time on 8 cores in the clean-clone run of this design, which ends
+SIGNOFF OPEN with every failing item on the pending list, so the 45-minute aim is missed. Its benches used
+565 CPU-minutes, 291 of them in the eight segments of `adc_typical`, so the wall time is set by the CPU total
+over 8 cores. A whole-circuit conversion costs about 85 CPU-seconds at tt on the extracted core (a
+`linearity` run of one conversion took 106 to 130 CPU-seconds against 92 to 97 on the schematic core), and a
+profile of one such run put 45 % of the time in the PSP model's code and 13 % in the maths library. Rows that are
+not met, and the parts that are not built, stand in `signoff/pending`, which CI prints with each bench's wall
+and CPU time. The crossed corners are in `doc/crossed_corners.rst` and the whole circuit with device mismatch
+in `doc/mismatch.rst`, both on the schematic core before the changes above.
 
 ## Ports
 
