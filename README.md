@@ -102,9 +102,10 @@ spread leaves about 3 % of parts outside it.
 The whole `.ci/run` took 65.2 minutes of wall time on 8 cores in the clean-clone run of this design, which ends
 SIGNOFF OPEN with every failing item on the pending list, so the 45-minute aim is missed. Its benches used
 565 CPU-minutes, 291 of them in the eight segments of `adc_typical`, so the wall time is set by the CPU total
-over 8 cores. A whole-circuit conversion costs about 85 CPU-seconds at tt on the extracted core (a
-`linearity` run of one conversion took 106 to 130 CPU-seconds against 92 to 97 on the schematic core), and a
-profile of one such run put 45 % of the time in the PSP model's code and 13 % in the maths library. Rows that are
+over 8 cores. A whole-circuit conversion costs about 85 CPU-seconds at tt on the extracted core: each of the
+nine runs of `signoff sim ... linearity --corner tt`, one conversion from reset, took 106 to 130 CPU-seconds
+on the extracted core against 92 to 97 on the schematic core, and `perf` on one such run put 45 % of the time
+in the PSP model's code and 13 % in the maths library. Rows that are
 not met, and the parts that are not built, stand in `signoff/pending`, which CI prints with each bench's wall
 and CPU time. The crossed corners are in `doc/crossed_corners.rst` and the whole circuit with device mismatch
 in `doc/mismatch.rst`, both on the schematic core before the changes above.
