@@ -203,9 +203,15 @@ Linearity lost on the extracted core
    one twice as wide. ``network_gain`` on the same netlists at tt gave G = 4.003, 3.987 and, with only the
    outer two widened, 3.979, against 3.957 as drawn, and slow_cold already stands at 3.976 against the
    specification's 4.0. A layout with the outer switches in four slots and the middle ones in two passed
-   DRC and LVS at 48,655 um2 and was not taken further. The wider switches need a lower G first, for
-   example a larger C_B, which lowers a as well, so ``static_linearity`` stays on the pending list for
-   slow_cold.
+   DRC and LVS at 48,655 um2.
+
+   That layout was then taken through ``signoff sim`` with C_B grown to 1.3 units (4.755 by 6.2 um) and the
+   STACK_OFF inverter widened to 2 and 1 um. ``linearity`` gave 0.030, 0.122 and 0.123 LSB at tt,
+   slow_cold and fast_hot, G was 3.919, 4.043 and 3.927 and a 0.651, 0.666 and 0.643, and
+   ``comparator_delay`` 1.21, 3.59 and 0.67 ns. Once the switches settle, G at slow_cold rises well past
+   its former 3.976, so C_B would have to be about 1.6 units, with a near 0.63, and the weight trims would
+   have to be redone for the new top-plate load. The change was not kept, and ``static_linearity`` stays
+   on the pending list for slow_cold.
 
 SAR control and its d_cosim boundary
 ------------------------------------
