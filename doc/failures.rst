@@ -211,8 +211,7 @@ Linearity lost on the extracted core
    ``comparator_delay`` 1.21, 3.59 and 0.67 ns. Once the switches settle, G at slow_cold rises well past
    its former 3.976, so C_B would have to be about 1.6 units, with a near 0.63. With C_B at 1.6 units
    (5.15 by 7.1 um) the drawn weights stayed within 0.01 LSB of the decoder without a new trim, G came to
-   3.860, 3.972
-   and 3.868 at tt, slow_cold and fast_hot with a at 0.642, 0.657 and 0.634, but ``linearity`` still gave
+   3.860, 3.972 and 3.868 at tt, slow_cold and fast_hot with a at 0.642, 0.657 and 0.634, but ``linearity`` still gave
    0.123 LSB at slow_cold and 0.124 LSB at fast_hot, where the wider switches had worsened it from
    0.081 LSB. The change was not kept, and ``static_linearity`` stays on the pending list for slow_cold.
 
