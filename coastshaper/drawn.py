@@ -95,3 +95,11 @@ def decision_weights(pairs, decoded=NOMINAL_LSB, prefix="xdac_"):
     mean = {bit: (up + down) / 2 for bit, (up, down) in charges.items()}
     lsb = sum(mean[bit] for bit in LSB_ARRAY) / sum(decoded[bit] for bit in LSB_ARRAY)
     return {bit: (up / lsb, down / lsb) for bit, (up, down) in charges.items()}
+
+
+def worst_gap(weights, decoder, bits):
+    """Largest gap in LSB between a decision's mean drawn weight and its decoder weight, over the given bits."""
+    gaps = [abs((weights[bit][0] + weights[bit][1]) / 2 - decoder[bit]) for bit in bits]
+    if not gaps:
+        raise DrawnError("no decisions to compare")
+    return max(gaps)

@@ -29,16 +29,12 @@ def main():
     except drawn.DrawnError as error:
         sys.exit(f"drawn_weights: {error}")
 
-    # Compare each decision with its decoder weight
+    # Compare each decision with its decoder weight; the start-up search measures the top four
     print(f"{'bit':>3} {'up LSB':>9} {'down LSB':>9} {'decoder':>9} {'error':>7}")
-    worst = 0.0
     for bit in drawn.BITS:
         up, down = weights[bit]
-        error = (up + down) / 2 - decoder[bit]
-        if bit not in (10, 9, 8, 7):
-            worst = max(worst, abs(error))
-        print(f"{bit:3d} {up:9.3f} {down:9.3f} {decoder[bit]:9.4f} {error:+7.3f}")
-    print(f"decoder_error_max_lsb = {worst:.4f}")
+        print(f"{bit:3d} {up:9.3f} {down:9.3f} {decoder[bit]:9.4f} {(up + down) / 2 - decoder[bit]:+7.3f}")
+    print(f"decoder_error_max_lsb = {drawn.worst_gap(weights, decoder, range(6, -1, -1)):.4f}")
 
 
 if __name__ == "__main__":

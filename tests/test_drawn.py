@@ -82,6 +82,18 @@ def test_garbled_or_missing_input_fails(tmp_path):
         drawn.couplings(path)
 
 
+def test_worst_gap_is_found_in_either_order():
+    decoder = {1: 1.0, 2: 2.0}
+    first = {1: (1.05, 1.05), 2: (2.0, 2.02)}
+    second = {1: (1.0, 1.02), 2: (1.9, 1.9)}
+    assert drawn.worst_gap(first, decoder, [1, 2]) == pytest.approx(0.05)
+    assert drawn.worst_gap(first, decoder, [2, 1]) == pytest.approx(0.05)
+    assert drawn.worst_gap(second, decoder, [1, 2]) == pytest.approx(0.1)
+    assert drawn.worst_gap(second, decoder, [2]) == pytest.approx(0.1)
+    with pytest.raises(drawn.DrawnError):
+        drawn.worst_gap(first, decoder, [])
+
+
 def test_decoder_weights_are_read_from_the_rtl(tmp_path):
     spec = importlib.util.spec_from_file_location("drawn_weights", ROOT / "scripts/drawn_weights.py")
     script = importlib.util.module_from_spec(spec)
