@@ -99,10 +99,10 @@ samples give 6.45, -2.56, -5.10, 6.69, 4.64, 9.48, 0.15, 6.60, -11.76 and 9.03 m
 (the gate response to r from `network_gain` at tt on the schematic core). All ten samples meet it, but a 7 mV
 spread leaves about 3 % of parts outside it.
 
-The whole `.ci/run` took 65.2 minutes of wall time on 8 cores in the clean-clone run of this design, which ends
-SIGNOFF OPEN with every failing item on the pending list, so the 45-minute aim is missed. Its benches used
-565 CPU-minutes, 291 of them in the eight segments of `adc_typical`, so the wall time is set by the CPU total
-over 8 cores. A whole-circuit conversion costs about 85 CPU-seconds at tt on the extracted core: each of the
+The whole `.ci/run` took 63.8 minutes of wall time on 8 cores in the last clean-clone run of this design, which
+ends SIGNOFF OPEN with every failing item on the pending list, so the 45-minute aim is missed. Its benches
+used 560 CPU-minutes, 297 of them in the eight segments of `adc_typical`, so the wall time is set by the CPU
+total over 8 cores. A whole-circuit conversion costs about 85 CPU-seconds at tt on the extracted core: each of the
 nine runs of `signoff sim ... linearity --corner tt`, one conversion from reset, took 106 to 130 CPU-seconds
 on the extracted core against 92 to 97 on the schematic core, and `perf` on one such run put 45 % of the time
 in the PSP model's code and 13 % in the maths library. Rows that are
