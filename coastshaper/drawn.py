@@ -17,6 +17,7 @@ CMIM_PERIMETER = 0.04
 SCALE = {"": 1e15, "f": 1.0, "a": 1e-3, "p": 1e3}
 VALUE = re.compile(r"^([0-9.]+(?:e[-+]?[0-9]+)?)([fap]?)$", re.IGNORECASE)
 SIZE = re.compile(r"\b([wl])=([0-9.]+(?:e[-+]?[0-9]+)?)(u?)\b")
+DECODER = re.compile(r"weight\[(\d+)\]\s*=\s*16'sd(\d+)")
 
 
 class DrawnError(ValueError):
@@ -103,3 +104,14 @@ def worst_gap(weights, decoder, bits):
     if not gaps:
         raise DrawnError("no decisions to compare")
     return max(gaps)
+
+
+def decoder_weights(path):
+    """Weight of each bit in LSB as the RTL decoder holds it, before any stored correction."""
+    path = Path(path)
+    if not path.is_file():
+        raise DrawnError(f"{path} is missing")
+    found = {10 - int(index): int(value) / 32 for index, value in DECODER.findall(path.read_text())}
+    if set(found) != set(BITS):
+        raise DrawnError(f"{path}: found the weights of bits {sorted(found)}, not 0 to 10")
+    return found

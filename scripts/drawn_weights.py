@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Decision weights of the drawn core against the decoder"""
 
-import re
 import sys
 from pathlib import Path
 
@@ -9,22 +8,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from coastshaper import drawn  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-DECODER = re.compile(r"weight\[(\d+)\]\s*=\s*16'sd(\d+)")
-
-
-def decoder_weights(path):
-    """Weight of each bit in LSB as the decoder holds it, before any stored correction."""
-    found = {10 - int(index): int(value) / 32 for index, value in DECODER.findall(Path(path).read_text())}
-    if set(found) != set(drawn.BITS):
-        raise drawn.DrawnError(f"{path}: found the weights of bits {sorted(found)}, not 0 to 10")
-    return found
 
 
 def main():
     netlist = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/extracted/cap_core.spice"
     print(f"reading {netlist}", file=sys.stderr)
     try:
-        decoder = decoder_weights(ROOT / "rtl/sar_control.sv")
+        decoder = drawn.decoder_weights(ROOT / "rtl/sar_control.sv")
         weights = drawn.decision_weights(drawn.couplings(netlist), decoder)
     except drawn.DrawnError as error:
         sys.exit(f"drawn_weights: {error}")

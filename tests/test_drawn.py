@@ -1,6 +1,5 @@
 """Decision weights of the drawn core"""
 
-import importlib.util
 import subprocess
 import sys
 from pathlib import Path
@@ -95,15 +94,14 @@ def test_worst_gap_is_found_in_either_order():
 
 
 def test_decoder_weights_are_read_from_the_rtl(tmp_path):
-    spec = importlib.util.spec_from_file_location("drawn_weights", ROOT / "scripts/drawn_weights.py")
-    script = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(script)
-    decoder = script.decoder_weights(ROOT / "rtl/sar_control.sv")
+    decoder = drawn.decoder_weights(ROOT / "rtl/sar_control.sv")
     assert decoder[10] == 256 and decoder[5] == 16 and 1 < decoder[1] < 1.25
     partial = tmp_path / "partial.sv"
     partial.write_text("weight[0]  = 16'sd8192;\n")
     with pytest.raises(drawn.DrawnError):
-        script.decoder_weights(partial)
+        drawn.decoder_weights(partial)
+    with pytest.raises(drawn.DrawnError):
+        drawn.decoder_weights(tmp_path / "absent.sv")
 
 
 def test_decoder_holds_the_drawn_weights():
