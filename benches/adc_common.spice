@@ -3,8 +3,8 @@
 .include $ROOT/spice/coast_shaper.spice
 .include $ROOT/spice/sar_logic.spice
 
-* Defaults for a deck that sets none: a -1 dBFS tone with no phase offset
-.param vdc=0 amplitude=0.80224 phase=0
+* Defaults for a deck that sets none: a -1 dBFS tone with no phase offset at a 0.45 V common mode
+.param vdc=0 amplitude=0.80224 phase=0 vcm=0.45
 
 * Supplies and reference
 vdda vdda 0 {vdd}
@@ -22,9 +22,9 @@ vcal cal_s 0 0
 xbrst rst_n rst_s vddd 0 sg13g2_buf_1
 xbcal cal_en cal_s vddd 0 sg13g2_buf_1
 
-* Differential input around 0.45 V through 200 ohm a side
-vinp vinp_s 0 sin({0.45 + vdc / 2} {amplitude / 2} {ftone} 0 0 {phase})
-vinn vinn_s 0 sin({0.45 - vdc / 2} {-amplitude / 2} {ftone} 0 0 {phase})
+* Differential input around the common mode through 200 ohm a side
+vinp vinp_s 0 sin({vcm + vdc / 2} {amplitude / 2} {ftone} 0 0 {phase})
+vinn vinn_s 0 sin({vcm - vdc / 2} {-amplitude / 2} {ftone} 0 0 {phase})
 rsp vinp_s vinp 200
 rsn vinn_s vinn 200
 
