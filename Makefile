@@ -53,18 +53,28 @@ build/extracted/cap_core.spice: build/layout/cap_core.gds build/netlist/cap_core
 
 extract: build/extracted/cap_core.spice
 
-# Convert a -1 dBFS tone on the whole circuit at tt
-main: netlists rtl
-	signoff sim signoff/coast_shaper.toml adc_typical --corner tt | tee build/main.log
-	@grep -oE "(sndr_db|analog_power_uw)=[^,]*" build/main.log
+# Convert a -1 dBFS tone on the whole circuit at tt, reporting each segment as it ends
+MAIN_LOG := build/signoff/main/spec/adc_typical/tt/command.log
 
-# Convert the same tone as one continuous 136-conversion run at tt, about two CPU-hours
-continuous: netlists rtl
-	ADC_SEGMENTS=1 signoff sim signoff/coast_shaper.toml adc_typical --corner tt --out build/signoff/continuous \
+main: netlists rtl layout
+	@rm -rf build/signoff/main
+	@echo "adc_typical at tt: eight segments side by side, about 40 minutes on 8 cores"
+	@signoff sim signoff/coast_shaper.toml adc_typical --corner tt --out build/signoff/main > build/main.log 2>&1 & \
+	pid=$$!; \
+	while [ ! -f $(MAIN_LOG) ] && kill -0 $$pid 2> /dev/null; do sleep 2; done; \
+	if [ -f $(MAIN_LOG) ]; then tail --pid=$$pid -n +1 -f $(MAIN_LOG); fi; \
+	wait $$pid; status=$$?; \
+	cat build/main.log; \
+	grep -oE "(sndr_db|analog_power_uw)=[^,]*" build/main.log || status=1; \
+	exit $$status
+
+# Convert the same tone as one continuous 136-conversion run at tt, about three CPU-hours
+continuous: netlists rtl layout
+	ADC_SEGMENTS=1 signoff sim studies/continuous.toml adc_continuous --corner tt --out build/signoff/continuous \
 	  | tee build/continuous.log
 
 # Run adc_corners at tt with device mismatch, two seeds, about 25 CPU-minutes
-mismatch: netlists rtl
+mismatch: netlists rtl layout
 	signoff sim studies/whole_mismatch.toml adc_corners --corner tt --samples 2 -j 2 --out build/signoff/mismatch \
 	  | tee build/mismatch.log
 
@@ -73,7 +83,7 @@ mismatch: netlists rtl
 CROSSED_CORNERS := $(shell sed -n 's/^name = "\(.*\)"$$/\1/p' corners/crossed.toml | paste -sd, -)
 CROSSED_BENCHES := adc_corners bootstrap_startup comparator_delay comparator_noise network_gain weights
 
-crossed: netlists rtl
+crossed: netlists rtl layout
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 	  --samples 0 -j 3 --out build/crossed | tee build/crossed.log
 	$(PYTHON) scripts/crossed_table.py build/crossed doc/crossed_corners.rst
