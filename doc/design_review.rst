@@ -203,3 +203,118 @@ its whole-circuit deck (Review of the first cut, sections F1 to F7).
        are reset 4 ns later. A cascode under the pass-gate pull-down keeps every device within 1.32 V but for the
        clock-edge overshoot at fast_hot.
      - Project row ``static_linearity`` at every corner; ``adc_typical`` prints ``hd3_dbc`` beside ``sndr_db``.
+
+Review of the corners work
+--------------------------
+
+The design with its drawn core was reviewed by reading its netlists, benches, configuration, pending list and
+design failures, by rerunning ``network_gain`` on the extracted core at four corners, by DC sweeps of one stack
+transmission gate at ss, 1.08 V and -40 C, by a closed-loop study of the NTF-zero fit, by an ideal loop of 128
+conversions at three tone phases and by ``make`` in a fresh clone (Review of the corners work and the drawn
+core, sections D1 to D13). The circuit repairs of D2, D3, D7, D9 and D10 are not built, because every row of the
+specification is built first and each repair is then chosen by the model's SNDR at its worst corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Tag
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ``make`` in a fresh clone stopped on the missing layout of ``cap_core``, and the main job printed nothing
+       for about 40 minutes.
+     - high
+     - Every target that simulates ``cap_core`` (``main``, ``continuous``, ``mismatch``, ``crossed``,
+       ``commonmode``) builds the layout first. ``make`` follows the main job's log, so each segment is
+       reported with its conversions and CPU time as it ends.
+     - ``make`` in a fresh clone with an empty HOME.
+   * - D2
+     - At slow_cold one stack transmission gate measures 116 kohm at 0.55 V, the gates lag the top plates by
+       about 20 ns, and the first conversions bend by 0.28 to 0.44 LSB in a bump about 95 mV wide near
+       ±0.21 V, which a loop model puts at 72 to 74 dB.
+     - high
+     - Now: the ``sampling`` bench reads the settled sampled value at 25 or more levels, dense where the bump
+       sits and 5 mV apart around the largest error, for the model. Not built: a stack switch that conducts over
+       the whole swing at slow_cold (a clamped gate boost, or wider switches with a larger C_B), which is
+       chosen by the model's SNDR once the specification is built.
+     - ``sampling`` at every corner (``static_error_max_lsb``); project row ``static_linearity``, on the pending
+       list with its slow_cold figure.
+   * - D3
+     - The full scale is about 1.62 to 1.65 Vpp against the specification's 1.8 Vpp, because the input lands
+       1:1 on the top plates while the CDAC reaches C_T / (C_T + C_P) of it, and no row said so.
+     - high
+     - Now: ``adc_corners`` prints ``full_scale_vpp`` and ``crest_margin_lsb`` at every corner, and the model
+       is to carry the full scale and a 3-sigma offset with the sign that clips first. Not built: part of the
+       array sampling the input on its bottom plates, or a smaller C_P.
+     - Project row ``full_scale`` (at least 1.8 Vpp), on the pending list with its figures.
+   * - D4
+     - ``adc_corners`` counted conversions of the tone from 45 to 124 degrees only, inputs of 0.57 to 0.80 V.
+     - high
+     - The counted conversions spread over both signs, mid-scale and both crests, and the sampled inputs are
+       printed.
+     - ``main_corners`` at every corner.
+   * - D5
+     - The NTF-zero fit had seven equations and no constant term, so 2 uV of injection per integration moved a
+       from 0.680 to 0.707 and 5 uV rms of reading error spread it by 0.061.
+     - high
+     - The fit has a constant term, runs over a record that excites the loop, and prints its standard error.
+     - ``adc_corners`` prints ``ntf_zero`` and ``ntf_zero_stderr`` at every corner; a closed-loop test with a
+       planted offset and reading noise. ``ntf_agreement`` needs the model.
+   * - D6
+     - The stitched 128-conversion record had never been compared with a continuous one on the extracted core,
+       and its third harmonic is 7 to 16 dB above an ideal loop's.
+     - medium
+     - ``adc_typical`` compares each segment's lead-in codes with the kept codes of the segment before at the
+       same tone phase. ``make continuous`` ran once on the extracted core.
+     - ``adc_typical`` prints ``stitch_mismatches``; the phase continuation's unit test; the recorded continuous
+       run (Design failures, section Whole circuit).
+   * - D7
+     - The bound of ``comparator_offset`` used the schematic's gate response and LSB (15.27 mV), while on the
+       extracted core 10 LSB at the gates is 12.9 mV, which about 7 % of parts exceed.
+     - medium
+     - Now: the bound is 10 x 1.512 mV x 0.8516 = 12.87 mV from ``weights`` and ``network_gain`` on the
+       extracted core at tt. Not built: an offset trim or a larger pair, so that 3 sigma (21 mV today) stays
+       inside the redundancy.
+     - Project row ``comparator_offset`` at 10 samples.
+   * - D8
+     - A deck's wall time was booked as its CPU time, and a 2-core machine could not run CI within its limit.
+     - medium
+     - Every run's CPU time is the ngspice child's own, and the cost of a conversion is cut.
+     - The bench-time report in CI, which fails on a run without its CPU time.
+   * - D9
+     - The kit buffer on TRACK overshoots to 1.338 to 1.355 V and takes the input switch to 1.348 V at fast_hot
+       and up to 1.361 V at the crossed 1.32 V corners.
+     - low
+     - Not built: a TRACK driver inside the rail, then ``linearity`` at fast_hot.
+     - ``bootstrap_startup``; ``input_switch_stress`` on the pending list with three attempts.
+   * - D10
+     - At slow_cold and a 0.50 V common mode the stack gates lag through the decisions, and the first
+       conversions at ±0.30 V end 25 LSB off while code plus residue stays within 0.37 LSB.
+     - high
+     - Now: ``linearity`` prints ``residue_max_lsb``, and ``make commonmode`` runs it at slow_cold at 0.40 and
+       0.50 V. Not built: the stack switch repair of D2, which must also settle the gates at 0.50 V.
+     - Project row ``residue`` (at most 1 LSB) at every corner; the common-mode runs (document Common mode at
+       slow_cold); the 0.50 V failure on the pending list.
+   * - D11
+     - The error after 78 ns of tracking goes as exp(-78 ns / tau), so a coarse grid can catch only part of
+       a narrow bump.
+     - medium
+     - ``sampling`` adds levels around its largest error until they are 5 mV apart there.
+     - ``sampling`` prints the spacing beside ``static_error_max_lsb``.
+   * - D12
+     - The model's 13 runs with a sampling sweep in each would cost 166 to 251 CPU-minutes, and the
+       whole-circuit benches 393.
+     - medium
+     - The model's seed runs simulate only what mismatch changes, and a whole-circuit conversion is cut toward
+       50 CPU-seconds.
+     - The model's inputs stand under the pending row ``model``; the conversion cost before and after the cut
+       (document Conversion cost).
+   * - D13
+     - With p = 0.055 the in-band shaped quantization noise is about 38 uV, not the plan's 20 uV, so the total
+       is about 57 uV and 0.1 LSB of static error leaves SNDR near 73 dB.
+     - medium
+     - The budget is corrected, and the static-error goal of the 78 dB stretch is 0.04 LSB.
+     - The model's quantization-noise test, which comes with the model.

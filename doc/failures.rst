@@ -457,3 +457,10 @@ The 128-conversion record does not fit CI
    comparison of the ``codes.txt`` of both runs, schematic). The continuous run took 3926 CPU-s. With the mended
    switch the continuous record gave 91.58 dB against 99.12 dB stitched, both the third-harmonic bin alone, and
    120 of the 128 codes were the same, the other 8 off by one LSB (6218 CPU-s).
+
+The main job on a fresh clone
+   Once the models configuration named the drawn layout for ``cap_core``, ``make`` in a fresh clone stopped with
+   "layout of cap_core: there is no file build/layout/cap_core.gds", because the ``main`` target built the
+   netlists and the logic but not the layout (``continuous``, ``mismatch`` and ``crossed`` had the same gap). The
+   main job also printed nothing for its 40 minutes. Every target that simulates the core now builds the layout
+   first, and ``make`` follows the bench's log so that each segment is reported as it ends.
