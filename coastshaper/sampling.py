@@ -43,7 +43,8 @@ WAVES = ("topp", "topn")
 
 
 def grid():
-    """DC levels of the first sweep: linearity's nine, and 25 mV steps from 0.1 to 0.4 V of either sign."""
+    """DC levels of the first sweep: linearity's nine, 0.05, 0.5 and 0.7 V, and 25 mV steps from 0.1 to 0.4 V,
+    of either sign."""
     dense = np.arange(0.100, 0.4001, 0.025)
     dense = np.where(np.isclose(dense, 0.2), 0.1975, dense)
     dense = np.where(np.isclose(dense, 0.4), 0.395, dense)
@@ -150,6 +151,20 @@ def top_at(time, top, moments):
         raise measure.MeasurementError(f"read at {moments.max() * 1e9:.1f} ns, outside the record to "
                                        f"{time[-1] * 1e9:.1f} ns")
     return np.interp(moments, time, top)
+
+
+def at_sampling_edge(settled, earlier):
+    """Top-plate value at the sampling edge, with the late drift of the hold taken back to it.
+
+    The drift between the two reads is the open switches' leakage (0.2 LSB in 100 ns at +-0.79 V and
+    fast_hot), which is constant over the hold, while the stack has settled by then at every corner.
+    Returns the value and the drift rate in volts per second.
+    """
+    settled, earlier = (np.asarray(value, dtype=float) for value in (settled, earlier))
+    if not (np.all(np.isfinite(settled)) and np.all(np.isfinite(earlier))):
+        raise measure.MeasurementError("a top-plate read is not finite")
+    rate = (settled - earlier) / SETTLE_CHECK
+    return settled - rate * (READ - SAMPLE), rate
 
 
 def lsb_volts(before, after):

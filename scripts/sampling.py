@@ -16,7 +16,7 @@ ROUNDS = 4
 
 
 def sweep(header, netlist, folder, levels, lsb_level=None):
-    """Sample each level from rest in a deck of its own, and return its settled and earlier top-plate values.
+    """Sample each level from rest in a deck of its own, and return its value at the sampling edge and its drift.
 
     The deck of lsb_level also steps the redundant 32, and its LSB comes back under the key "lsb".
     """
@@ -29,14 +29,16 @@ def sweep(header, netlist, folder, levels, lsb_level=None):
     print(f"sampling: {len(jobs)} levels from {min(levels):+.4f} to {max(levels):+.4f} V", file=sys.stderr)
     runs.run_side_by_side(jobs, WORKERS)
 
-    # Read each settled value, the value 100 ns earlier, and the LSB step
+    # Read each value and its drift over the last 100 ns of the hold, and the LSB step
     found = {}
     for level, (place, _) in zip(levels, jobs):
         time, top = sampling.read_samples(place / "samples.txt")
-        found[level] = sampling.top_at(time, top, [sampling.READ, sampling.READ - sampling.SETTLE_CHECK])
+        settled, earlier = sampling.top_at(time, top, [sampling.READ, sampling.READ - sampling.SETTLE_CHECK])
+        value, rate = sampling.at_sampling_edge(settled, earlier)
+        found[level] = (float(value), float(rate))
         if level == lsb_level:
             stepped = sampling.top_at(time, top, [sampling.READ + 1e-9 + sampling.STEP_SETTLE])[0]
-            found["lsb"] = sampling.lsb_volts(found[level][0], stepped)
+            found["lsb"] = sampling.lsb_volts(settled, stepped)
     return found
 
 
@@ -52,8 +54,8 @@ def main():
     # Add levels around the largest error until they are 5 mV apart there
     for round_index in range(ROUNDS + 1):
         levels = np.array(sorted(samples))
-        settled = np.array([samples[level][0] for level in levels])
-        errors = sampling.static_errors(levels, settled, lsb)
+        sampled = np.array([samples[level][0] for level in levels])
+        errors = sampling.static_errors(levels, sampled, lsb)
         index = sampling.worst(levels, errors)
         spacing = sampling.spacing_at(levels, index)
         print(f"sampling: largest error {errors[index]:+.4f} LSB at {levels[index]:+.4f} V, "
@@ -63,13 +65,14 @@ def main():
         samples.update(sweep(header, netlist, folder, [float(level) for level in sampling.levels_around(levels, index)]))
 
     # Report every level, then the figures
-    drift = np.array([samples[level][0] - samples[level][1] for level in levels]) / lsb
-    lines = ["level_v,sampled_v,error_lsb,drift_lsb"]
-    for level, value, error, change in zip(levels, settled, errors, drift):
-        print(f"sampling level {level:+.6f} V: sampled {value:+.6f} V, error {error:+.4f} LSB", file=sys.stderr)
-        lines.append(f"{level:.6f},{value:.9f},{error:.5f},{change:.5f}")
+    drift = np.array([samples[level][1] for level in levels]) / lsb * 1e-6
+    lines = ["level_v,sampled_v,error_lsb,drift_lsb_per_us"]
+    for level, value, error, rate in zip(levels, sampled, errors, drift):
+        print(f"sampling level {level:+.6f} V: sampled {value:+.6f} V, error {error:+.4f} LSB, "
+              f"drift {rate:+.3f} LSB/us", file=sys.stderr)
+        lines.append(f"{level:.6f},{value:.9f},{error:.5f},{rate:.4f}")
     (folder / "levels.csv").write_text("\n".join(lines) + "\n")
-    nine = sampling.nine_level_errors(levels, settled, lsb)
+    nine = sampling.nine_level_errors(levels, sampled, lsb)
     print("sampling: linearity's nine levels fitted alone, " + " ".join(f"{e:+.4f}" for e in nine), file=sys.stderr)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"static_error_max_lsb = {abs(errors[index]):.4f}")
@@ -79,7 +82,7 @@ def main():
     print(f"nine_level_error_max_lsb = {np.max(np.abs(nine)):.4f}")
     print(f"levels = {levels.size}")
     print(f"lsb_mv = {lsb * 1e3:.4f}")
-    print(f"settle_drift_max_lsb = {np.max(np.abs(drift)):.4f}")
+    print(f"hold_drift_max_lsb_per_us = {np.max(np.abs(drift)):.3f}")
     print(f"ngspice_cpu_s = {children.ru_utime + children.ru_stime:.1f}")
 
 

@@ -103,6 +103,23 @@ def test_refinement_reaches_5_mV_around_a_narrow_bump():
     assert errors[index] > 0.3
 
 
+def test_leak_is_taken_back_to_the_sampling_edge():
+    print("top plates sampled at 0.2 V that leak 2 mV/us: reads of 0.2 V less the leak at the two read times")
+    rate = -2e-3 / 1e-6
+    settled = 0.2 + rate * (sampling.READ - sampling.SAMPLE)
+    earlier = 0.2 + rate * (sampling.READ - sampling.SETTLE_CHECK - sampling.SAMPLE)
+    value, found = sampling.at_sampling_edge(settled, earlier)
+    assert value == pytest.approx(0.2, abs=1e-9)
+    assert found == pytest.approx(rate)
+    print("reads in the wrong order move the value the other way")
+    swapped, _ = sampling.at_sampling_edge(earlier, settled)
+    assert swapped < settled - 1e-4
+    print("a still hold is left as it is, a NaN fails")
+    assert sampling.at_sampling_edge(0.3, 0.3)[0] == pytest.approx(0.3)
+    with pytest.raises(measure.MeasurementError):
+        sampling.at_sampling_edge(float("nan"), 0.3)
+
+
 def test_lsb_from_the_redundant_step_and_its_sign():
     print("a 48 mV drop is 1.5 mV a decoded LSB; a rise or no step fails")
     assert sampling.lsb_volts(0.010, 0.010 - 0.048) == pytest.approx(1.5e-3)
