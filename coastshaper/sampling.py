@@ -17,7 +17,8 @@ RESET_END = 187.5e-9
 TRACK_START = RESET_END + 2 * HALF_CLOCK
 SAMPLE = TRACK_START + 5 * HALF_CLOCK
 
-# Read the top plates when linearity reads its residue, 1 ns before the valid strobe
+# Apply the whole code when a conversion applies decision 1, and read the residue when linearity reads it
+CODE_TIME = SAMPLE + 2 * HALF_CLOCK
 READ = SAMPLE + 23 * HALF_CLOCK - 1e-9
 SETTLE_CHECK = 100e-9
 STEP_SETTLE = 100e-9
@@ -26,7 +27,15 @@ MAX_STEP = 5e-9
 LINEARITY_LEVELS = np.linspace(-0.79, 0.79, 9)
 FINE_SPACING = 0.005
 REDUNDANT_WEIGHT = 32
-REDUNDANT_LINE = "dp6"
+REDUNDANT_BIT = 6
+
+# Decide only the weights built of whole units (256 to the redundant 32) and leave the others neutral.
+# Their ratios hold at every corner, so the code adds no error that a gain does not take, while the small
+# cmims, with 20 % of fringe, move against the decoder by up to 0.05 LSB at slow_cold.
+CODE_BITS = (10, 9, 8, 7, 6)
+
+# Pick each level's code with an LSB inside the corners' 1.48 to 1.51 mV
+CODE_LSB = 1.495e-3
 DAC_LINES = [f"d{side}{bit}" for side in "pn" for bit in range(10, -1, -1)]
 
 # Each phase line as (time, level) changes, starting low
@@ -79,12 +88,31 @@ def stop_time(lsb_step):
     return READ + 2e-9 + (STEP_SETTLE if lsb_step else 0.0)
 
 
-def deck(title, header, netlist, level, lsb_step=False):
-    """A deck of the input switches, the capacitor core and the comparator tracking one DC level from rest.
+def decide(level, weights):
+    """Decisions of an ideal search for a level over CODE_BITS, by bit, and their decoded code in LSB.
 
-    The pieces are cleared and the gates reset as in the first conversion after reset, the stack closes
-    with the input switches, and the stack stays closed through the read. With lsb_step the redundant
-    32 then steps, which gives the top-plate volts of one decoded LSB.
+    weights maps each bit (10 for decision 1) to its decoder weight in LSB. The residue stays within the
+    last decided weight, 32 LSB.
+    """
+    remainder = level / CODE_LSB
+    decisions = {}
+    for bit in CODE_BITS:
+        decisions[bit] = 1 if remainder >= 0 else -1
+        remainder -= decisions[bit] * weights[bit]
+    return decisions, sum(decisions[bit] * weights[bit] for bit in decisions)
+
+
+def redundant_line(decisions):
+    return f"d{'p' if decisions[REDUNDANT_BIT] > 0 else 'n'}{REDUNDANT_BIT}"
+
+
+def deck(title, header, netlist, level, decisions, lsb_step=False):
+    """A deck of the input switches, the capacitor core and the comparator converting one DC level from rest.
+
+    The pieces are cleared and the gates reset as in the first conversion after reset, and the stack closes
+    with the input switches and stays closed through the read. The code moves the bottom plates at once
+    when decision 1 would, so the top plates sit within 25 mV of the common mode when the residue is read. With
+    lsb_step the redundant 32 then returns to neutral, which gives the top-plate volts of one decoded LSB.
     """
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', ""]
     lines += ["* Supplies and reference", "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}", "vrefs vref_src 0 {vref}",
@@ -99,16 +127,19 @@ def deck(title, header, netlist, level, lsb_step=False):
     lines.append("* Phases, DAC lines and strobe through the logic's output buffers")
     for name, changes in PHASES.items():
         lines += [f"v{name} {name}_s 0 {pwl_steps(changes, '{vdd}')}", f"xb{name} {name} {name}_s vddd 0 sg13g2_buf_2"]
-    step = [(READ + 1e-9, 1)] if lsb_step else []
-    lines += [f"v{REDUNDANT_LINE} {REDUNDANT_LINE}_s 0 {pwl_steps(step, '{vdd}')}",
-              f"xb{REDUNDANT_LINE} {REDUNDANT_LINE} {REDUNDANT_LINE}_s vddd 0 sg13g2_buf_2",
+    redundant = redundant_line(decisions)
+    release = [(READ + 1e-9, 0)] if lsb_step else []
+    lines += [f"vcode code_s 0 {pwl_steps([(CODE_TIME, 1)], '{vdd}')}", "xbcode code code_s vddd 0 sg13g2_buf_2",
+              f"vredundant redundant_s 0 {pwl_steps([(CODE_TIME, 1), *release], '{vdd}')}",
+              "xbredundant redundant redundant_s vddd 0 sg13g2_buf_2",
               "vlow low_s 0 0", "xbstrobe strobe low_s vddd 0 sg13g2_buf_2", "xbidle idle low_s vddd 0 sg13g2_buf_2", ""]
 
-    # Hold the other DAC lines low from one buffer, as network_gain does, because they only drive inverter gates
-    lines += ["* Capacitor core", "xcore topp topn gatep gaten",
-              "+ " + " ".join(line if line == REDUNDANT_LINE else "idle" for line in DAC_LINES[:11]),
-              "+ " + " ".join(line if line == REDUNDANT_LINE else "idle" for line in DAC_LINES[11:]),
-              "+ integ stack grst equal vref vdda 0 cap_core", ""]
+    # Share one buffer among the lines that rise and one among those that stay low, because they only drive
+    # the gates of the CDAC's inverters
+    asserted = {f"d{'p' if sign > 0 else 'n'}{bit}" for bit, sign in decisions.items()}
+    nets = ["redundant" if line == redundant else "code" if line in asserted else "idle" for line in DAC_LINES]
+    lines += ["* Capacitor core", "xcore topp topn gatep gaten", "+ " + " ".join(nets[:11]),
+              "+ " + " ".join(nets[11:]), "+ integ stack grst equal vref vdda 0 cap_core", ""]
     lines += ["* Comparator in reset as the gate load, its outputs on the logic's receivers",
               "xcmp gatep gaten strobe outp outn vdda 0 strongarm_comparator",
               "xrp outp_r outp vddd 0 sg13g2_buf_1", "xrn outn_r outn vddd 0 sg13g2_buf_1", ""]
@@ -116,8 +147,9 @@ def deck(title, header, netlist, level, lsb_step=False):
     # Load each net with the whole circuit's wire estimate
     lines += ["* Wire estimates of the whole circuit", "cwsp topp 0 4f", "cwsn topn 0 4f", "cwgp gatep 0 2f",
               "cwgn gaten 0 2f", "cwcp outp 0 8f", "cwcn outn 0 8f", "cwstb strobe 0 10f"]
-    lines += [f"cw{name} {name} 0 10f" for name in (*PHASES, REDUNDANT_LINE)]
-    lines += [f"cwidle idle 0 {10 * (len(DAC_LINES) - 1)}f", ""]
+    lines += [f"cw{name} {name} 0 10f" for name in PHASES]
+    lines += [f"cw{net} {net} 0 {10 * nets.count(net)}f" for net in ("redundant", "code", "idle")]
+    lines.append("")
 
     # Run at the whole-circuit decks' reltol, which moved the sampled value by 0.003 LSB at most against 1e-4
     lines += [".save v(topp) v(topn)", ".options klu reltol=1e-3",
@@ -153,41 +185,28 @@ def top_at(time, top, moments):
     return np.interp(moments, time, top)
 
 
-def at_sampling_edge(settled, earlier):
-    """Top-plate value at the sampling edge, with the late drift of the hold taken back to it.
+def lsb_volts(before, after, decisions):
+    """Top-plate volts of one decoded LSB, from the redundant 32 returning to neutral after the read.
 
-    The drift between the two reads is the open switches' leakage (0.2 LSB in 100 ns at +-0.79 V and
-    fast_hot), which is constant over the hold, while the stack has settled by then at every corner.
-    Returns the value and the drift rate in volts per second.
+    Released from its P line it raises the differential, and from its N line it lowers it.
     """
-    settled, earlier = (np.asarray(value, dtype=float) for value in (settled, earlier))
-    if not (np.all(np.isfinite(settled)) and np.all(np.isfinite(earlier))):
-        raise measure.MeasurementError("a top-plate read is not finite")
-    rate = (settled - earlier) / SETTLE_CHECK
-    return settled - rate * (READ - SAMPLE), rate
+    step = (after - before) * decisions[REDUNDANT_BIT]
+    if not (math.isfinite(step) and step > 0):
+        raise measure.MeasurementError(f"the redundant 32 moved the top plates by {after - before:+.6f} V, "
+                                       "against its sign")
+    return step / REDUNDANT_WEIGHT
 
 
-def lsb_volts(before, after):
-    """Top-plate volts of one decoded LSB, from the step of the redundant 32 that lowers the differential."""
-    step = after - before
-    if not (math.isfinite(step) and step < 0):
-        raise measure.MeasurementError(f"the redundant 32 moved the top plates by {step * 1e3:+.3f} mV, "
-                                       "not down")
-    return -step / REDUNDANT_WEIGHT
+def static_errors(levels, converted):
+    """Error of each converted value (code plus residue, in LSB) after a gain and offset fit, in LSB.
 
-
-def static_errors(levels, sampled, lsb):
-    """Error of each sampled value after a gain and offset fit, in LSB, counted as linearity counts it.
-
-    linearity fits the input less the residue to the code, so a sampled value that falls below the
-    fitted line shows there as a positive error. The same sign is kept here.
+    The input is fitted to the converted value, as linearity fits the input less the residue to the
+    code, so a value that falls below the line shows as a positive error in both.
     """
-    if not (math.isfinite(lsb) and lsb > 0):
-        raise measure.MeasurementError(f"LSB of {lsb} V")
-    gain, _, residual = measure.fit_gain_offset(levels, sampled)
+    gain, _, residual = measure.fit_gain_offset(converted, levels)
     if gain <= 0:
-        raise measure.MeasurementError("the sampled value falls as the input rises")
-    return -residual / lsb
+        raise measure.MeasurementError("the converted value falls as the input rises")
+    return residual / gain
 
 
 def worst(levels, errors):
@@ -222,10 +241,10 @@ def levels_around(levels, index, spacing=FINE_SPACING, per_side=2):
     return np.round(np.array(added, dtype=float), 6)
 
 
-def nine_level_errors(levels, sampled, lsb):
+def nine_level_errors(levels, converted):
     """Errors at linearity's nine levels alone, fitted over those nine as linearity fits them."""
     x = np.asarray(levels, dtype=float)
     picks = [int(np.argmin(np.abs(x - level))) for level in LINEARITY_LEVELS]
     if np.max(np.abs(x[picks] - LINEARITY_LEVELS)) > 1e-6:
         raise measure.MeasurementError("the sweep lacks one of linearity's nine levels")
-    return static_errors(x[picks], np.asarray(sampled, dtype=float)[picks], lsb)
+    return static_errors(x[picks], np.asarray(converted, dtype=float)[picks])

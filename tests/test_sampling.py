@@ -32,20 +32,20 @@ def test_grid_holds_the_nine_levels_and_is_dense_inside():
 def test_errors_of_a_known_bump_have_linearity_sign():
     print("bump of 0.3 LSB below the line at +0.2 V shows as +0.3 LSB, the line itself as zero")
     levels = np.linspace(-0.8, 0.8, 81)
-    errors = sampling.static_errors(levels, bump(levels, 0.3, 0.2, 0.02), LSB)
+    errors = sampling.static_errors(levels, bump(levels, 0.3, 0.2, 0.02) / LSB)
     index = sampling.worst(levels, errors)
     assert levels[index] == pytest.approx(0.2, abs=1e-9)
     # The fit takes a little of the bump's mean into the offset
     assert errors[index] == pytest.approx(0.3, abs=0.03)
-    assert np.max(np.abs(sampling.static_errors(levels, bump(levels, 0.0, 0.2, 0.02), LSB))) < 1e-9
+    assert np.max(np.abs(sampling.static_errors(levels, bump(levels, 0.0, 0.2, 0.02) / LSB))) < 1e-9
 
 
 def test_errors_scale_with_the_lsb():
     print("halving the LSB doubles every error")
     levels = np.linspace(-0.79, 0.79, 25)
     values = bump(levels, 0.4, -0.2, 0.05)
-    assert sampling.static_errors(levels, values, LSB / 2) == pytest.approx(
-        2 * sampling.static_errors(levels, values, LSB))
+    assert sampling.static_errors(levels, values / (LSB / 2)) == pytest.approx(
+        2 * sampling.static_errors(levels, values / LSB))
 
 
 @pytest.mark.parametrize("first, second", [(0.25, -0.45), (-0.45, 0.25), (0.45, -0.25), (-0.25, 0.45)])
@@ -53,7 +53,7 @@ def test_worst_picks_the_larger_bump_in_either_order(first, second):
     print(f"bumps of {first} LSB at -0.2 V and {second} LSB at +0.2 V")
     levels = np.linspace(-0.8, 0.8, 81)
     values = bump(levels, first, -0.2, 0.03) + bump(levels, second, 0.2, 0.03) - bump(levels, 0, 0, 1)
-    errors = sampling.static_errors(levels, values, LSB)
+    errors = sampling.static_errors(levels, values / LSB)
     index = sampling.worst(levels, errors)
     expected = -0.2 if abs(first) > abs(second) else 0.2
     assert levels[index] == pytest.approx(expected, abs=1e-9)
@@ -93,7 +93,7 @@ def test_refinement_reaches_5_mV_around_a_narrow_bump():
     print("grid, then levels around the worst until 5 mV apart, for a bump off the grid")
     levels = sampling.grid()
     for _ in range(6):
-        errors = sampling.static_errors(levels, bump(levels, 0.4, 0.211, 0.012), LSB)
+        errors = sampling.static_errors(levels, bump(levels, 0.4, 0.211, 0.012) / LSB)
         index = sampling.worst(levels, errors)
         if sampling.spacing_at(levels, index) <= sampling.FINE_SPACING + 1e-6:
             break
@@ -103,50 +103,60 @@ def test_refinement_reaches_5_mV_around_a_narrow_bump():
     assert errors[index] > 0.3
 
 
-def test_leak_is_taken_back_to_the_sampling_edge():
-    print("top plates sampled at 0.2 V that leak 2 mV/us: reads of 0.2 V less the leak at the two read times")
-    rate = -2e-3 / 1e-6
-    settled = 0.2 + rate * (sampling.READ - sampling.SAMPLE)
-    earlier = 0.2 + rate * (sampling.READ - sampling.SETTLE_CHECK - sampling.SAMPLE)
-    value, found = sampling.at_sampling_edge(settled, earlier)
-    assert value == pytest.approx(0.2, abs=1e-9)
-    assert found == pytest.approx(rate)
-    print("reads in the wrong order move the value the other way")
-    swapped, _ = sampling.at_sampling_edge(earlier, settled)
-    assert swapped < settled - 1e-4
-    print("a still hold is left as it is, a NaN fails")
-    assert sampling.at_sampling_edge(0.3, 0.3)[0] == pytest.approx(0.3)
+def test_lsb_from_the_redundant_32_released_from_either_line():
+    print("released from N it drops 48 mV, from P it rises 48 mV: 1.5 mV a decoded LSB")
+    from_n = {sampling.REDUNDANT_BIT: -1}
+    from_p = {sampling.REDUNDANT_BIT: 1}
+    assert sampling.lsb_volts(0.001, 0.001 - 0.048, from_n) == pytest.approx(1.5e-3)
+    assert sampling.lsb_volts(0.001, 0.001 + 0.048, from_p) == pytest.approx(1.5e-3)
+    print("a step against its sign, no step, or a NaN fails")
     with pytest.raises(measure.MeasurementError):
-        sampling.at_sampling_edge(float("nan"), 0.3)
+        sampling.lsb_volts(0.001, 0.001 + 0.048, from_n)
+    with pytest.raises(measure.MeasurementError):
+        sampling.lsb_volts(0.001, 0.001 - 0.048, from_p)
+    with pytest.raises(measure.MeasurementError):
+        sampling.lsb_volts(0.001, 0.001, from_p)
+    with pytest.raises(measure.MeasurementError):
+        sampling.lsb_volts(0.001, float("nan"), from_p)
 
 
-def test_lsb_from_the_redundant_step_and_its_sign():
-    print("a 48 mV drop is 1.5 mV a decoded LSB; a rise or no step fails")
-    assert sampling.lsb_volts(0.010, 0.010 - 0.048) == pytest.approx(1.5e-3)
-    with pytest.raises(measure.MeasurementError):
-        sampling.lsb_volts(0.010, 0.058)
-    with pytest.raises(measure.MeasurementError):
-        sampling.lsb_volts(0.010, 0.010)
-    with pytest.raises(measure.MeasurementError):
-        sampling.lsb_volts(0.010, float("nan"))
+WEIGHTS = {10: 256, 9: 128, 8: 64, 7: 32, 6: 32, 5: 16, 4: 8, 3: 4, 2: 2, 1: 1.15625, 0: 0.59375}
 
 
-def test_static_errors_reject_a_falling_line_or_bad_lsb():
-    print("inverted sampled values, zero LSB")
+@pytest.mark.parametrize("level", [0.1975, -0.1975, 0.79, -0.79, 0.0, 0.3333])
+def test_decide_leaves_a_residue_inside_the_redundant_32(level):
+    print(f"ideal search of {level:+.4f} V")
+    decisions, code = sampling.decide(level, WEIGHTS)
+    assert sorted(decisions) == [6, 7, 8, 9, 10] and set(decisions.values()) <= {-1, 1}
+    assert code == pytest.approx(sum(decisions[bit] * WEIGHTS[bit] for bit in decisions))
+    assert abs(level / sampling.CODE_LSB - code) <= 32 + 1e-9
+    assert decisions[10] == (1 if level >= 0 else -1)
+
+
+def test_decide_mirrors_a_negative_level():
+    print("+0.25 and -0.25 V give opposite decisions")
+    plus, code = sampling.decide(0.25, WEIGHTS)
+    minus, negative = sampling.decide(-0.25, WEIGHTS)
+    assert negative == pytest.approx(-code)
+    assert all(plus[bit] == -minus[bit] for bit in plus)
+
+
+def test_static_errors_reject_a_falling_or_flat_line():
+    print("inverted converted values, all zero")
     levels = np.linspace(-0.79, 0.79, 9)
     with pytest.raises(measure.MeasurementError):
-        sampling.static_errors(levels, -levels, LSB)
+        sampling.static_errors(levels, -levels / LSB)
     with pytest.raises(measure.MeasurementError):
-        sampling.static_errors(levels, levels, 0.0)
+        sampling.static_errors(levels, np.zeros(9))
 
 
 def test_nine_level_errors_fit_the_nine_alone():
     print("a bump between linearity's levels leaves them on a line")
     levels = sampling.grid()
-    nine = sampling.nine_level_errors(levels, bump(levels, 0.5, 0.3, 0.01), LSB)
+    nine = sampling.nine_level_errors(levels, bump(levels, 0.5, 0.3, 0.01) / LSB)
     assert nine.size == 9 and np.max(np.abs(nine)) < 0.01
     with pytest.raises(measure.MeasurementError):
-        sampling.nine_level_errors(levels[1:], bump(levels[1:], 0.5, 0.3, 0.01), LSB)
+        sampling.nine_level_errors(levels[1:], bump(levels[1:], 0.5, 0.3, 0.01) / LSB)
 
 
 def pwl_changes(text, name):
@@ -166,7 +176,7 @@ def rises_and_falls(text, name):
 
 def test_deck_tracks_78_ns_with_the_stack_closed_after_the_reset_state():
     print("phase edges of one level's deck")
-    text = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", 0.3)
+    text = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", 0.3, sampling.decide(0.3, WEIGHTS)[0])
     track_rises, track_falls = rises_and_falls(text, "track")
     stack_rises, stack_falls = rises_and_falls(text, "stack")
     assert track_rises == stack_rises == [pytest.approx(218.75e-9)]
@@ -179,19 +189,22 @@ def test_deck_tracks_78_ns_with_the_stack_closed_after_the_reset_state():
     assert sampling.READ - sampling.SAMPLE == pytest.approx(358.375e-9)
 
 
-def test_deck_steps_the_redundant_32_only_after_the_read():
-    print("the LSB step comes after the read, and only when asked for")
-    stepped = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", 0.0, lsb_step=True)
-    rises, falls = rises_and_falls(stepped, sampling.REDUNDANT_LINE)
-    assert len(rises) == 1 and not falls and sampling.READ < rises[0] < sampling.READ + 2e-9
-    plain = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", 0.0)
-    assert rises_and_falls(plain, sampling.REDUNDANT_LINE) == ([], [])
-    assert sampling.stop_time(True) > rises[0] + sampling.STEP_SETTLE > sampling.stop_time(False)
+def test_deck_applies_the_code_at_decision_1_and_releases_the_redundant_32_after_the_read():
+    print("code lines rise one clock after the sampling edge, the redundant 32 falls after the read when asked")
+    decisions = sampling.decide(0.0, WEIGHTS)[0]
+    stepped = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", 0.0, decisions, lsb_step=True)
+    assert rises_and_falls(stepped, "code") == ([pytest.approx(sampling.SAMPLE + 31.25e-9)], [])
+    rises, falls = rises_and_falls(stepped, "redundant")
+    assert rises == [pytest.approx(sampling.SAMPLE + 31.25e-9)]
+    assert len(falls) == 1 and sampling.READ < falls[0] < sampling.READ + 2e-9
+    plain = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", 0.0, decisions)
+    assert rises_and_falls(plain, "redundant")[1] == []
+    assert sampling.stop_time(True) > falls[0] + sampling.STEP_SETTLE > sampling.stop_time(False)
 
 
 def test_deck_splits_the_level_about_the_common_mode():
     print("-0.5 V differential: 0.2 V on VINP, 0.7 V on VINN")
-    text = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", -0.5)
+    text = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", -0.5, sampling.decide(-0.5, WEIGHTS)[0])
     assert "vinp vinp_s 0 0.2000000" in text and "vinn vinn_s 0 0.7000000" in text
 
 
@@ -214,13 +227,21 @@ def test_read_samples_gives_the_differential_and_rejects_bad_files(tmp_path):
         sampling.read_samples(path)
 
 
-def test_deck_drives_every_line_through_a_kit_buffer(tmp_path):
-    print("no control line of the core or the comparator is driven by a source")
-    text = sampling.deck("Coast-Shaper test", tmp_path / "h.spice", tmp_path / "n.spice", 0.5, lsb_step=True)
+@pytest.mark.parametrize("level", [0.3, -0.3])
+def test_deck_drives_every_line_through_a_kit_buffer_and_the_code_onto_its_lines(level):
+    print(f"{level:+.1f} V: no control line is a source, and each decided line is on the code or redundant net")
+    decisions = sampling.decide(level, WEIGHTS)[0]
+    text = sampling.deck("Coast-Shaper test", "h.spice", "n.spice", level, decisions)
     sources = [line.split()[1] for line in text.splitlines() if line.startswith("v")]
     driven = {row.split()[1] for row in text.splitlines() if row.startswith("xb") and row.endswith("sg13g2_buf_2")}
-    core = " ".join(row.lstrip("+ ") for row in text.splitlines() if row.startswith(("xcore", "+ "))).split()
-    for line in [*sampling.PHASES, sampling.REDUNDANT_LINE, "strobe", "idle"]:
+    for line in [*sampling.PHASES, "code", "redundant", "strobe", "idle"]:
         assert line not in sources and line in driven
-    assert core[5:27] == [line if line == sampling.REDUNDANT_LINE else "idle" for line in sampling.DAC_LINES]
+    core = " ".join(row.lstrip("+ ") for row in text.splitlines() if row.startswith(("xcore", "+ "))).split()
+    nets = dict(zip(sampling.DAC_LINES, core[5:27]))
+    for bit, sign in decisions.items():
+        high, low = (f"dp{bit}", f"dn{bit}") if sign > 0 else (f"dn{bit}", f"dp{bit}")
+        assert nets[high] == ("redundant" if bit == sampling.REDUNDANT_BIT else "code")
+        assert nets[low] == "idle"
+    for bit in range(6):
+        assert nets[f"dp{bit}"] == nets[f"dn{bit}"] == "idle"
     assert "rsp vinp_s vinp 200" in text and "rsn vinn_s vinn 200" in text
