@@ -238,7 +238,8 @@ def levels_around(levels, index, spacing=FINE_SPACING, per_side=2):
         gap = x[neighbour] - x[index]
         steps = math.ceil(abs(gap) / spacing - 1e-6)
         added += [x[index] + gap * k / steps for k in range(1, min(steps, per_side + 1))]
-    return np.round(np.array(added, dtype=float), 6)
+    added = np.round(np.array(added, dtype=float), 6)
+    return added[np.argsort(np.abs(added - x[index]), kind="stable")]
 
 
 def nine_level_errors(levels, converted):

@@ -15,6 +15,9 @@ from coastshaper import drawn, measure, runs, sampling  # noqa: E402
 WORKERS = 2
 ROUNDS = 4
 
+# Stop adding levels at 50, which keeps a corner within 10 CPU-minutes at about 12 CPU-seconds a level
+MAX_LEVELS = 50
+
 
 def sweep(header, netlist, folder, levels, weights, lsb_level=None):
     """Convert each level from rest in a deck of its own, and return its code, residue and drift by level.
@@ -62,9 +65,9 @@ def main():
         spacing = sampling.spacing_at(levels, index)
         print(f"sampling: largest error {errors[index]:+.4f} LSB at {levels[index]:+.4f} V, "
               f"{spacing * 1e3:.1f} mV from its neighbours", file=sys.stderr)
-        if spacing <= sampling.FINE_SPACING + 1e-6 or round_index == ROUNDS:
+        added = [float(level) for level in sampling.levels_around(levels, index)][:MAX_LEVELS - levels.size]
+        if spacing <= sampling.FINE_SPACING + 1e-6 or round_index == ROUNDS or not added:
             break
-        added = [float(level) for level in sampling.levels_around(levels, index)]
         samples.update(sweep(header, netlist, folder, added, weights))
 
     # Report every level, then the figures

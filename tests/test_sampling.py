@@ -85,6 +85,9 @@ def test_levels_around_split_each_gap_nearest_first():
     print("gaps of 25 mV and 7 mV beside +0.2 V")
     added = sampling.levels_around(np.array([0.175, 0.2, 0.207]), 1)
     assert sorted(added) == pytest.approx([0.19, 0.195, 0.2035])
+    print("nearest first across both sides")
+    added = sampling.levels_around(np.array([0.1, 0.2, 0.207]), 1)
+    assert list(added) == pytest.approx([0.2035, 0.195, 0.19])
     print("a gap of 5 mV needs nothing")
     assert sampling.levels_around(np.array([0.195, 0.2, 0.205]), 1).size == 0
 
