@@ -17,7 +17,7 @@ RESET_END = 187.5e-9
 TRACK_START = RESET_END + 2 * HALF_CLOCK
 SAMPLE = TRACK_START + 5 * HALF_CLOCK
 
-# Apply the whole code when a conversion applies decision 1, and read the residue when linearity reads it
+# Apply the code when a conversion applies decision 1, and read the residue when linearity reads it
 CODE_TIME = SAMPLE + 2 * HALF_CLOCK
 READ = SAMPLE + 23 * HALF_CLOCK - 1e-9
 SETTLE_CHECK = 100e-9
@@ -30,8 +30,8 @@ REDUNDANT_WEIGHT = 32
 REDUNDANT_BIT = 6
 
 # Decide only the weights built of whole units (256 to the redundant 32) and leave the others neutral.
-# Their ratios hold at every corner, so the code adds no error that a gain does not take, while the small
-# cmims, with 20 % of fringe, move against the decoder by up to 0.05 LSB at slow_cold.
+# Their ratios hold across the corners far better than those of the small cmims, whose fringe the capacitor
+# corners do not scale, so the code adds little of the array's error to that of the sampled value.
 CODE_BITS = (10, 9, 8, 7, 6)
 
 # Pick each level's code with an LSB inside the corners' 1.48 to 1.51 mV
