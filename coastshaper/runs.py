@@ -52,8 +52,11 @@ def whole_circuit_deck(title, header, netlist, folder, parameters):
     return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{common}\n.param {settings}\n.end\n"
 
 
-def run_one(folder, deck):
-    """Run one deck in its folder with a single ngspice thread, and return its log."""
+def run_one(folder, deck, finished=None):
+    """Run one deck in its folder with a single ngspice thread, and return its log.
+
+    finished, if given, is called with the folder and the run's ngspice CPU seconds once the run has passed.
+    """
     folder = Path(folder)
     (folder / "run.sp").write_text(deck)
     started = time.time()
@@ -71,13 +74,15 @@ def run_one(folder, deck):
     found = FAILURE.search(text)
     if found:
         raise RunError(f"{folder}: ngspice reported '{found.group(0).strip()}'")
+    if finished is not None:
+        finished(folder, cpu)
     return text
 
 
-def run_side_by_side(jobs, workers):
+def run_side_by_side(jobs, workers, finished=None):
     """Run (folder, deck) pairs, at most workers at once, and fail if any run failed."""
     with ThreadPoolExecutor(max(1, workers)) as pool:
-        futures = [pool.submit(run_one, folder, deck) for folder, deck in jobs]
+        futures = [pool.submit(run_one, folder, deck, finished) for folder, deck in jobs]
     errors = [future.exception() for future in futures if future.exception()]
     if errors:
         raise RunError("; ".join(str(error) for error in errors))

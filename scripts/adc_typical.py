@@ -9,22 +9,42 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coastshaper import measure, record, runs  # noqa: E402
+from coastshaper import measure, record, runs, stitch  # noqa: E402
 
 KEPT_TOTAL = 128
 LEAD_IN = 8
-TONE = 2e6 / 128
 BAND_BINS = 4
 SIGNAL_BIN = 1
 
 
-def segment_parameters(segment, kept):
-    """Tone phase and stop time of one segment, so that its kept conversions continue the record."""
-    shift = segment * kept * record.FRAME
-    phase = math.fmod(360.0 * TONE * shift, 360.0)
-    stop = record.RESET_RELEASE + (LEAD_IN + kept + 1) * record.FRAME + 0.2e-6
-    return {"ftone": TONE, "phase": f"{phase:.9f}", "tstop": f"{stop * 1e6:.4f}u", "vdc": 0,
-            "amplitude": record.TONE_PEAK}
+def report_segment(kept):
+    """A report of one segment's conversions, printed as soon as its ngspice run has passed."""
+    def report(folder, cpu):
+        _, codes = record.read_conversions(folder, LEAD_IN + kept)
+        lead_in = " ".join(f"{code:.0f}" for code in codes[:LEAD_IN])
+        kept_codes = " ".join(f"{code:.0f}" for code in codes[LEAD_IN:LEAD_IN + kept])
+        sys.stderr.write(f"{folder.name}: {codes.size} conversions in {cpu:.1f} CPU-seconds\n"
+                         f"{folder.name} lead-in codes (LSB/32): {lead_in}\n"
+                         f"{folder.name} kept codes (LSB/32): {kept_codes}\n")
+        sys.stderr.flush()
+    return report
+
+
+def report_stitch(places, kept):
+    """Compare the lead-in codes of each segment with the kept codes of the segments before."""
+    if len(places) < 2:
+        print("stitch: one continuous segment, nothing stitched", file=sys.stderr)
+        return
+    codes = [record.read_conversions(place, LEAD_IN + kept)[1][:LEAD_IN + kept] for place in places]
+    result = stitch.compare(codes, kept, LEAD_IN)
+    for index, (agreeing, compared) in enumerate(zip(result.agreeing, result.compared)):
+        if compared:
+            print(f"stitch: lead-in conversion {index} agrees in {agreeing} of {compared} segments", file=sys.stderr)
+    print(f"stitch: every lead-in conversion from {result.settled_from()} on agrees", file=sys.stderr)
+    print(f"stitch_pairs = {result.pairs}")
+    print(f"stitch_mismatches = {result.mismatches}")
+    print(f"stitch_difference_max_lsb = {result.difference_max_lsb:.3f}")
+    print(f"stitch_settled_lead_in = {result.settled_from()}")
 
 
 def summarize(places, kept, vdd, vref):
@@ -71,14 +91,20 @@ def main():
     for segment in range(segments):
         place = folder / f"segment{segment:02d}"
         title = f"Coast-Shaper whole circuit, segment {segment} of a -1 dBFS tone at fs/128"
-        jobs.append((place, runs.whole_circuit_deck(title, header, netlist, place, segment_parameters(segment, kept))))
+        parameters = stitch.segment_parameters(segment, kept, LEAD_IN)
+        jobs.append((place, runs.whole_circuit_deck(title, header, netlist, place, parameters)))
     try:
-        runs.run_side_by_side(jobs, segments)
+        runs.run_side_by_side(jobs, segments, report_segment(kept))
     except runs.RunError as error:
         sys.exit(f"adc_typical: {error}")
 
-    # Stitch the kept codes and report them
-    codes = summarize([place for place, _ in jobs], kept, vdd, vref)
+    # Check the stitch, then stitch the kept codes and report them
+    places = [place for place, _ in jobs]
+    try:
+        report_stitch(places, kept)
+    except measure.MeasurementError as error:
+        sys.exit(f"adc_typical: {error}")
+    codes = summarize(places, kept, vdd, vref)
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
 
 
