@@ -215,6 +215,8 @@ echo "vpair_max_v = $&vpair_worst"
 echo "leak_na = $&leak_worst"
 echo "t_off_ns = $&off_worst"
 echo "power_uw = $&power"
+* Report the run's own CPU time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 quit 0
 .endc
 

@@ -242,6 +242,8 @@ echo "t_decide_cm050_ns = $&delay_050"
 echo "t_decide_ns = $&delay_worst"
 echo "energy_fj = $&energy_worst"
 echo "kick_uv = $&kick_worst"
+* Report the run's own CPU time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -175,6 +175,8 @@ echo "vn_cm040_uv = $&vn_040"
 echo "vn_cm045_uv = $&vn_045"
 echo "vn_cm050_uv = $&vn_050"
 echo "vn_uv = $&vn_worst"
+* Report the run's own CPU time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

@@ -129,6 +129,8 @@ let offset = ($gate_low + $gate_high)/2*1e3
 let bracket = ($gate_high - $gate_low)*1e3
 echo "comparator_offset: bracket of $&bracket mV at the gates"
 echo "offset_mv = $&offset"
+* Report the run's own CPU time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 
 .end

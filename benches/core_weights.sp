@@ -116,5 +116,7 @@ echo "error_w64_lsb = $&e64"
 echo "error_w32_lsb = $&e32"
 echo "error_d11_lsb = $&ehalf"
 echo "lsb_mv = $&lsb_mv"
+* Report the run's own CPU time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

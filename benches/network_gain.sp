@@ -97,5 +97,7 @@ echo "b = $&b"
 echo "pole = $&p"
 echo "lsb_mv = $&lsb_mv"
 echo "d11_step_lsb = $&d11_step_lsb"
+* Report the run's own CPU time
+shell python3 $ROOT/scripts/ngspice_cpu.py
 .endc
 .end

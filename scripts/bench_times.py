@@ -1,24 +1,49 @@
 #!/usr/bin/env python3
 """Bench run times of a signoff run"""
 
+import math
 import re
 import sys
 from pathlib import Path
 
-NGSPICE_CPU = re.compile(r"ngspice CPU ([0-9.]+) s")
+# Lines in which a run reports the CPU time of its own simulator process, as the child's rusage gives it
+CHILD_CPU = re.compile(r"(ngspice|iverilog|vvp) CPU (\S+) s\b")
+
+
+class TimeError(RuntimeError):
+    """A run log that does not give the run's CPU time."""
+
+
+def child_cpu(text, deck):
+    """CPU seconds of the simulator processes that a run log reports, one ngspice process for a deck."""
+    found = CHILD_CPU.findall(text)
+    if not found:
+        raise TimeError("no line gives the simulator's CPU time")
+    if deck and (len(found) != 1 or found[0][0] != "ngspice"):
+        raise TimeError(f"{len(found)} CPU lines in a deck's log, which must hold exactly one from ngspice")
+    total = 0.0
+    for tool, number in found:
+        try:
+            seconds = float(number)
+        except ValueError:
+            raise TimeError(f"unreadable {tool} CPU time '{number}'") from None
+        if not math.isfinite(seconds) or seconds < 0:
+            raise TimeError(f"{tool} CPU time of {number} s")
+        total += seconds
+    return total
 
 
 def run_times(log):
     """Wall and CPU seconds of one run, from its log and the command file written when it started."""
     command = log.with_name(log.name + ".cmd")
     if not command.exists():
-        sys.exit(f"bench_times: {command} is missing")
+        raise TimeError(f"{command} is missing")
     wall = log.stat().st_mtime - command.stat().st_mtime
-    if log.name == "run.log":
-        # A deck is one ngspice process on one thread, so its CPU time is its wall time
-        return wall, wall
-    found = [float(seconds) for seconds in NGSPICE_CPU.findall(log.read_text(errors="replace"))]
-    return wall, sum(found) if found else wall
+    try:
+        cpu = child_cpu(log.read_text(errors="replace"), deck=log.name == "run.log")
+    except TimeError as error:
+        raise TimeError(f"{log}: {error}") from None
+    return wall, cpu
 
 
 def main():
@@ -31,7 +56,10 @@ def main():
     totals = {}
     print(f"{'bench':<20} {'run':<24} {'wall s':>8} {'CPU s':>8}")
     for log in runs:
-        wall, cpu = run_times(log)
+        try:
+            wall, cpu = run_times(log)
+        except TimeError as error:
+            sys.exit(f"bench_times: {error}")
         bench, run = log.parent.parent.name, log.parent.name
         previous = totals.get(bench, (0.0, 0.0))
         totals[bench] = (previous[0] + wall, previous[1] + cpu)

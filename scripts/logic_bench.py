@@ -3,6 +3,7 @@
 
 import os
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,16 @@ SOURCES = [ROOT / "tests" / "logic" / "tb_sar_reset.sv", ROOT / "rtl" / "sar_con
 def fail(message):
     print(f"logic_bench: {message}", file=sys.stderr)
     sys.exit(1)
+
+
+def run_child(tool, arguments):
+    """Run one tool to its end and report its own CPU time, which the bench-time report reads."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(arguments, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"logic_bench: {tool} CPU {cpu:.2f} s", file=sys.stderr)
+    return result
 
 
 def main():
@@ -33,16 +44,15 @@ def main():
     # Compile the reset test
     print("logic_bench: compiling tb_sar_reset", file=sys.stderr)
     vvp.unlink(missing_ok=True)
-    result = subprocess.run([iverilog, "-g2012", "-Wall", "-s", "tb_sar_reset", "-o", str(vvp)]
-                            + [str(source) for source in SOURCES],
-                            capture_output=True, text=True)
+    result = run_child("iverilog", [iverilog, "-g2012", "-Wall", "-s", "tb_sar_reset", "-o", str(vvp)]
+                       + [str(source) for source in SOURCES])
     sys.stderr.write(result.stdout + result.stderr)
     if result.returncode != 0 or not vvp.exists():
         fail("iverilog failed")
 
     # Run it and pass on its figure
     print("logic_bench: running tb_sar_reset", file=sys.stderr)
-    result = subprocess.run([runner, "-n", str(vvp)], capture_output=True, text=True)
+    result = run_child("vvp", [runner, "-n", str(vvp)])
     sys.stderr.write(result.stdout + result.stderr)
     if result.returncode != 0:
         fail(f"vvp exited with {result.returncode}")

@@ -1,0 +1,1 @@
+cd /project && bash -e -o pipefail -c 'python3 scripts/adc_typical.py'

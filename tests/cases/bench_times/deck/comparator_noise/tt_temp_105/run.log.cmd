@@ -1,0 +1,1 @@
+cd /project && stdbuf -oL ngspice -b run.sp
