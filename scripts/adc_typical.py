@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coastshaper import measure, record, runs, stitch  # noqa: E402
+from coastshaper import measure, record, runs, stitch, windows  # noqa: E402
 
 KEPT_TOTAL = 128
 LEAD_IN = 8
@@ -50,12 +50,15 @@ def report_stitch(places, kept):
 def summarize(places, kept, vdd, vref):
     """Stitch the kept codes of the segments, and print the spectrum, the decisions and the power."""
     codes, gate, decided, power = [], [], [], []
+    unforced = 0
     for segment, place in enumerate(places):
         edges, segment_codes = record.read_conversions(place, LEAD_IN + kept)
         edges, segment_codes = edges[LEAD_IN:LEAD_IN + kept], segment_codes[LEAD_IN:LEAD_IN + kept]
         waves = record.read_waves(place)
         codes.append(segment_codes)
         strobes, inputs, decisions = record.decisions(waves, vdd)
+        forcing = windows.forced_corners((place / "run.sp").read_text())
+        unforced += windows.unforced_strobes(strobes, forcing).size
         inside = (strobes > edges[0] - record.FRAME) & (strobes < edges[-1])
         gate.append(inputs[inside])
         decided.append(decisions[inside])
@@ -72,8 +75,9 @@ def summarize(places, kept, vdd, vref):
     print(f"hd3_dbc = {10 * math.log10(spectrum[3 * SIGNAL_BIN] / spectrum[SIGNAL_BIN]):.2f}")
     record.report_decisions(np.concatenate(gate), np.concatenate(decided))
     print(f"strobes = {sum(part.size for part in gate)}")
+    print(f"unforced_strobes = {unforced}")
     print(f"analog_power_uw = {np.mean(power):.2f}")
-    return codes
+    return codes, unforced
 
 
 def main():
@@ -104,8 +108,10 @@ def main():
         report_stitch(places, kept)
     except measure.MeasurementError as error:
         sys.exit(f"adc_typical: {error}")
-    codes = summarize(places, kept, vdd, vref)
+    codes, unforced = summarize(places, kept, vdd, vref)
     np.savetxt(folder / "codes.txt", codes, fmt="%d")
+    if unforced:
+        sys.exit(f"adc_typical: {unforced} strobes fall outside the forced decision windows")
 
 
 if __name__ == "__main__":
