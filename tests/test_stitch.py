@@ -107,7 +107,7 @@ def test_the_largest_difference_in_either_order(first, second):
 
 
 def test_short_segments_reach_back_two_segments():
-    print("four kept and eight lead-in conversions, so lead-in 4 of segment 1 and lead-in 0 of segment 2 meet segment 0")
+    print("four kept and eight lead-in conversions, so lead-ins of segments 1 and 2 both meet segment 0")
     codes = record_codes(4, kept=4)
     result = stitch.compare(codes, 4, LEAD_IN)
     assert result.compared == [2, 2, 2, 2, 3, 3, 3, 3]
