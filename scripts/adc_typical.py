@@ -40,7 +40,10 @@ def report_stitch(places, kept):
     for index, (agreeing, compared) in enumerate(zip(result.agreeing, result.compared)):
         if compared:
             print(f"stitch: lead-in conversion {index} agrees in {agreeing} of {compared} segments", file=sys.stderr)
-    print(f"stitch: every lead-in conversion from {result.settled_from()} on agrees", file=sys.stderr)
+    if result.settled_from() < LEAD_IN:
+        print(f"stitch: every lead-in conversion from {result.settled_from()} on agrees", file=sys.stderr)
+    else:
+        print("stitch: the last lead-in conversion differs in at least one segment", file=sys.stderr)
     print(f"stitch_pairs = {result.pairs}")
     print(f"stitch_mismatches = {result.mismatches}")
     print(f"stitch_difference_max_lsb = {result.difference_max_lsb:.3f}")
