@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main continuous mismatch crossed netlists rtl layout extract test pytest signoff clean
+.PHONY: all main continuous mismatch crossed commonmode netlists rtl layout extract test pytest signoff clean
 
 all: main
 
@@ -67,6 +67,25 @@ continuous: netlists rtl
 mismatch: netlists rtl
 	signoff sim studies/whole_mismatch.toml adc_corners --corner tt --samples 2 -j 2 --out build/signoff/mismatch \
 	  | tee build/mismatch.log
+
+# Run linearity at slow_cold with the input common mode at 0.40 and 0.50 V, 17 levels, outside CI
+# Both common modes run even when the first misses a row, and the target fails only if either printed no figures.
+COMMONMODE_OUT ?= build/signoff/commonmode
+
+commonmode: netlists rtl layout
+	@status=0; \
+	for vcm in 0.40 0.50; do \
+	  rm -rf $(COMMONMODE_OUT)/vcm$$vcm; \
+	  LINEARITY_VCM=$$vcm LINEARITY_LEVELS=17 signoff sim signoff/coast_shaper.toml linearity --corner slow_cold \
+	    --out $(COMMONMODE_OUT)/vcm$$vcm | tee build/commonmode-$$vcm.log; \
+	  log=$$(ls $(COMMONMODE_OUT)/vcm$$vcm/spec/linearity/*/command.log 2>/dev/null | head -1); \
+	  if [ -n "$$log" ] && grep -q "^residue_max_lsb = " $$log; then \
+	    echo "Levels at a $$vcm V common mode:"; grep " V: code " $$log; \
+	  else \
+	    echo "no linearity figures at a $$vcm V common mode"; status=1; \
+	  fi; \
+	done; \
+	exit $$status
 
 # Run each block's shortest bench at the crossed corners, three runs at a time, outside CI
 # A row missed at a crossing is marked in the table and does not stop the target, but a run without figures does.

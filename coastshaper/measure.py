@@ -55,17 +55,59 @@ def error_max_lsb(stimulus, codes):
     return float(np.max(np.abs(residual))) / LSB_CODE
 
 
+def fit_tone(instants, codes, frequency):
+    """Least-squares fit of codes to a sine of known frequency with its own amplitude, phase and offset.
+
+    Returns the amplitude, the phase in radians of sin(2 pi f t + phase), the offset and the residual of
+    each code. The phase absorbs a delay of the sampled value behind the stimulus.
+    """
+    t = _finite_array(instants, "tone instants", 4)
+    y = _finite_array(codes, "tone codes", 4)
+    if t.size != y.size:
+        raise MeasurementError(f"tone: {t.size} instants against {y.size} codes")
+    if not frequency > 0:
+        raise MeasurementError(f"tone: frequency {frequency} is not positive")
+    angle = 2 * math.pi * frequency * t
+    design = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(t)])
+    if np.linalg.matrix_rank(design) < 3:
+        raise MeasurementError("tone: the instants do not determine amplitude, phase and offset")
+    (in_phase, quadrature, offset), *_ = np.linalg.lstsq(design, y, rcond=None)
+    residual = y - design @ np.array([in_phase, quadrature, offset])
+    return math.hypot(in_phase, quadrature), math.atan2(quadrature, in_phase), float(offset), residual
+
+
+def full_scale_vpp(codes_per_volt):
+    """Differential input range, peak to peak, that a gain in LSB/32 per volt maps onto the code range."""
+    if not codes_per_volt > 0:
+        raise MeasurementError(f"full scale: gain {codes_per_volt} is not positive")
+    return 2 * FULL_SCALE_CODE / codes_per_volt
+
+
+def crest_margin_lsb(codes_per_volt, offset, peak_volts):
+    """Distance in LSB from the end code of a tone's crest on the side that the offset brings closer to it."""
+    if not codes_per_volt > 0 or not peak_volts > 0:
+        raise MeasurementError(f"crest margin: gain {codes_per_volt} and peak {peak_volts} must be positive")
+    return (FULL_SCALE_CODE - codes_per_volt * peak_volts - abs(offset)) / LSB_CODE
+
+
 def fit_ntf_zero(residue, integrated):
-    """Fit v[n] = a v[n-1] + b r[n] to the residue r and the integrated voltage v of each conversion."""
-    r = _finite_array(residue, "ntf residue", 4)
-    v = _finite_array(integrated, "ntf integrated", 4)
+    """Fit v[n] = a v[n-1] + b r[n] + c to the residue r and the integrated voltage v of each conversion.
+
+    The constant c takes up a fixed charge injected at each integration, which would otherwise pull a.
+    Returns a, b, c and the standard error of a.
+    """
+    r = _finite_array(residue, "ntf residue", 5)
+    v = _finite_array(integrated, "ntf integrated", 5)
     if r.size != v.size:
         raise MeasurementError(f"ntf: {r.size} residues against {v.size} integrated values")
-    design = np.column_stack([v[:-1], r[1:]])
-    if np.linalg.matrix_rank(design) < 2:
-        raise MeasurementError("ntf: residue and integrated series do not determine a and b")
-    (a, b), *_ = np.linalg.lstsq(design, v[1:], rcond=None)
-    return float(a), float(b)
+    design = np.column_stack([v[:-1], r[1:], np.ones(r.size - 1)])
+    if np.linalg.matrix_rank(design) < 3:
+        raise MeasurementError("ntf: residue and integrated series do not determine a, b and c")
+    solution, *_ = np.linalg.lstsq(design, v[1:], rcond=None)
+    spread = np.sum((v[1:] - design @ solution) ** 2) / (design.shape[0] - 3)
+    covariance = spread * np.linalg.inv(design.T @ design)
+    a, b, c = (float(value) for value in solution)
+    return a, b, c, float(math.sqrt(covariance[0, 0]))
 
 
 def peak_code_lsb(codes):
@@ -237,8 +279,8 @@ def decision_threshold(inputs, decisions):
     return best
 
 
-def inl_max_lsb(inputs, codes, residues):
-    """Largest error of the converted value after a gain and offset fit, in LSB.
+def line_errors_lsb(inputs, codes, residues):
+    """Error of each converted value after a gain and offset fit, in LSB, and the fitted volts per LSB.
 
     The converted value of each conversion is its code, in LSB/32, with the top-plate residue left
     after its last step added back. The residue is in volts, as is the input, so the input less the
@@ -251,4 +293,24 @@ def inl_max_lsb(inputs, codes, residues):
     volts_per_lsb, _, error = fit_gain_offset(np.asarray(codes, dtype=float) / LSB_CODE, x - r)
     if volts_per_lsb <= 0:
         raise MeasurementError("inl: the code falls as the input rises")
-    return float(np.max(np.abs(error))) / volts_per_lsb
+    return error / volts_per_lsb, float(volts_per_lsb)
+
+
+def inl_max_lsb(inputs, codes, residues):
+    """Largest error of the converted value, code plus residue, after a gain and offset fit, in LSB."""
+    errors, _ = line_errors_lsb(inputs, codes, residues)
+    return float(np.max(np.abs(errors)))
+
+
+def code_errors_lsb(inputs, codes):
+    """Error of each code alone after a gain and offset fit against the input, in LSB."""
+    gain, _, residual = fit_gain_offset(inputs, np.asarray(codes, dtype=float) / LSB_CODE)
+    if gain <= 0:
+        raise MeasurementError("code error: the code falls as the input rises")
+    return residual
+
+
+def residue_max_lsb(inputs, codes, residues):
+    """Largest residue left on the top plates after the last decision, in LSB of the fitted line."""
+    _, volts_per_lsb = line_errors_lsb(inputs, codes, residues)
+    return float(np.max(np.abs(np.asarray(residues, dtype=float)))) / volts_per_lsb

@@ -98,3 +98,8 @@ def top_plate_at(waves, times):
 def residue_before_integration(waves, valid_edges):
     """Top-plate residue after the last step of each conversion, just before its valid strobe."""
     return top_plate_at(waves, np.asarray(valid_edges) - 1e-9)
+
+
+def integrated_voltage(waves, valid_edges):
+    """Voltage across the integration pieces, read on the top plates just before integrate opens at rise 15."""
+    return top_plate_at(waves, np.asarray(valid_edges) + CLOCK - 1e-9)

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Coast-Shaper whole-circuit figures of a corner run"""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -9,8 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from coastshaper import measure, record  # noqa: E402
 
 CONVERSIONS = 8
-SETTLING_CONVERSIONS = 4
-TONE = 62500.0
+SETTLING_CONVERSIONS = 3
+TONE = 250e3
+PHASE_DEGREES = 23.90625
+
+# The sampled value trails the stimulus through the source and the input switch by a nanosecond or two
+DELAY_LIMIT = 10e-9
 
 
 def main():
@@ -19,13 +24,31 @@ def main():
 
     # Read the codes at each valid strobe
     needed = SETTLING_CONVERSIONS + CONVERSIONS
-    edges, codes = record.read_conversions(folder, needed)
-    edges, codes = edges[SETTLING_CONVERSIONS:needed], codes[SETTLING_CONVERSIONS:needed]
+    all_edges, all_codes = record.read_conversions(folder, needed)
+    edges, codes = all_edges[SETTLING_CONVERSIONS:needed], all_codes[SETTLING_CONVERSIONS:needed]
     print(f"read {codes.size} codes from {edges[0] * 1e6:.3f} us to {edges[-1] * 1e6:.3f} us")
 
-    # Fit the codes to the stimulus at each sampling instant
-    sampled = record.stimulus(record.sampling_instants(edges), record.TONE_PEAK, TONE)
-    print(f"error_max_lsb = {measure.error_max_lsb(sampled, codes):.4f}")
+    # Fit a sine of the tone's frequency, so that the phase takes up the tracking delay
+    instants = record.sampling_instants(edges)
+    sampled = record.stimulus(instants, record.TONE_PEAK, TONE, PHASE_DEGREES)
+    amplitude, phase, offset, residual = measure.fit_tone(instants, codes, TONE)
+    delay = math.remainder(math.radians(PHASE_DEGREES) - phase, 2 * math.pi) / (2 * math.pi * TONE)
+    if abs(delay) > DELAY_LIMIT:
+        sys.exit(f"adc_post: the codes trail the stimulus by {delay * 1e9:.1f} ns, so they do not follow it")
+    for number, (volts, code, error) in enumerate(zip(sampled, codes, residual), SETTLING_CONVERSIONS):
+        print(f"conversion {number}: input {volts:+.4f} V, code {code / measure.LSB_CODE:+9.3f} LSB, "
+              f"error {error / measure.LSB_CODE:+.3f} LSB")
+    print(f"input_min_v = {sampled.min():.4f}")
+    print(f"input_max_v = {sampled.max():.4f}")
+    print(f"error_max_lsb = {max(abs(residual)) / measure.LSB_CODE:.4f}")
+    print(f"sampling_delay_ns = {delay * 1e9:.3f}")
+
+    # Report the range that the fitted gain gives, and the -1 dBFS tone's distance from the end code
+    gain = amplitude / record.TONE_PEAK
+    print(f"gain_lsb_per_v = {gain / measure.LSB_CODE:.2f}")
+    print(f"offset_lsb = {offset / measure.LSB_CODE:.3f}")
+    print(f"full_scale_vpp = {measure.full_scale_vpp(gain):.4f}")
+    print(f"crest_margin_lsb = {measure.crest_margin_lsb(gain, offset, record.TONE_PEAK):.3f}")
     peak, full_scale = measure.peak_code_lsb(codes)
     print(f"peak_code_lsb = {peak:.2f}")
     print(f"full_scale_codes = {int(full_scale)}")
@@ -36,12 +59,15 @@ def main():
     print(f"strobes = {strobes.size}")
     record.report_decisions(gate, decisions)
 
-    # Fit the loop's zero to the residue before integration and the voltage after it
-    residue = record.residue_before_integration(waves, edges)
-    integrated = record.top_plate_at(waves, edges + record.CLOCK - 1e-9)
-    zero, share = measure.fit_ntf_zero(residue, integrated)
+    # Fit the loop's zero over every conversion from reset
+    residue = record.residue_before_integration(waves, all_edges[:needed])
+    integrated = record.integrated_voltage(waves, all_edges[:needed])
+    zero, share, constant, spread = measure.fit_ntf_zero(residue, integrated)
     print(f"ntf_zero = {zero:.4f}")
+    print(f"ntf_zero_stderr = {spread:.4f}")
     print(f"ntf_b = {share:.4f}")
+    print(f"ntf_constant_uv = {constant * 1e6:.2f}")
+    print(f"integrated_peak_uv = {max(abs(integrated)) * 1e6:.1f}")
 
 
 if __name__ == "__main__":

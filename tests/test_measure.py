@@ -85,35 +85,164 @@ def test_fit_rejects_bad_input():
         measure.fit_gain_offset([0, 1, np.nan], [0, 1, 2])
 
 
-def integrate_loop(a, b, residue):
+def integrate_loop(a, b, residue, constant=0.0):
     v = np.zeros(residue.size)
     for n in range(1, residue.size):
-        v[n] = a * v[n - 1] + b * residue[n]
+        v[n] = a * v[n - 1] + b * residue[n] + constant
     return v
 
 
 def test_ntf_fit_recovers_a_and_b():
     print("loop with a = 0.74 and b = 0.19")
     residue = np.random.default_rng(1).uniform(-1e-3, 1e-3, 64)
-    a, b = measure.fit_ntf_zero(residue, integrate_loop(0.74, 0.19, residue))
+    a, b, constant, spread = measure.fit_ntf_zero(residue, integrate_loop(0.74, 0.19, residue))
     assert a == pytest.approx(0.74, abs=1e-9)
     assert b == pytest.approx(0.19, abs=1e-9)
+    assert constant == pytest.approx(0.0, abs=1e-12)
+    assert spread < 1e-9
 
 
 def test_ntf_fit_tells_a_from_b():
     print("loop with a and b exchanged")
     residue = np.random.default_rng(2).uniform(-1e-3, 1e-3, 64)
-    a, b = measure.fit_ntf_zero(residue, integrate_loop(0.19, 0.74, residue))
+    a, b, _, _ = measure.fit_ntf_zero(residue, integrate_loop(0.19, 0.74, residue))
     assert a == pytest.approx(0.19, abs=1e-9)
     assert b == pytest.approx(0.74, abs=1e-9)
 
 
+LOOP_LSB = 1.515e-3
+
+
+def closed_loop(conversions, constant=0.0, noise=0.0, kick_every=0, kick_lsb=0.0, seed=3):
+    """Residue and integrated voltage of the loop at a = 0.680, b = 0.158, G = 3.957 converting a tone at fs/8.
+
+    The search leaves the comparator input within a quarter LSB, so r[n] = -G v[n-1] plus that error. A kick
+    forces a residue of the given size, as a forced decision would, every kick_every conversions. Both readings
+    carry white noise of the given rms.
+    """
+    a, b, gain = 0.680, 0.158, 3.957
+    rng = np.random.default_rng(seed)
+    step = LOOP_LSB / 2
+    residue, integrated, held = np.zeros(conversions), np.zeros(conversions), 0.0
+    for n in range(conversions):
+        sampled = 0.80224 * math.sin(2 * math.pi * n / 8 + 0.3) + gain * held
+        residue[n] = sampled - step * round(sampled / step) - gain * held
+        if kick_every and n % kick_every == kick_every // 2:
+            residue[n] += kick_lsb * LOOP_LSB
+        held = a * held + b * residue[n] + constant
+        integrated[n] = held
+    return residue + rng.normal(0, noise, conversions), integrated + rng.normal(0, noise, conversions)
+
+
+def test_ntf_fit_takes_up_a_constant_injection():
+    print("closed loop with 2 uV injected at each integration")
+    a, b, constant, _ = measure.fit_ntf_zero(*closed_loop(11, constant=2e-6))
+    assert a == pytest.approx(0.680, abs=1e-6)
+    assert b == pytest.approx(0.158, abs=1e-6)
+    assert constant == pytest.approx(2e-6, rel=1e-4)
+
+
+@pytest.mark.parametrize("seed", [3, 4, 5])
+def test_ntf_fit_holds_a_in_an_excited_closed_loop_with_reading_noise(seed):
+    print(f"closed loop, 2 uV injection, 5 uV rms reading noise, a 10 LSB kick every 16 conversions, seed {seed}")
+    a, _, _, spread = measure.fit_ntf_zero(*closed_loop(128, 2e-6, 5e-6, 16, 10.0, seed))
+    assert a == pytest.approx(0.680, abs=0.02)
+    assert spread < 0.01
+
+
+def test_ntf_fit_error_of_an_unexcited_short_record_shows_in_its_spread():
+    print("closed loop, 11 conversions, 5 uV rms reading noise, no kick, 20 seeds")
+    results = [measure.fit_ntf_zero(*closed_loop(11, 2e-6, 5e-6, seed=seed)) for seed in range(20)]
+    spreads = np.array([spread for _, _, _, spread in results])
+    errors = np.array([abs(a - 0.680) for a, _, _, _ in results])
+    assert np.median(spreads) > 0.02
+    assert np.mean(errors < 3 * spreads) >= 0.9
+
+
 def test_ntf_fit_rejects_bad_input():
-    print("length mismatch and an empty loop")
+    print("length mismatch, an empty loop, a short record and NaN")
     with pytest.raises(measure.MeasurementError):
         measure.fit_ntf_zero(np.ones(8), np.ones(7))
     with pytest.raises(measure.MeasurementError):
         measure.fit_ntf_zero(np.zeros(8), np.zeros(8))
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_ntf_zero(np.ones(4), np.ones(4))
+    residue = np.random.default_rng(6).uniform(-1e-3, 1e-3, 16)
+    integrated = integrate_loop(0.7, 0.2, residue)
+    integrated[5] = np.nan
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_ntf_zero(residue, integrated)
+
+
+def sampled_tone(delay=0.0, amplitude=17000.0, offset=0.0, frequency=250e3, count=8):
+    instants = 1.734375e-6 + np.arange(count) * 0.5e-6
+    codes = offset + amplitude * np.sin(2 * np.pi * frequency * (instants - delay) + 0.4172)
+    return instants, codes
+
+
+def test_tone_fit_takes_a_delay_up_in_its_phase():
+    print("a tone at fs/8 sampled 1.5 ns late, amplitude 17000, offset -250")
+    instants, codes = sampled_tone(delay=1.5e-9, offset=-250.0)
+    amplitude, phase, offset, residual = measure.fit_tone(instants, codes, 250e3)
+    assert amplitude == pytest.approx(17000.0, rel=1e-9)
+    assert offset == pytest.approx(-250.0, abs=1e-6)
+    assert phase == pytest.approx(0.4172 - 2 * np.pi * 250e3 * 1.5e-9, abs=1e-9)
+    assert np.max(np.abs(residual)) < 1e-6
+
+
+def test_plain_fit_would_read_the_same_delay_as_code_error():
+    print("the same delayed tone against the stimulus at the sampling instant")
+    instants, codes = sampled_tone(delay=1.5e-9)
+    stimulus = np.sin(2 * np.pi * 250e3 * instants + 0.4172)
+    assert measure.error_max_lsb(stimulus, codes) > 1.0
+
+
+def test_tone_fit_finds_the_larger_of_two_planted_errors_in_both_orders():
+    print("errors of +1 and -3 LSB on a fitted tone, in both orders")
+    instants, clean = sampled_tone(count=16)
+    for first, second in ((1, -3), (-3, 1)):
+        codes = clean.copy()
+        codes[2] += first * measure.LSB_CODE
+        codes[11] += second * measure.LSB_CODE
+        *_, residual = measure.fit_tone(instants, codes, 250e3)
+        worst = int(np.argmax(np.abs(residual)))
+        assert worst == (11 if second == -3 else 2)
+        assert 2.3 < np.max(np.abs(residual)) / measure.LSB_CODE < 3.0
+
+
+def test_tone_fit_rejects_bad_input():
+    print("length mismatch, NaN, too few codes, a frequency of zero, instants a period apart")
+    instants, codes = sampled_tone()
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_tone(instants, codes[:-1], 250e3)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_tone(instants, np.where(np.arange(8) == 3, np.nan, codes), 250e3)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_tone(instants[:3], codes[:3], 250e3)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_tone(instants, codes, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_tone(np.arange(8) * 4e-6, codes, 250e3)
+
+
+def test_full_scale_of_a_known_gain():
+    print("a gain of 21000 codes a volt, then twice that")
+    assert measure.full_scale_vpp(21000.0) == pytest.approx(2 * 17400 / 21000.0)
+    assert measure.full_scale_vpp(42000.0) == pytest.approx(measure.full_scale_vpp(21000.0) / 2)
+    with pytest.raises(measure.MeasurementError):
+        measure.full_scale_vpp(-21000.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.full_scale_vpp(float("nan"))
+
+
+def test_crest_margin_takes_the_side_that_clips_first_for_either_sign():
+    print("a 0.8 V crest at 21000 codes a volt with an offset of +64 and then -64 codes")
+    expected = (17400 - 21000 * 0.8 - 64) / 32
+    assert measure.crest_margin_lsb(21000.0, 64.0, 0.8) == pytest.approx(expected)
+    assert measure.crest_margin_lsb(21000.0, -64.0, 0.8) == pytest.approx(expected)
+    assert measure.crest_margin_lsb(23000.0, 0.0, 0.8) < 0
+    with pytest.raises(measure.MeasurementError):
+        measure.crest_margin_lsb(0.0, 0.0, 0.8)
 
 
 def test_peak_code_in_both_orders_and_full_scale():
@@ -289,3 +418,44 @@ def test_inl_rejects_bad_input():
         measure.inl_max_lsb(x, codes, np.full(9, np.nan))
     with pytest.raises(measure.MeasurementError):
         measure.inl_max_lsb(x, -codes, -residues)
+
+
+def test_code_errors_see_a_residue_that_the_line_hides():
+    print("a 25 LSB error in one code, carried back by its residue, at either end")
+    x = np.linspace(-0.79, 0.79, 9)
+    for where in (1, 7):
+        codes, residues = converted(x)
+        codes[where] -= 25 * measure.LSB_CODE
+        residues[where] += 25 * 1.65e-3
+        assert measure.inl_max_lsb(x, codes, residues) < 0.05
+        alone = measure.code_errors_lsb(x, codes)
+        assert int(np.argmax(np.abs(alone))) == where
+        leverage = 1 / x.size + x[where] ** 2 / np.sum(x ** 2)
+        assert alone[where] == pytest.approx(-25 * (1 - leverage), rel=0.02)
+        assert measure.residue_max_lsb(x, codes, residues) == pytest.approx(25.0, abs=0.6)
+
+
+def test_residue_max_picks_the_larger_of_two_in_both_orders():
+    print("residues of 2 and -5 LSB, in both orders")
+    x = np.linspace(-0.79, 0.79, 9)
+    for first, second in ((2, -5), (-5, 2)):
+        codes, residues = converted(x)
+        codes[2] -= first * measure.LSB_CODE
+        residues[2] += first * 1.65e-3
+        codes[6] -= second * measure.LSB_CODE
+        residues[6] += second * 1.65e-3
+        assert measure.residue_max_lsb(x, codes, residues) == pytest.approx(5.0, abs=0.6)
+
+
+def test_residue_and_code_errors_reject_bad_input():
+    print("length mismatch, NaN, a falling code")
+    x = np.linspace(-0.79, 0.79, 9)
+    codes, residues = converted(x)
+    with pytest.raises(measure.MeasurementError):
+        measure.residue_max_lsb(x, codes, residues[:-1])
+    with pytest.raises(measure.MeasurementError):
+        measure.residue_max_lsb(x, codes, np.where(np.arange(9) == 4, np.nan, residues))
+    with pytest.raises(measure.MeasurementError):
+        measure.code_errors_lsb(x, -codes)
+    with pytest.raises(measure.MeasurementError):
+        measure.code_errors_lsb(x[:-1], codes)
