@@ -3,8 +3,8 @@
 .include $ROOT/spice/coast_shaper.spice
 .include $ROOT/spice/sar_logic.spice
 
-* Defaults for a deck that sets none: a -1 dBFS tone with no phase offset at a 0.45 V common mode
-.param vdc=0 amplitude=0.80224 phase=0 vcm=0.45
+* Defaults for a deck that sets none: a -1 dBFS tone with no phase offset at a 0.45 V common mode, and no kick
+.param vdc=0 amplitude=0.80224 phase=0 vcm=0.45 kick=0 kick_stop=400n
 
 * Supplies and reference
 vdda vdda 0 {vdd}
@@ -23,10 +23,14 @@ xbrst rst_n rst_s vddd 0 sg13g2_buf_1
 xbcal cal_en cal_s vddd 0 sg13g2_buf_1
 
 * Differential input around the common mode through 200 ohm a side
+* A kick adds a differential step from reset to kick_stop, so that a deck can drive the first conversion past
+* full scale and leave a known residue for the loop to integrate.
 vinp vinp_s 0 sin({vcm + vdc / 2} {amplitude / 2} {ftone} 0 0 {phase})
 vinn vinn_s 0 sin({vcm - vdc / 2} {-amplitude / 2} {ftone} 0 0 {phase})
-rsp vinp_s vinp 200
-rsn vinn_s vinn 200
+vkickp vinp_k vinp_s pwl(0 {kick / 2} {kick_stop} {kick / 2} {kick_stop + 10n} 0)
+vkickn vinn_k vinn_s pwl(0 {-kick / 2} {kick_stop} {-kick / 2} {kick_stop + 10n} 0)
+rsp vinp_k vinp 200
+rsn vinn_k vinn 200
 
 * Converter, with its flags on the next stage's inputs
 xadc vinp vinn vref clk rst_n cal_en cal_done cal_err vdda vddd 0 coast_shaper

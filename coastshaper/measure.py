@@ -90,21 +90,27 @@ def crest_margin_lsb(codes_per_volt, offset, peak_volts):
     return (FULL_SCALE_CODE - codes_per_volt * peak_volts - abs(offset)) / LSB_CODE
 
 
-def fit_ntf_zero(residue, integrated):
+def fit_ntf_zero(residue, integrated, initial=None):
     """Fit v[n] = a v[n-1] + b r[n] + c to the residue r and the integrated voltage v of each conversion.
 
-    The constant c takes up a fixed charge injected at each integration, which would otherwise pull a.
+    The constant c takes up a fixed charge injected at each integration, which would otherwise pull a. With
+    the voltage held before the first conversion given as initial, the first conversion adds an equation.
     Returns a, b, c and the standard error of a.
     """
     r = _finite_array(residue, "ntf residue", 5)
     v = _finite_array(integrated, "ntf integrated", 5)
     if r.size != v.size:
         raise MeasurementError(f"ntf: {r.size} residues against {v.size} integrated values")
-    design = np.column_stack([v[:-1], r[1:], np.ones(r.size - 1)])
+    if initial is not None:
+        before = _finite_array([initial], "ntf initial", 1)
+        previous = np.concatenate([before, v[:-1]])
+    else:
+        r, previous, v = r[1:], v[:-1], v[1:]
+    design = np.column_stack([previous, r, np.ones(r.size)])
     if np.linalg.matrix_rank(design) < 3:
         raise MeasurementError("ntf: residue and integrated series do not determine a, b and c")
-    solution, *_ = np.linalg.lstsq(design, v[1:], rcond=None)
-    spread = np.sum((v[1:] - design @ solution) ** 2) / (design.shape[0] - 3)
+    solution, *_ = np.linalg.lstsq(design, v, rcond=None)
+    spread = np.sum((v - design @ solution) ** 2) / (design.shape[0] - 3)
     covariance = spread * np.linalg.inv(design.T @ design)
     a, b, c = (float(value) for value in solution)
     return a, b, c, float(math.sqrt(covariance[0, 0]))

@@ -10,12 +10,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from coastshaper import measure, record  # noqa: E402
 
 CONVERSIONS = 8
-SETTLING_CONVERSIONS = 3
+SETTLING_CONVERSIONS = 4
 TONE = 250e3
-PHASE_DEGREES = 23.90625
+PHASE_DEGREES = 153.28125
 
 # The sampled value trails the stimulus through the source and the input switch by a nanosecond or two
 DELAY_LIMIT = 10e-9
+
+# The kick drives the first conversion about 30 LSB past full scale, and the zero is fitted on its decay
+KICK_RESIDUE_MIN = 15e-3
 
 
 def main():
@@ -59,15 +62,19 @@ def main():
     print(f"strobes = {strobes.size}")
     record.report_decisions(gate, decisions)
 
-    # Fit the loop's zero over every conversion from reset
+    # Fit the loop's zero from the cleared state before the kicked first conversion to the last conversion
     residue = record.residue_before_integration(waves, all_edges[:needed])
     integrated = record.integrated_voltage(waves, all_edges[:needed])
-    zero, share, constant, spread = measure.fit_ntf_zero(residue, integrated)
+    cleared = record.integrated_voltage(waves, all_edges[:1] - record.FRAME)[0]
+    if abs(residue[0]) < KICK_RESIDUE_MIN:
+        sys.exit(f"adc_post: the kicked conversion left {residue[0] * 1e3:.2f} mV, too little to fit the zero on")
+    zero, share, constant, spread = measure.fit_ntf_zero(residue, integrated, initial=cleared)
+    print(f"kick_residue_mv = {residue[0] * 1e3:.3f}")
+    print(f"cleared_uv = {cleared * 1e6:.2f}")
     print(f"ntf_zero = {zero:.4f}")
     print(f"ntf_zero_stderr = {spread:.4f}")
     print(f"ntf_b = {share:.4f}")
     print(f"ntf_constant_uv = {constant * 1e6:.2f}")
-    print(f"integrated_peak_uv = {max(abs(integrated)) * 1e6:.1f}")
 
 
 if __name__ == "__main__":

@@ -113,12 +113,12 @@ def test_ntf_fit_tells_a_from_b():
 LOOP_LSB = 1.515e-3
 
 
-def closed_loop(conversions, constant=0.0, noise=0.0, kick_every=0, kick_lsb=0.0, seed=3):
+def closed_loop(conversions, constant=0.0, noise=0.0, kick_lsb=0.0, seed=3):
     """Residue and integrated voltage of the loop at a = 0.680, b = 0.158, G = 3.957 converting a tone at fs/8.
 
-    The search leaves the comparator input within a quarter LSB, so r[n] = -G v[n-1] plus that error. A kick
-    forces a residue of the given size, as a forced decision would, every kick_every conversions. Both readings
-    carry white noise of the given rms.
+    The loop starts cleared. The search leaves the comparator input within a quarter LSB, so r[n] is -G v[n-1]
+    plus that error, except in the first conversion, which a kick can drive the given distance past full scale.
+    Both readings carry white noise of the given rms.
     """
     a, b, gain = 0.680, 0.158, 3.957
     rng = np.random.default_rng(seed)
@@ -127,7 +127,7 @@ def closed_loop(conversions, constant=0.0, noise=0.0, kick_every=0, kick_lsb=0.0
     for n in range(conversions):
         sampled = 0.80224 * math.sin(2 * math.pi * n / 8 + 0.3) + gain * held
         residue[n] = sampled - step * round(sampled / step) - gain * held
-        if kick_every and n % kick_every == kick_every // 2:
+        if n == 0:
             residue[n] += kick_lsb * LOOP_LSB
         held = a * held + b * residue[n] + constant
         integrated[n] = held
@@ -136,23 +136,24 @@ def closed_loop(conversions, constant=0.0, noise=0.0, kick_every=0, kick_lsb=0.0
 
 def test_ntf_fit_takes_up_a_constant_injection():
     print("closed loop with 2 uV injected at each integration")
-    a, b, constant, _ = measure.fit_ntf_zero(*closed_loop(11, constant=2e-6))
+    a, b, constant, _ = measure.fit_ntf_zero(*closed_loop(12, constant=2e-6), initial=0.0)
     assert a == pytest.approx(0.680, abs=1e-6)
     assert b == pytest.approx(0.158, abs=1e-6)
     assert constant == pytest.approx(2e-6, rel=1e-4)
 
 
-@pytest.mark.parametrize("seed", [3, 4, 5])
-def test_ntf_fit_holds_a_in_an_excited_closed_loop_with_reading_noise(seed):
-    print(f"closed loop, 2 uV injection, 5 uV rms reading noise, a 10 LSB kick every 16 conversions, seed {seed}")
-    a, _, _, spread = measure.fit_ntf_zero(*closed_loop(128, 2e-6, 5e-6, 16, 10.0, seed))
+@pytest.mark.parametrize("seed", [3, 4, 5, 6, 7])
+def test_ntf_fit_holds_a_after_a_kick_with_an_injection_and_reading_noise(seed):
+    print(f"closed loop of 12 conversions, a 30 LSB kick, 2 uV injection, 5 uV rms reading noise, seed {seed}")
+    residue, integrated = closed_loop(12, 2e-6, 5e-6, 30.0, seed)
+    a, _, _, spread = measure.fit_ntf_zero(residue, integrated, initial=np.random.default_rng(seed).normal(0, 5e-6))
     assert a == pytest.approx(0.680, abs=0.02)
     assert spread < 0.01
 
 
-def test_ntf_fit_error_of_an_unexcited_short_record_shows_in_its_spread():
-    print("closed loop, 11 conversions, 5 uV rms reading noise, no kick, 20 seeds")
-    results = [measure.fit_ntf_zero(*closed_loop(11, 2e-6, 5e-6, seed=seed)) for seed in range(20)]
+def test_ntf_fit_of_an_unexcited_record_is_loose_and_says_so():
+    print("closed loop of 12 conversions, no kick, 5 uV rms reading noise, 20 seeds")
+    results = [measure.fit_ntf_zero(*closed_loop(12, 2e-6, 5e-6, seed=seed), initial=0.0) for seed in range(20)]
     spreads = np.array([spread for _, _, _, spread in results])
     errors = np.array([abs(a - 0.680) for a, _, _, _ in results])
     assert np.median(spreads) > 0.02
@@ -172,6 +173,8 @@ def test_ntf_fit_rejects_bad_input():
     integrated[5] = np.nan
     with pytest.raises(measure.MeasurementError):
         measure.fit_ntf_zero(residue, integrated)
+    with pytest.raises(measure.MeasurementError):
+        measure.fit_ntf_zero(residue, integrate_loop(0.7, 0.2, residue), initial=np.nan)
 
 
 def sampled_tone(delay=0.0, amplitude=17000.0, offset=0.0, frequency=250e3, count=8):
