@@ -17,6 +17,12 @@ TONE_PEAK = 0.80224
 # Columns of waves.txt, in the order of the deck's wrdata
 WAVES = ("topp", "topn", "vdda_current", "vref_current", "gatep", "gaten", "strobe", "comp_p")
 
+# Columns of pieces.txt in adc_corners: both plates of each integration piece, the TOPP plate first
+PIECES = ("a1", "b1", "a2", "b2", "a3", "b3", "a4", "b4")
+
+# Pieces read once integrate has opened at rise 15 and before the gate reset opens at fall 15
+PIECE_AFTER_VALID = CLOCK + 8e-9
+
 # The dvalid strobe rises 11.5 clocks after the sampling instant, the fall of clock 2
 SAMPLE_BEFORE_VALID = 11.5 * CLOCK
 
@@ -103,3 +109,22 @@ def residue_before_integration(waves, valid_edges):
 def integrated_voltage(waves, valid_edges):
     """Voltage across the integration pieces, read on the top plates just before integrate opens at rise 15."""
     return top_plate_at(waves, np.asarray(valid_edges) + CLOCK - 1e-9)
+
+
+def read_pieces(folder):
+    """Time and the mean voltage across the four integration pieces, TOPP plate less TOPN plate, of pieces.txt."""
+    path = Path(folder) / "pieces.txt"
+    table = np.loadtxt(path, ndmin=2)
+    if table.shape[1] != 2 * len(PIECES) or table.shape[0] < 2:
+        raise measure.MeasurementError(f"{path}: expected {len(PIECES)} time/value pairs, got shape {table.shape}")
+    plates = table[:, 1::2]
+    return table[:, 0], (plates[:, 0::2] - plates[:, 1::2]).mean(axis=1)
+
+
+def piece_voltage(pieces, valid_edges):
+    """Voltage held on the pieces after the integration of each conversion, once integrate has opened."""
+    time, voltage = pieces
+    times = np.asarray(valid_edges) + PIECE_AFTER_VALID
+    if times.min() < time[0] or times.max() > time[-1]:
+        raise measure.MeasurementError("pieces: a reading falls outside the record")
+    return np.interp(times, time, voltage)

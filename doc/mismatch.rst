@@ -7,8 +7,9 @@ two of signoff's fixed mismatch seeds, beside the nominal run. The configuration
 ``studies/whole_mismatch.toml`` includes the sign-off configuration and adds two rows with samples, so CI
 never runs it.
 
-Each run converts a -1 dBFS tone at fs/32 and counts 8 conversions after 4 settling conversions, as
-``adc_corners`` does at every corner.
+The runs below converted a -1 dBFS tone at fs/32 and counted 8 conversions after 4 settling conversions, as
+``adc_corners`` did at every corner before its counted conversions were spread over a whole period of the
+tone (document Whole-circuit corners).
 
 Results
 -------

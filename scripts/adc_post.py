@@ -62,10 +62,11 @@ def main():
     print(f"strobes = {strobes.size}")
     record.report_decisions(gate, decisions)
 
-    # Fit the loop's zero from the cleared state before the kicked first conversion to the last conversion
+    # Fit the loop's zero on the pieces, from the cleared state before the kicked first conversion
+    pieces = record.read_pieces(folder)
     residue = record.residue_before_integration(waves, all_edges[:needed])
-    integrated = record.integrated_voltage(waves, all_edges[:needed])
-    cleared = record.integrated_voltage(waves, all_edges[:1] - record.FRAME)[0]
+    integrated = record.piece_voltage(pieces, all_edges[:needed])
+    cleared = record.piece_voltage(pieces, all_edges[:1] - record.FRAME)[0]
     if abs(residue[0]) < KICK_RESIDUE_MIN:
         sys.exit(f"adc_post: the kicked conversion left {residue[0] * 1e3:.2f} mV, too little to fit the zero on")
     zero, share, constant, spread = measure.fit_ntf_zero(residue, integrated, initial=cleared)

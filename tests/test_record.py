@@ -162,3 +162,28 @@ def test_residue_and_integrated_voltage_are_read_either_side_of_the_valid_strobe
     waves = {"time": time, "topp": top / 2, "topn": -top / 2}
     assert record.residue_before_integration(waves, [edge])[0] == pytest.approx(-2e-3)
     assert record.integrated_voltage(waves, [edge])[0] == pytest.approx(5e-3)
+
+
+def test_pieces_are_read_as_the_mean_of_the_four_plates_after_integrate_opens(tmp_path):
+    print("pieces holding 1, 2, 3 and 6 mV after a valid strobe, 0 before it")
+    edge = 600e-9
+    time = np.arange(0, 700e-9, 1e-9)
+    after = time > edge + record.CLOCK
+    columns = []
+    for held in (1e-3, 2e-3, 3e-3, 6e-3):
+        columns += [time, 0.45 + np.where(after, held / 2, 0.0), time, 0.45 - np.where(after, held / 2, 0.0)]
+    np.savetxt(tmp_path / "pieces.txt", np.column_stack(columns))
+    pieces = record.read_pieces(tmp_path)
+    assert record.piece_voltage(pieces, [edge])[0] == pytest.approx(3e-3)
+    assert record.piece_voltage(pieces, [edge - record.FRAME])[0] == pytest.approx(0.0)
+    with pytest.raises(measure.MeasurementError):
+        record.piece_voltage(pieces, [edge + record.FRAME])
+
+
+def test_pieces_reject_a_garbled_or_missing_file(tmp_path):
+    print("a pieces file with six columns, and none at all")
+    (tmp_path / "pieces.txt").write_text("0 1 0 2 0 3\n1 1 1 2 1 3\n")
+    with pytest.raises(measure.MeasurementError):
+        record.read_pieces(tmp_path)
+    with pytest.raises(OSError):
+        record.read_pieces(tmp_path / "absent")
