@@ -4,7 +4,7 @@ Coast-Shaper whole circuit, 12 conversions of a -1 dBFS tone at fs/8
 
 * Land the eight counted sampling instants, conversions 4 to 11, on every eighth of the tone's period from zero
 * phase. The first conversion samples the tone's zero crossing with a 0.87 V kick, about 35 LSB past full scale,
-* and the loop's response to that residue has died out by conversion 4.
+* and leaves a known residue whose decay fits the loop's zero.
 .param ftone=250000 phase=153.28125 kick=0.87 kick_stop=400n tstop=6.25u
 
 * Record the four integration pieces for the loop's zero

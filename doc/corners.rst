@@ -6,14 +6,16 @@ every corner. It runs 12 conversions from reset with CAL_EN low and judges conve
 250 kHz (fs/8), and its phase puts the eight counted sampling instants on every eighth of its period from zero
 phase, so the counted inputs are 0, ±0.567 and ±0.802 V: both signs, mid-scale twice and both crests. The
 codes are fitted to a sine of the tone's frequency with its own amplitude, phase and offset. The phase takes
-up the 1.2 to 1.5 ns by which the sampled value trails the stimulus through the 200 ohm source and the input
-switch, which a plain gain and offset fit against the stimulus would read as code error (about 1.3 mV, close
-to 1 LSB, at the zero crossings of this tone).
+up the 1.4 to 1.8 ns by which the sampled value trails the stimulus through the 200 ohm source and the input
+switch, which a plain gain and offset fit against the stimulus would read as code error (about 2 mV, over
+1 LSB, at the zero crossings of this tone).
 
 The first conversion also excites the loop for the fit of its zero. A differential step of 0.87 V is added to
 the tone from reset until 400 ns, so that the first conversion samples 0.87 V, about 35 LSB past full scale,
-and leaves a residue of 50 to 60 mV on the top plates. The loop has forgotten it by conversion 4 (its pole is
-0.05 to 0.10). The step and the tone stay within VSS and VREF on each input.
+and leaves a residue of 52 to 65 mV on the top plates. The step and the tone stay within VSS and VREF on each
+input. The loop's pole is near 0.05 at tt and fast_hot, so the kick is gone by conversion 4. At slow_cold the
+pole is about 0.27 (see NTF zero), and about 0.13 mV of the kick is still on the pieces entering conversion 4,
+some 0.3 LSB at the comparator, yet conversions 4 to 7 give exactly the negated codes of conversions 8 to 11.
 
 Figures
 -------
@@ -81,17 +83,17 @@ The gates lag the top plates through the search. Each step of the largest weight
 190 mV, so that one top plate crosses mid-rail in the first decisions whatever the input, and there the stack's
 transmission gates at ss, 1.08 V and -40 C hardly conduct (about 116 kohm for one gate with its top plate at
 0.55 V). The table gives the gate voltage just before each strobe less what it would be with the stack
-settled, k_r (r + G v) with v read on the pieces, in LSB, for conversions 4 (0 V) and 6 (+0.802 V). From
+settled, k_r (r + G v) with v read on the pieces, in LSB, for conversions 4 (0 V) and 6 (0.802 V). From
 decision 2 on, the values at tt stay within 0.6 LSB of a constant, which bounds the error of that estimate.
 
-============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-Decision       1     2     3     4     5     6     7     8     9     10    11
-============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
-slow_cold, 0 V -0.71 -64.0 22.33 25.79 8.03  3.30  2.15  -0.59 -0.41 -0.31 -0.29
-slow_cold, +   -0.08 2.40  28.46 27.50 15.99 5.45  1.45  0.94  -0.39 0.21  -0.09
-tt, 0 V        -0.45 -1.43 -0.92 -0.71 -0.59 -0.46 -0.53 -0.49 -0.48 -0.47 -0.47
-tt, +          -1.30 -0.82 -0.52 -0.31 -0.20 -0.08 -0.01 0.02  0.04  0.03  0.02
-============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+Decision        1     2     3     4     5     6     7     8     9     10    11
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
+slow_cold 0 V   -0.71 -64.0 22.33 25.79 8.03  3.30  2.15  -0.59 -0.41 -0.31 -0.29
+slow_cold 0.8 V -0.08 2.40  28.46 27.50 15.99 5.45  1.45  0.94  -0.39 0.21  -0.09
+tt 0 V          -0.45 -1.43 -0.92 -0.71 -0.59 -0.46 -0.53 -0.49 -0.48 -0.47 -0.47
+tt 0.8 V        -1.30 -0.82 -0.52 -0.31 -0.20 -0.08 -0.01 0.02  0.04  0.03  0.02
+=============== ===== ===== ===== ===== ===== ===== ===== ===== ===== ===== =====
 
 Decision 5, the redundant weight, takes back the lag of decisions 1 to 4, which reaches 64 LSB in decision 2
 while the residue there is still large. In decisions 6 and 7 the lag is still 2 to 5 LSB, and up to 1.3 LSB in
@@ -143,7 +145,9 @@ with b = 0.370 (``/work/runs/corners-adc-slow_cold-toponly``).
 The fitted zero agrees with ``network_gain`` within 0.008 at tt and 0.013 at fast_hot. At slow_cold the loop
 runs with a = 0.750 and b = 0.120 against the 0.717 and 0.155 of ``network_gain``, whose integrate phases last
 30 and 40 ns, because the integrate switches do not share the residue fully within the 15.6 ns of the integrate
-phase. The model's loop at slow_cold should take its zero from this fit, not from ``network_gain``.
+phase. The loop's pole a - b G is then about 0.27 at slow_cold against 0.10 from ``network_gain``, so the
+shaping there is weaker than the block benches show. The model's loop at slow_cold should take its zero and
+its pole from this fit, not from ``network_gain``.
 
 The fit's tests run a closed loop with a = 0.680, b = 0.158 and G = 3.957. With 2 uV injected at each
 integration the fit returns a exactly. With the kick and 5 uV rms of reading noise it holds a within 0.02 at
