@@ -106,11 +106,6 @@ def residue_before_integration(waves, valid_edges):
     return top_plate_at(waves, np.asarray(valid_edges) - 1e-9)
 
 
-def integrated_voltage(waves, valid_edges):
-    """Voltage across the integration pieces, read on the top plates just before integrate opens at rise 15."""
-    return top_plate_at(waves, np.asarray(valid_edges) + CLOCK - 1e-9)
-
-
 def read_pieces(folder):
     """Time and the mean voltage across the four integration pieces, TOPP plate less TOPN plate, of pieces.txt."""
     path = Path(folder) / "pieces.txt"

@@ -154,14 +154,13 @@ def test_conversions_must_be_enough_and_follow_reset(tmp_path):
         record.read_conversions(tmp_path, 2)
 
 
-def test_residue_and_integrated_voltage_are_read_either_side_of_the_valid_strobe():
-    print("top plates holding -2 mV before a valid strobe and +5 mV a clock after it")
+def test_residue_is_read_before_the_valid_strobe():
+    print("top plates holding -2 mV before a valid strobe and +5 mV after it")
     edge = 600e-9
     time = np.arange(0, 700e-9, 0.1e-9)
     top = np.where(time < edge, -2e-3, np.where(time < edge + record.CLOCK, 5e-3, 9e-3))
     waves = {"time": time, "topp": top / 2, "topn": -top / 2}
     assert record.residue_before_integration(waves, [edge])[0] == pytest.approx(-2e-3)
-    assert record.integrated_voltage(waves, [edge])[0] == pytest.approx(5e-3)
 
 
 def test_pieces_are_read_as_the_mean_of_the_four_plates_after_integrate_opens(tmp_path):
