@@ -10,6 +10,30 @@ so its ``inl_max_lsb`` does not show such a conversion. It therefore also prints
 input (``code_error_max_lsb``) and the largest residue left after the last decision (``residue_max_lsb``),
 which the project row ``residue`` bounds at 1 LSB at every corner.
 
+At the nominal common mode
+--------------------------
+
+``linearity`` as CI runs it (nine levels at 0.45 V, extracted core, run folders
+``/work/runs/corners-linearity-CORNER``) gives:
+
+======================== ======== ========= ========
+Figure                   tt       slow_cold fast_hot
+======================== ======== ========= ========
+``inl_max_lsb``          0.0143   0.3776    0.0811
+``code_error_max_lsb``   0.6167   0.5653    0.7944
+``residue_max_lsb``      0.9406   0.4186    1.1713
+======================== ======== ========= ========
+
+The residue is measured from zero, so it carries the comparator's offset as well as the part of the last
+step that the search leaves, which spans about ±0.6 LSB with the drawn weights of 1.17 and 0.59 LSB for the
+last two decisions. The fitted threshold lies 0.445 mV above zero at the gates at tt and 0.553 mV at
+fast_hot, about 0.35 and 0.44 LSB on the top plates, and the residues lean to the positive side by about
+that much. At fast_hot this takes the largest residue to 1.171 LSB (+0.790 V), above the 1 LSB of the
+``residue`` row, and 1.073 LSB at -0.395 V, while code plus residue stays within 0.081 LSB of a line. These
+conversions are within their redundancy, and the row misses at fast_hot for the offset rather than for a
+lagging gate. Each corner cost 17 to 24 CPU-minutes (1000, 1410 and 1308 CPU-s at tt, slow_cold and
+fast_hot).
+
 Running the study
 -----------------
 
