@@ -134,13 +134,14 @@ strobe, after the last step and before the stack opens. v is the mean of the fou
 integrate opens at rise 15, when they float. The constant c takes up a fixed charge injected at each
 integration, and the standard error of a comes from the fit's residuals.
 
-Two choices keep the fit honest. Without the kick the residue is the quantization error alone, the pieces
-hold about 100 uV, and an unmodelled term of about 20 uV rms in the whole circuit left the fit with
-a = 0.002 ± 0.118 at tt (11 conversions, no kick, ``/work/runs/corners-adc-tt-nokick``). The kick leaves 52 to 65 mV, so the first two equations fix b and a to a few tenths
-of a percent. The pieces are read rather than the top plates, because at slow_cold the integration has not
-settled when integrate opens (the top plates still move by about 10 % in the last 2 ns), so the top plates
-do not show what the pieces hold. Read on the top plates, the same slow_cold record gave a = 0.129 ± 0.028
-with b = 0.370 (``/work/runs/corners-adc-slow_cold-toponly``).
+Two choices make the fit usable. Without the kick the residue is the quantization error alone, the pieces hold
+about 100 uV, and an unmodelled term of about 20 uV rms in the whole circuit left the fit with a = 0.002 ±
+0.118 at tt (11 conversions, no kick, ``/work/runs/corners-adc-tt-nokick``). The kick leaves 52 to 65 mV, the
+first two equations then carry the fit, and its standard error falls to 0.009 to 0.012. The pieces are read
+rather than the top plates, because at slow_cold the integration has not settled when integrate opens (the top
+plates still move by about 10 % in the last 2 ns), so the top plates do not show what the pieces hold. Read on
+the top plates, the same slow_cold record gave a = 0.129 ± 0.028 with b = 0.370
+(``/work/runs/corners-adc-slow_cold-toponly``).
 
 The fitted zero agrees with ``network_gain`` within 0.008 at tt and 0.013 at fast_hot. At slow_cold the loop
 runs with a = 0.750 and b = 0.120 against the 0.717 and 0.155 of ``network_gain``, whose integrate phases last
