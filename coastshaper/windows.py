@@ -2,6 +2,7 @@
 
 import re
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -89,3 +90,11 @@ def unforced_strobes(strobes, forcing, decision_time=DECISION_TIME, spacing=CORN
         if not covered:
             missed.append(strobe)
     return np.array(missed)
+
+
+def unforced_in_run(folder, strobes):
+    """Strobes of a run that the forced corners of its own deck (run.sp) do not cover."""
+    deck = Path(folder) / "run.sp"
+    if not deck.is_file():
+        raise measure.MeasurementError(f"windows: {deck} is missing")
+    return unforced_strobes(strobes, forced_corners(deck.read_text()))

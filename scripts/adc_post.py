@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coastshaper import measure, record  # noqa: E402
+from coastshaper import measure, record, windows  # noqa: E402
 
 CONVERSIONS = 8
 SETTLING_CONVERSIONS = 4
@@ -61,6 +61,10 @@ def main():
     strobes, gate, decisions = record.decisions(waves, vdd)
     print(f"strobes = {strobes.size}")
     record.report_decisions(gate, decisions)
+    unforced = windows.unforced_in_run(folder, strobes).size
+    print(f"unforced_strobes = {unforced}")
+    if unforced:
+        sys.exit(f"adc_post: {unforced} strobes fall outside the forced decision windows")
 
     # Fit the loop's zero on the pieces, from the cleared state before the kicked first conversion
     pieces = record.read_pieces(folder)

@@ -60,8 +60,7 @@ def summarize(places, kept, vdd, vref):
         waves = record.read_waves(place)
         codes.append(segment_codes)
         strobes, inputs, decisions = record.decisions(waves, vdd)
-        forcing = windows.forced_corners((place / "run.sp").read_text())
-        unforced += windows.unforced_strobes(strobes, forcing).size
+        unforced += windows.unforced_in_run(place, strobes).size
         inside = (strobes > edges[0] - record.FRAME) & (strobes < edges[-1])
         gate.append(inputs[inside])
         decided.append(decisions[inside])

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coastshaper import measure, record, runs  # noqa: E402
+from coastshaper import measure, record, runs, windows  # noqa: E402
 
 GRID = np.linspace(-0.79, 0.79, 9)
 DENSE = np.array([-0.50, -0.30, -0.25, -0.10, 0.10, 0.25, 0.30, 0.50])
@@ -56,12 +56,14 @@ def main():
 
     # Read the first code, the residue left on the top plates before integration, and the decisions
     codes, residues, gate, decided = [], [], [], []
+    unforced = 0
     for place, _ in jobs:
         edges, found = record.read_conversions(place, 1)
         waves = record.read_waves(place)
         codes.append(found[0])
         residues.append(record.residue_before_integration(waves, edges[:1])[0])
-        _, inputs, decisions = record.decisions(waves, vdd)
+        strobes, inputs, decisions = record.decisions(waves, vdd)
+        unforced += windows.unforced_in_run(place, strobes).size
         gate.append(inputs)
         decided.append(decisions)
 
@@ -76,6 +78,9 @@ def main():
     print(f"code_error_max_lsb = {np.max(np.abs(alone)):.4f}")
     print(f"residue_max_lsb = {measure.residue_max_lsb(levels, codes, residues):.4f}")
     record.report_decisions(np.concatenate(gate), np.concatenate(decided))
+    print(f"unforced_strobes = {unforced}")
+    if unforced:
+        sys.exit(f"linearity: {unforced} strobes fall outside the forced decision windows")
 
 
 if __name__ == "__main__":

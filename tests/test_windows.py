@@ -102,3 +102,13 @@ def test_a_missing_or_garbled_source_fails(source):
     print(f"source '{source}'")
     with pytest.raises(measure.MeasurementError):
         windows.forced_corners(deck_with(source))
+
+
+def test_a_run_folder_is_checked_against_its_own_deck(tmp_path):
+    print("a run folder whose run.sp holds the frame windows, then one without run.sp")
+    (tmp_path / "run.sp").write_text(deck_with(frame_source(step=0.2)))
+    assert windows.unforced_in_run(tmp_path, strobes_after(STROBE_RISES)).size == 0
+    assert windows.unforced_in_run(tmp_path, strobes_after([1])).size == 3
+    (tmp_path / "run.sp").unlink()
+    with pytest.raises(measure.MeasurementError):
+        windows.unforced_in_run(tmp_path, strobes_after(STROBE_RISES))
