@@ -464,3 +464,55 @@ The main job on a fresh clone
    netlists and the logic but not the layout (``continuous``, ``mismatch`` and ``crossed`` had the same gap). The
    main job also printed nothing for its 40 minutes. Every target that simulates the core now builds the layout
    first, and ``make`` follows the bench's log so that each segment is reported as it ends.
+
+Counted conversions off the tone's eighths
+   The first version of the whole-range ``adc_corners`` took the first valid strobe to come at rise 19
+   (593.75 ns), but it comes at rise 21 (656.5 ns), so the counted samples landed 5.6 degrees off the eighths of
+   the 250 kHz tone and the kicked first conversion sampled only 0.79 V, short of full scale. The tone's phase
+   (153.28125 degrees) now comes from the measured strobe.
+
+NTF zero fitted on an unexcited record
+   Fitted on the top plates over 11 conversions with no kick, the zero came out 0.002 ± 0.118 at tt (extracted
+   core, scratch run), because the pieces hold only about 100 uV and an unmodelled term of about 20 uV
+   dominates. With the kicked first conversion and the top plates read as the integrated voltage, slow_cold
+   gave 0.129 ± 0.028 with b = 0.370, because the integration has not settled when integrate opens there. The
+   bench now kicks the first conversion past full scale and reads the four pieces (document Whole-circuit
+   corners, section NTF zero).
+
+CPU time that was wall time
+   ngspice 45's own timers ("Total analysis time", "Total elapsed time" and ``rusage totalcputime``) all read
+   about 5.06 s for two runs sharing one core that used about 2.5 CPU-seconds each, so they give wall time. An
+   inline ``shell awk`` on ``/proc/$PPID/stat`` in a ``.control`` block failed too, because ngspice substitutes
+   ``$`` variables and strips quotes. Each deck now calls ``scripts/ngspice_cpu.py``, which climbs from its
+   shell to the ngspice process and prints that process's own user and system time from ``/proc``. The line
+   can land on the same line as ngspice's progress text, so ``bench_times`` matches it anywhere in a line.
+
+Cost of a conversion not at 50 CPU-seconds
+   Forcing corners 200 ps apart after the eleven strobe rises only, in place of 100 ps after every rise, cut
+   a conversion by about a third with every code and decision unchanged (document Conversion cost), which is
+   about 58 CPU-seconds at tt on an idle machine against the aim of 50. A 4 ns maximum step in place of the
+   1 ns print step cut the timepoints of a first conversion by 10 % with the same codes, but its CPU time
+   stayed within the spread of the shared machine, so the deck keeps its 1 ns.
+
+Sampled value
+-------------
+
+Levels sharing one transient
+   The first ``sampling`` deck converted several levels in one transient, each with a reset, track, hold and
+   read cycle. At slow_cold the integrate and equalize switches left up to 56 mV on the pieces after a 62.5 ns
+   reset and 29 mV after 187.5 ns, and -0.1975 V sampled after other levels read up to 0.24 LSB apart
+   (extracted core, scratch runs). Each level now has its own deck, which starts from rest.
+
+Reading the top plates at the sampled level
+   Read with the top plates still at the sampled level, the open input switches at fast_hot leaked about 0.2 LSB
+   in 100 ns at ±0.79 V, and at slow_cold the read came out about 0.08 LSB short of ``linearity`` at ±0.1975 V,
+   because a voltage read at the sampled level is not the charge that a conversion reads near the common
+   mode. The bench now applies the level's code one clock after the sampling edge and reads the residue where
+   ``linearity`` does.
+
+Decoding every decision
+   With all eleven decisions in the level's code, slow_cold errors jumped by up to 0.12 LSB between levels
+   4.5 mV apart, because the capacitor corners do not scale the small cmims' fringe and the decoder holds the
+   typical drawn weights. The code now uses only the five weights built of whole units (256 to the redundant
+   32). At slow_cold the bench still reads the bump 0.07 to 0.09 LSB smaller than ``linearity`` at -0.1975,
+   0 and +0.1975 V, most likely the small cmims' drift against the decoder, which ``linearity`` includes.
