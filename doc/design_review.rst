@@ -240,8 +240,9 @@ specification is built first and each repair is then chosen by the model's SNDR 
        sits and 5 mV apart around the largest error, for the model. Not built: a stack switch that conducts over
        the whole swing at slow_cold (a clamped gate boost, or wider switches with a larger C_B), which is
        chosen by the model's SNDR once the specification is built.
-     - ``sampling`` at every corner (``static_error_max_lsb``); project row ``static_linearity``, on the pending
-       list with its slow_cold figure.
+     - ``sampling`` at every corner: 0.015, 0.300 and 0.025 LSB at tt, slow_cold and fast_hot (``signoff sim``,
+       extracted core), held by the project row ``sampled_value`` and listed at slow_cold with
+       ``static_linearity``.
    * - D3
      - The full scale is about 1.62 to 1.65 Vpp against the specification's 1.8 Vpp, because the input lands
        1:1 on the top plates while the CDAC reaches C_T / (C_T + C_P) of it, and no row said so.
@@ -255,22 +256,25 @@ specification is built first and each repair is then chosen by the model's SNDR 
      - high
      - The counted conversions spread over both signs, mid-scale and both crests, and the sampled inputs are
        printed.
-     - ``main_corners`` at every corner.
+     - ``main_corners`` at every corner: 0.815, 1.142 and 0.548 LSB after a sine fit over inputs of -0.802 to
+       +0.802 V (``signoff sim``, extracted core). At slow_cold the gates lag the top plates by 2 to 5 LSB in
+       decisions 6 and 7 and 1.3 LSB in decision 8, past the redundancy (document Whole-circuit corners).
    * - D5
      - The NTF-zero fit had seven equations and no constant term, so 2 uV of injection per integration moved a
        from 0.680 to 0.707 and 5 uV rms of reading error spread it by 0.061.
      - high
      - The fit has a constant term, runs over a record that excites the loop, and prints its standard error.
-     - ``adc_corners`` prints ``ntf_zero`` and ``ntf_zero_stderr`` at every corner; a closed-loop test with a
-       planted offset and reading noise. ``ntf_agreement`` needs the model.
+     - ``adc_corners`` prints ``ntf_zero`` and ``ntf_zero_stderr`` at every corner (0.688 ± 0.009, 0.750 ±
+       0.012 and 0.683 ± 0.012 against ``network_gain``'s 0.680, 0.717 and 0.671); a closed-loop test with
+       planted injection and reading noise holds a within 0.02. ``ntf_agreement`` needs the model.
    * - D6
      - The stitched 128-conversion record had never been compared with a continuous one on the extracted core,
        and its third harmonic is 7 to 16 dB above an ideal loop's.
      - medium
      - ``adc_typical`` compares each segment's lead-in codes with the kept codes of the segment before at the
        same tone phase. ``make continuous`` ran once on the extracted core.
-     - ``adc_typical`` prints ``stitch_mismatches``; the phase continuation's unit test; the recorded continuous
-       run (Design failures, section Whole circuit).
+     - ``adc_typical`` prints ``stitch_mismatches``; the phase continuation's unit test in
+       ``tests/test_stitch.py``; the recorded continuous run (document Typical record).
    * - D7
      - The bound of ``comparator_offset`` used the schematic's gate response and LSB (15.27 mV), while on the
        extracted core 10 LSB at the gates is 12.9 mV, which about 7 % of parts exceed.
@@ -282,7 +286,8 @@ specification is built first and each repair is then chosen by the model's SNDR 
    * - D8
      - A deck's wall time was booked as its CPU time, and a 2-core machine could not run CI within its limit.
      - medium
-     - Every run's CPU time is the ngspice child's own, and the cost of a conversion is cut.
+     - Every run's CPU time is the ngspice process's own, from its rusage for a command bench and from
+       ``/proc`` through ``scripts/ngspice_cpu.py`` for a deck, because ngspice's own timers give wall time.
      - The bench-time report in CI, which fails on a run without its CPU time.
    * - D9
      - The kit buffer on TRACK overshoots to 1.338 to 1.355 V and takes the input switch to 1.348 V at fast_hot
@@ -308,8 +313,9 @@ specification is built first and each repair is then chosen by the model's SNDR 
      - The model's 13 runs with a sampling sweep in each would cost 166 to 251 CPU-minutes, and the
        whole-circuit benches 393.
      - medium
-     - The model's seed runs simulate only what mismatch changes, and a whole-circuit conversion is cut toward
-       50 CPU-seconds.
+     - Timepoints are forced after the eleven strobe rises only, 200 ps apart, which cut a conversion from
+       about 116 to 78 CPU-seconds at tt on a shared machine with every code unchanged, about 58 on an idle one,
+       so 50 is not reached. The model's seed runs are to simulate only what mismatch changes.
      - The model's inputs stand under the pending row ``model``; the conversion cost before and after the cut
        (document Conversion cost).
    * - D13
