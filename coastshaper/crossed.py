@@ -25,7 +25,7 @@ FIGURES = [
     ("bootstrap_startup", "ron_max_ohm", "Input switch on-resistance, 0 to 0.9 V (ohm)"),
     ("bootstrap_startup", "vpair_max_v", "Input switch, largest voltage between two terminals (V)"),
     ("bootstrap_startup", "leak_na", "Input switch hold leakage (nA)"),
-    ("adc_corners", "error_max_lsb", "Largest code error after a gain and offset fit (LSB)"),
+    ("adc_corners", "error_max_lsb", "Largest code error after a sine fit (LSB)"),
     ("adc_corners", "wrong_decision_max_mv", "Largest distance of a wrong decision (mV)"),
     ("adc_corners", "ntf_zero", "NTF zero fitted on the whole circuit"),
 ]
