@@ -8,10 +8,10 @@ import numpy as np
 
 from . import measure
 
-# Slowest decision after its strobe (slow_cold), and the widest spacing of forced corners that left every code
-# and decision of the linearity runs unchanged
+# Slowest decision after its strobe (slow_cold), and the widest spacing of forced corners that resolved every
+# decision at fast_hot, where 200 ps left a wrong decision 1 mV from the threshold
 DECISION_TIME = 3.4e-9
-CORNER_SPACING = 200e-12
+CORNER_SPACING = 100e-12
 
 SCALE = {"": 1.0, "n": 1e-9, "p": 1e-12, "u": 1e-6}
 SOURCE = re.compile(r"^vbrk\s+\S+\s+\S+\s+pwl\s*\((?P<points>[^)]*)\)\s*(?P<options>.*)$", re.IGNORECASE)

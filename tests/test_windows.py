@@ -78,10 +78,10 @@ def test_a_window_too_short_or_too_sparse_is_found():
     short = windows.forced_corners(deck_with(frame_source(stop=2.3, step=0.2)))
     assert windows.unforced_strobes(strobes, short).size == 22
     assert windows.unforced_strobes(strobes, windows.forced_corners(deck_with(frame_source(step=0.4)))).size == 22
-    assert windows.unforced_strobes(strobes, windows.forced_corners(deck_with(frame_source(step=0.2)))).size == 0
+    assert windows.unforced_strobes(strobes, windows.forced_corners(deck_with(frame_source(step=0.2)))).size == 22
     assert windows.unforced_strobes(strobes, windows.forced_corners(deck_with(frame_source(step=0.1)))).size == 0
     assert windows.unforced_strobes(strobes, windows.forced_corners(deck_with(frame_source(step=0.2))),
-                                     spacing=100e-12).size == 22
+                                     spacing=200e-12).size == 0
 
 
 def test_a_window_after_every_clock_is_covered():
@@ -106,7 +106,7 @@ def test_a_missing_or_garbled_source_fails(source):
 
 def test_a_run_folder_is_checked_against_its_own_deck(tmp_path):
     print("a run folder whose run.sp holds the frame windows, then one without run.sp")
-    (tmp_path / "run.sp").write_text(deck_with(frame_source(step=0.2)))
+    (tmp_path / "run.sp").write_text(deck_with(frame_source()))
     assert windows.unforced_in_run(tmp_path, strobes_after(STROBE_RISES)).size == 0
     assert windows.unforced_in_run(tmp_path, strobes_after([1])).size == 3
     (tmp_path / "run.sp").unlink()
