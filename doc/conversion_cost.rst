@@ -9,15 +9,24 @@ each corner of ``vbrk``, ngspice restarts the step at a tenth of the distance to
 it from there, so every corner costs several timepoints whatever the circuit does.
 
 The comparator is strobed at rises 3 to 13 of each frame, and the first frame after reset starts at clock 7
-(218.75 ns). ``vbrk`` has corners 200 ps apart from 0.3 to 4.3 ns after those eleven rises only, repeated
+(218.75 ns). ``vbrk`` has corners 100 ps apart from 0.3 to 4.3 ns after those eleven rises only, repeated
 every 500 ns from 218.75 ns. The span is sized to the slowest decision. At slow_cold the strobe comes 0.55 ns
 after its clock rise, and the slowest decision whose output moved in ``typical-cost-lin-sc-before`` (0.05 mV
 on the gates, the first decision of the mid-scale level) came 3.26 ns after its strobe, 3.81 ns after the
-rise. ``adc_typical`` fails if any strobe of its record lacks corners at most 200 ps apart from the strobe
-to 3.4 ns after it (``coastshaper/windows.py``).
+rise. ``adc_typical``, ``adc_corners`` and ``linearity`` fail if any strobe of a run lacks corners at most
+100 ps apart from the strobe to 3.4 ns after it (``coastshaper/windows.py``).
 
 Before this change ``vbrk`` had corners 100 ps apart from 0.3 to 4.3 ns after every clock rise, so 5 of the
 16 windows of a frame forced timepoints where no decision is taken, and so did the 7 clocks of reset.
+
+Corners 200 ps apart were tried first and are the "strobe rises, 200 ps" rows below. They gave the same codes
+and decisions at tt and slow_cold, but in the clean-clone CI run that followed they left wrong decisions
+1.016 mV (``adc_corners``) and 0.650 mV (``linearity``) from the fitted threshold at fast_hot, where the latch
+regenerates fastest and the same benches with corners 100 ps apart had none. With corners 100 ps apart after
+the strobe rises only, ``adc_corners`` at fast_hot gave 0.548 LSB, no wrong decision and the same crest and
+zero as before, ``linearity`` at fast_hot 0.081 LSB with no wrong decision, and ``adc_corners`` at tt the same
+figures as before at 1260 CPU-seconds for 12.5 frames, about 101 CPU-seconds a frame on a loaded machine
+(``signoff sim`` runs ``v100-adc-fast_hot``, ``v100-lin-fast_hot`` and ``v100-adc-tt``).
 
 Measuring the cost
 ------------------
@@ -57,10 +66,10 @@ slow_cold every rise, 100 ps   typical-cost-adc-sc-before 1574.9  58176      183
 slow_cold strobe rises, 200 ps typical-cost-adc-sc-c200   1026.0  33315      124352     75.4
 ========= ==================== ========================== ======= ========== ========== ===============
 
-A conversion in a long record now costs about 78 CPU-seconds at tt on this shared machine, against 116
-before, about a third less, and 75 against 116 at slow_cold. The earlier estimate of 85 CPU-seconds a
-conversion, made on a less loaded machine, scales by the same ratio to about 58, so the cost is not yet at
-50.
+With corners 200 ps apart a conversion in a long record cost about 78 CPU-seconds at tt on this shared
+machine, against 116 before, and 75 against 116 at slow_cold. With the corners 100 ps apart that the deck
+keeps, a frame costs about 101 CPU-seconds, so the earlier estimate of 85 CPU-seconds a conversion, made on a
+less loaded machine, scales to about 74, and the cost is not yet at 50.
 
 Figures before and after
 ------------------------

@@ -313,9 +313,10 @@ specification is built first and each repair is then chosen by the model's SNDR 
      - The model's 13 runs with a sampling sweep in each would cost 166 to 251 CPU-minutes, and the
        whole-circuit benches 393.
      - medium
-     - Timepoints are forced after the eleven strobe rises only, 200 ps apart, which cut a conversion from
-       about 116 to 78 CPU-seconds at tt on a shared machine with every code unchanged, about 58 on an idle one,
-       so 50 is not reached. The model's seed runs are to simulate only what mismatch changes.
+     - Timepoints are forced after the eleven strobe rises only, with corners 100 ps apart, which cut a frame
+       of ``adc_corners`` at tt from about 116 to 101 CPU-seconds on a loaded machine, so 50 is not reached.
+       Corners 200 ps apart cost 78 but left wrong decisions at fast_hot. The model's seed runs are to simulate
+       only what mismatch changes.
      - The model's inputs stand under the pending row ``model``; the conversion cost before and after the cut
        (document Conversion cost).
    * - D13

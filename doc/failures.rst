@@ -489,10 +489,16 @@ CPU time that was wall time
 
 Cost of a conversion not at 50 CPU-seconds
    Forcing corners 200 ps apart after the eleven strobe rises only, in place of 100 ps after every rise, cut
-   a conversion by about a third with every code and decision unchanged (document Conversion cost), which is
-   about 58 CPU-seconds at tt on an idle machine against the aim of 50. A 4 ns maximum step in place of the
-   1 ns print step cut the timepoints of a first conversion by 10 % with the same codes, but its CPU time
-   stayed within the spread of the shared machine, so the deck keeps its 1 ns.
+   a conversion by about a third with every code and decision unchanged at tt and slow_cold (document
+   Conversion cost). In the clean-clone CI run that followed, fast_hot showed wrong decisions 1.016 mV
+   (``adc_corners``) and 0.650 mV (``linearity``) from the fitted threshold, where the same benches with
+   corners 100 ps apart had none, and ``linearity`` moved from 0.081 to 0.089 LSB. The latch regenerates
+   fastest at fast_hot, so 200 ps corners let the step control step over its regeneration again. The windows
+   keep the eleven strobe rises with corners 100 ps apart, which gave 0.548 LSB, 0.081 LSB and no wrong
+   decision at fast_hot again, and the window check now requires 100 ps. A frame of ``adc_corners`` at tt then
+   costs about 101 CPU-seconds on a loaded machine against about 116 before, so the aim of 50 is not reached.
+   A 4 ns maximum step in place of the 1 ns print step cut the timepoints of a first conversion by 10 % with
+   the same codes, but its CPU time stayed within the spread of the shared machine, so the deck keeps its 1 ns.
 
 Sampled value
 -------------

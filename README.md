@@ -38,21 +38,24 @@ on the same circuit. No figure comes from the model yet.
 | Comparator offset at the gates, 0.45 V, 10 mismatch samples | -11.76 to 9.48 mV | | | 12.87 mV either way (project) | comparator_offset, CI |
 | Input switch on-resistance, 0 to 0.9 V | 306 ohm | 443 ohm | 287 ohm | 500 ohm (plan) | bootstrap_startup, CI |
 | Input switch, largest voltage between two terminals | 1.232 V | 1.235 V | 1.348 V | 1.32 V (plan) | bootstrap_startup, CI |
-| Sampled value, largest static error after a gain and offset fit, 41 to 49 DC levels | 0.015 LSB | 0.300 LSB at +0.220 V | 0.025 LSB | 0.1 LSB (project) | sampling, signoff sim |
-| First conversions at nine DC inputs, code plus residue after a gain and offset fit | 0.014 LSB | 0.378 LSB | 0.081 LSB | 0.1 LSB (project) | linearity, signoff sim |
-| Same conversions, largest residue after the last decision | 0.941 LSB | 0.419 LSB | 1.171 LSB | 1 LSB (project) | linearity, signoff sim |
-| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 76.68 dB (third harmonic -76.82 dBc) | | | 70 dB | adc_typical, CI before this change |
-| Analog power, VDDA and VREF, same record | 16.99 uW | | | 40 uW | adc_typical, CI before this change |
-| Largest code error after a sine fit, 8 conversions over a whole period | 0.815 LSB | 1.142 LSB | 0.548 LSB | 2 LSB | adc_corners, signoff sim |
-| Full scale that the fitted gain maps onto the code range | 1.625 Vpp | 1.640 Vpp | 1.610 Vpp | 1.8 Vpp (project) | adc_corners, signoff sim |
-| Distance of the -1 dBFS crest from the end code | 6.9 LSB | 11.8 LSB | 1.7 LSB | | adc_corners, signoff sim |
-| NTF zero fitted on the pieces, with its standard error | 0.688 ± 0.009 | 0.750 ± 0.012 | 0.683 ± 0.012 | | adc_corners, signoff sim |
-| Largest distance of a wrong decision from the fitted threshold | 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_corners, signoff sim |
+| Sampled value, largest static error after a gain and offset fit, 41 to 49 DC levels | 0.015 LSB | 0.300 LSB at +0.220 V | 0.025 LSB | 0.1 LSB (project) | sampling, CI |
+| First conversions at nine DC inputs, code plus residue after a gain and offset fit | 0.014 LSB | 0.377 LSB | 0.081 LSB | 0.1 LSB (project) | linearity, CI (fast_hot: signoff sim, 100 ps corners) |
+| Same conversions, largest residue after the last decision | 0.941 LSB | 0.419 LSB | 1.172 LSB | 1 LSB (project) | linearity, CI (fast_hot: signoff sim, 100 ps corners) |
+| SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 78.79 dB (third harmonic -80.20 dBc) | | | 70 dB | adc_typical, CI with corners 200 ps apart |
+| Analog power, VDDA and VREF, same record | 16.98 uW | | | 40 uW | adc_typical, CI |
+| Lead-in codes that differ from the kept codes at the same tone phase, same record | 14 of 56, largest 1.19 LSB | | | | adc_typical, CI |
+| Largest code error after a sine fit, 8 conversions over a whole period | 0.815 LSB | 1.142 LSB | 0.548 LSB | 2 LSB | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
+| Full scale that the fitted gain maps onto the code range | 1.625 Vpp | 1.640 Vpp | 1.610 Vpp | 1.8 Vpp (project) | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
+| Distance of the -1 dBFS crest from the end code | 6.9 LSB | 11.8 LSB | 1.7 LSB | | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
+| NTF zero fitted on the pieces, with its standard error | 0.688 ± 0.009 | 0.750 ± 0.012 | 0.683 ± 0.012 | | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
+| Largest distance of a wrong decision from the fitted threshold | 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
 | Drawn core: DRC errors, LVS, area | 0, matched, 42,814 um2 | | | | `signoff/cap_core.toml`, CI |
 
-The block figures are those of the last CI run before this change, whose circuit they share. The figures of
-the whole-range `adc_corners`, of `sampling` and of `linearity` come from the runs named in the documents
-Whole-circuit corners, Sampled-value linearity and Input common mode at slow_cold.
+CI is the clean-clone run of this design with decision windows forced at corners 200 ps apart. That spacing
+left wrong decisions 1.016 mV (`adc_corners`) and 0.650 mV (`linearity`) from the threshold at fast_hot, inside
+the 2 mV row but a sign of a stepped-over regeneration, so the windows went back to corners 100 ps apart and
+the fast_hot figures of those two benches are from `signoff sim` runs of the deck as committed, which gave no wrong decision. The documents Whole-circuit corners,
+Sampled-value linearity and Input common mode at slow_cold hold each bench's runs in detail.
 
 ### What limits the converter
 
@@ -91,9 +94,16 @@ last kept conversions of the segment before, so the bench compares those codes a
 Every whole-circuit run forces timepoints through each decision window, because ngspice otherwise steps over
 the latch's regeneration, and checks every decision against the sign of the gates just before its strobe
 (`wrong_decision_max_mv`) and every strobe against its deck's forced windows (`unforced_strobes`). The windows
-now cover the eleven strobes of each frame only, which cut a conversion from about 116 to 78 CPU-seconds at
-tt on a shared machine with every code unchanged (document Conversion cost). Every CPU figure is the ngspice
-process's own, read from its rusage or `/proc`, and CI prints each run's wall and CPU time.
+now cover the eleven strobes of each frame only, with corners 100 ps apart. A frame of `adc_corners` at tt
+then costs about 101 CPU-seconds on a loaded machine against about 116 with windows after every clock rise
+(document Conversion cost). Corners 200 ps apart cost only 78, but they left wrong decisions at fast_hot.
+Every CPU figure is the ngspice process's own, read from its rusage or `/proc`, and CI prints each run's wall
+and CPU time.
+
+The whole `.ci/run` of this design took 69.9 minutes of wall time on 8 cores, over the 45-minute aim, and its
+benches used 453 CPU-minutes, 278 of them in the eight segments of `adc_typical` (clean-clone run with the
+200 ps corners). About twenty ngspice processes share the eight cores while `signoff run` starts every bench,
+so each CPU-second there is longer than on an idle machine.
 
 ## Ports
 
