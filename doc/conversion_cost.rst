@@ -71,8 +71,8 @@ machine, against 116 before, and 75 against 116 at slow_cold. With the corners 1
 keeps, a frame costs about 101 CPU-seconds, so the earlier estimate of 85 CPU-seconds a conversion, made on a
 less loaded machine, scales to about 74, and the cost is not yet at 50.
 
-Figures before and after
-------------------------
+Figures before and after, corners 200 ps apart
+------------------------------------------------
 
 Every code and every decision of the nine levels stayed as it was. The residue left on the top plates after
 the last decision moved by at most 1 uV (0.0007 LSB).
