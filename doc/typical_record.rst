@@ -1,0 +1,32 @@
+Typical record
+==============
+
+``adc_typical`` converts a -1 dBFS tone at fs/128 (15.625 kHz) on the whole circuit at tt with CAL_EN low and
+the drawn core as Magic extracts it. The 128 kept conversions come from eight segments that run side by side.
+Each segment starts from reset eight conversions before its 16 kept ones, with the tone's phase continued, so
+its lead-in conversions fall at the tone phases of the last eight kept conversions of the segment before. The
+bench compares those codes and prints:
+
+============================== ==============================================================================
+Figure                         Meaning
+============================== ==============================================================================
+``stitch_pairs``               lead-in conversions that meet a kept conversion at the same tone phase
+``stitch_mismatches``          how many of those pairs differ
+``stitch_difference_max_lsb``  the largest difference
+``stitch_settled_lead_in``     the lead-in conversion from which every segment agrees (8 when none does)
+============================== ==============================================================================
+
+Stitched record
+---------------
+
+The clean-clone CI run of this design, with decision windows forced at corners 200 ps apart, gave 78.79 dB
+with a third harmonic of -80.20 dBc, 16.98 uW, 4 wrong decisions within 0.109 mV of the fitted threshold, and
+14 of 56 stitch pairs different, each by one weight-1 step (1.19 LSB with the drawn weight). ``make`` in a
+fresh clone with an empty HOME gave the same 128 codes. The lead-in conversions agree in 5, 4, 6, 6, 6, 6, 6
+and 3 of the 7 segment pairs, counted from the first, so the differences do not die out over the lead-in.
+A difference of one weight-1 step most likely moves the quantization error of that conversion, which the loop carries into
+the next conversions, so a segment from reset and the record it stands for keep trading single steps. With 128
+conversions the band holds only bins 2 to 4 besides the tone, and a few such steps move the figure by a couple
+of dB: the same circuit gave 76.68 dB with a third harmonic of -76.82 dBc in the last CI run before this one,
+with windows after every clock rise. The stitched figure is therefore a coarse check of the whole circuit,
+and the converter's in-band figure needs the model's longer record.
