@@ -21,10 +21,10 @@ Stitched record
 
 The clean-clone CI run of this design, with decision windows forced at corners 200 ps apart, gave 78.79 dB
 with a third harmonic of -80.20 dBc, 16.98 uW, 4 wrong decisions within 0.109 mV of the fitted threshold, and
-14 of 56 stitch pairs different, each by one weight-1 step (1.19 LSB with the drawn weight). ``make`` in a
+14 of 56 stitch pairs different, by 0.50 to 1.19 LSB, the size of the last one or two decisions. ``make`` in a
 fresh clone with an empty HOME gave the same 128 codes. The lead-in conversions agree in 5, 4, 6, 6, 6, 6, 6
 and 3 of the 7 segment pairs, counted from the first, so the differences do not die out over the lead-in. A
-difference of one weight-1 step most likely moves the quantization error of that conversion, which the loop
+difference in the last decisions most likely moves the quantization error of that conversion, which the loop
 carries into the next conversions, so a segment from reset and the record it stands for keep trading single
 steps. With 128 conversions the band holds only bins 2 to 4 besides the tone, and a few such steps move the
 figure by a couple of dB: the same circuit gave 76.68 dB with a third harmonic of -76.82 dBc in the last CI
