@@ -522,3 +522,12 @@ Decoding every decision
    typical drawn weights. The code now uses only the five weights built of whole units (256 to the redundant
    32). At slow_cold the bench still reads the bump 0.07 to 0.09 LSB smaller than ``linearity`` at -0.1975,
    0 and +0.1975 V, most likely the small cmims' drift against the decoder, which ``linearity`` includes.
+
+Third harmonic of the typical record, cause open
+   The continuous 136-conversion record on the extracted core gave 78.00 dB with a third harmonic of
+   -78.56 dBc, against 89.6 to 92.8 dB and -89.6 to -92.8 dBc from an ideal loop with the same a, b and G fed
+   the record's own sampled values. The sampled top plates follow the stimulus within -103.4 dBc, so the
+   harmonic arises after sampling (document Typical record). Not yet told apart: the gates lagging the top
+   plates through the decisions, charge injected into v that depends on the residue, and the decoder's
+   weights against the drawn ones at the last decisions. The model's runs and a record that reads the pieces
+   at every integration are the next step.

@@ -30,3 +30,19 @@ steps. With 128 conversions the band holds only bins 2 to 4 besides the tone, an
 figure by a couple of dB: the same circuit gave 76.68 dB with a third harmonic of -76.82 dBc in the last CI
 run before this one, with windows after every clock rise. The stitched figure is therefore a coarse check of
 the whole circuit, and the converter's in-band figure needs the model's longer record.
+Continuous record
+-----------------
+
+``make continuous`` ran the same tone as one record of 8 + 128 conversions at tt on the extracted core, with
+windows after every clock rise (the deck before the strobe-only windows), in 14,995 CPU-seconds. It gave
+78.00 dB with a third harmonic of -78.56 dBc, 16.99 uW and 6 wrong decisions within 0.103 mV of the fitted
+threshold. Of its 128 codes 118 equal the stitched record's of the CI run, and the other 10 differ by up to
+1.19 LSB, 6 of them in a row (kept conversions 46 to 51).
+
+The third harmonic stands in the continuous record too, so it does not come from the stitching. The sampled
+value does not carry it: the top plates read 10 ns after each sampling instant follow the stimulus with a
+third harmonic of -103.4 dBc, while the codes against those sampled values leave -79.0 dBc in bin 3. An
+ideal loop with a = 0.680, b = 0.158 and G = 3.957, fed the same sampled values with a 1 LSB or 0.5 LSB
+quantizer, gives 89.6 to 92.8 dB with a third harmonic of -89.6 to -92.8 dBc. About 11 to 14 dB of in-band
+error therefore arises in the conversion and the loop on transistors (scratch analysis of this run's
+``waves.txt`` and codes, not committed). Its cause is not found yet (Design failures, section Whole circuit).
