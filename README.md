@@ -87,7 +87,10 @@ from reset eight conversions before its 16 kept ones, with the tone's phase cont
 its state within a few conversions. The lead-in conversions of each segment fall at the tone phases of the
 last kept conversions of the segment before, so the bench compares those codes and prints
 `stitch_mismatches`, the largest difference and the lead-in conversion from which every segment agrees.
-`make continuous` runs the same tone as one record (document Typical record).
+`make continuous` runs the same tone as one record: on the extracted core it gave 78.00 dB with a third
+harmonic of -78.56 dBc, and 118 of its 128 codes equal the stitched ones. The sampled top plates carry only
+-103.4 dBc of third harmonic and an ideal loop fed them gives about 90 dB, so some 11 to 14 dB of in-band
+error arises in the conversion on transistors, with its cause open (document Typical record).
 
 ### Simulation cost
 
