@@ -275,8 +275,9 @@ specification is built first and each repair is then chosen by the model's SNDR 
        same tone phase. ``make continuous`` ran once on the extracted core.
      - ``adc_typical`` prints ``stitch_mismatches`` (14 of 56 pairs in CI); the phase continuation's unit test
        in ``tests/test_stitch.py``; the continuous run (78.00 dB, third harmonic -78.56 dBc, document Typical
-       record). The harmonic arises after sampling and its cause is open (Design failures, section Whole
-       circuit).
+       record). The harmonic arises after sampling: the pieces take a charge cubic in the sampled input while
+       the stack tracks it, -0.22 LSB at the crest, which the loop passes to the code unshaped (Design
+       failures, section Sampled value). Its repair is the stack switch's and is not built.
    * - D7
      - The bound of ``comparator_offset`` used the schematic's gate response and LSB (15.27 mV), while on the
        extracted core 10 LSB at the gates is 12.9 mV, which about 7 % of parts exceed.

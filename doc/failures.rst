@@ -523,11 +523,36 @@ Decoding every decision
    32). At slow_cold the bench still reads the bump 0.07 to 0.09 LSB smaller than ``linearity`` at -0.1975,
    0 and +0.1975 V, most likely the small cmims' drift against the decoder, which ``linearity`` includes.
 
-Third harmonic of the typical record, cause open
+Third harmonic of the typical record
    The continuous 136-conversion record on the extracted core gave 78.00 dB with a third harmonic of
    -78.56 dBc, against 89.6 to 92.8 dB and -89.6 to -92.8 dBc from an ideal loop with the same a, b and G fed
    the record's own sampled values. The sampled top plates follow the stimulus within -103.4 dBc, so the
-   harmonic arises after sampling (document Typical record). Not yet told apart: the gates lagging the top
-   plates through the decisions, charge injected into v that depends on the residue, and the decoder's
-   weights against the drawn ones at the last decisions. The model's runs and a record that reads the pieces
-   at every integration are the next step.
+   harmonic arises after sampling. A scratch analysis of that run's waves and codes (not committed) read, for
+   every conversion, the top plates 10 ns after the sampling edge, the top plates and gates 50 ps before each
+   strobe, and both 1 ns before integration, and found:
+
+   - The CDAC is linear. The sampled value less the residue follows the code within 0.016 LSB rms, and the
+     decision steps on the top plates match the decoder within 0.01 LSB.
+   - The decisions follow the gates. Given the loop term read at the end of a conversion, a SAR with the
+     measured steps and a 0.27 LSB threshold gives the record's code in 122 of 128 conversions, and only 6 of
+     1507 decisions disagree with the gate voltage before their strobe.
+   - The gates' lag behind the top plates is 0.125 LSB rms at decision 1 and 0.010 LSB at decision 7, well
+     inside the redundancy.
+   - The loop term u (gate voltage over k_r less the top plates, G v in the loop equations) follows
+     u[n+1] = 0.688 u[n] + 0.683 r[n] only with a term in the next sampled input x (in LSB):
+     0.00095 x - 0.00036 x^3 / 500^2. With the cubic the fit leaves 0.039 LSB rms, without it 0.055 LSB.
+
+   At the -1 dBFS crest (537 LSB) the cubic is -0.22 LSB. It sits in the pieces' state, so it reaches the code
+   through 1 / (1 - p z^-1), unshaped, and its third harmonic alone is about 0.055 LSB, or -80 dBc. A loop
+   with the measured steps, threshold, a, bG and these terms, run at 120 random tone phases of a 128-conversion
+   record, gives a median of 79.9 dB (5 to 95 %: 77.3 to 84.5 dB) and a third harmonic of -81.4 dBc (one run in
+   twenty above -78.0 dBc), against 84.7 dB and -88.9 dBc without the input terms and 94.4 dB and -94.8 dBc with
+   an ideal half-LSB quantizer. On a 4096-conversion record the terms give -82.4 dBc against -94.3 dBc.
+
+   The cause is therefore an input-dependent, nonlinear charge that the pieces take while the stack tracks the
+   input with the top plates. Most likely it is the junction capacitance of the stack switches on the middle
+   and gate nodes, which rides on the input and varies with it, but no run has separated the nodes yet. The
+   remaining gap to the ideal loop is the quantization pattern of a noiseless record, set by the drawn weights
+   of the last two decisions (1.17 and 0.59 LSB) and the comparator's threshold. The repair belongs to the stack
+   switch's (less junction on the middle nodes, or junctions that do not follow the input), and the model does
+   not yet carry the term.

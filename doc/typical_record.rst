@@ -45,4 +45,13 @@ third harmonic of -103.4 dBc, while the codes against those sampled values leave
 ideal loop with a = 0.680, b = 0.158 and G = 3.957, fed the same sampled values with a 1 LSB or 0.5 LSB
 quantizer, gives 89.6 to 92.8 dB with a third harmonic of -89.6 to -92.8 dBc. About 11 to 14 dB of in-band
 error therefore arises in the conversion and the loop on transistors (scratch analysis of this run's
-``waves.txt`` and codes, not committed). Its cause is not found yet (Design failures, section Whole circuit).
+``waves.txt`` and codes, not committed).
+
+Read conversion by conversion, the same run shows where. The CDAC follows the code within 0.016 LSB rms, and
+the decisions follow the gate voltage, but the loop term at the gates holds, besides 0.688 of its last value
+and 0.683 of the residue, a cubic term of the next sampled input that reaches -0.22 LSB at the crest. It sits
+in the pieces' state, so the loop passes it to the code unshaped, at about -80 dBc. A loop emulation with
+these measured terms gives a median of 79.9 dB and -81.4 dBc over 120 tone phases, which brackets the
+record's 78.00 dB and -78.56 dBc, and 84.7 dB without the input terms. The charge most likely comes from the
+stack switches' junctions, which ride on the input while the stack tracks it (Design failures, section
+Sampled value, Third harmonic of the typical record).

@@ -89,8 +89,9 @@ last kept conversions of the segment before, so the bench compares those codes a
 `stitch_mismatches`, the largest difference and the lead-in conversion from which every segment agrees.
 `make continuous` runs the same tone as one record: on the extracted core it gave 78.00 dB with a third
 harmonic of -78.56 dBc, and 118 of its 128 codes equal the stitched ones. The sampled top plates carry only
--103.4 dBc of third harmonic and an ideal loop fed them gives about 90 dB, so some 11 to 14 dB of in-band
-error arises in the conversion on transistors, with its cause open (document Typical record).
+-103.4 dBc of third harmonic and an ideal loop fed them gives about 90 dB. The rest arises in the loop: the
+pieces take a charge that is cubic in the sampled input while the stack tracks it (-0.22 LSB at the crest),
+and the loop passes it to the code unshaped (document Typical record).
 
 ### Simulation cost
 
