@@ -126,12 +126,12 @@ def find_run(spec, bench, corner):
 def read_figures(run, names):
     """The named figures that one run and its post script printed, each exactly once and finite."""
     run = Path(run)
-    if not (run / "run.log").is_file():
-        raise CrossedError(f"{run / 'run.log'} is missing")
+    if not (run / "run.log").is_file() and not (run / "command.log").is_file():
+        raise CrossedError(f"{run} has neither run.log nor command.log")
 
-    # Gather the printed lines of the deck and of any post script
+    # Gather the printed lines of the deck, of any post script, or of the command
     printed = {}
-    for log in (run / "run.log", run / "post.log"):
+    for log in (run / "run.log", run / "post.log", run / "command.log"):
         if not log.is_file():
             continue
         text = log.read_text(errors="replace")

@@ -1,5 +1,6 @@
 """Whole-circuit decks run side by side"""
 
+import math
 import os
 import re
 import subprocess
@@ -49,7 +50,8 @@ def whole_circuit_deck(title, header, netlist, folder, parameters):
     logic = (ROOT / "spice" / "sar_logic.spice").read_text().replace("$ROOT/build/rtl/sar_cosim.vvp", "./sar_cosim.vvp")
     common = COMMON.read_text().replace(".include $ROOT/spice/sar_logic.spice", logic).replace("$ROOT", str(ROOT))
     settings = " ".join(f"{name}={value}" for name, value in parameters.items())
-    return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{common}\n.param {settings}\n.end\n"
+    overrides = f".param {settings}\n" if settings else ""
+    return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{common}\n{overrides}.end\n"
 
 
 def run_one(folder, deck, finished=None):
@@ -77,6 +79,22 @@ def run_one(folder, deck, finished=None):
     if finished is not None:
         finished(folder, cpu)
     return text
+
+
+def printed_figures(text, names, source):
+    """Figures that a run printed as "name = value", each exactly once and finite."""
+    figures = {}
+    for name in names:
+        found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
+        if len(found) != 1:
+            raise RunError(f"{source} printed {len(found)} lines of {name}, expected one")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise RunError(f"{source} printed {name} = {found[0]}, which is not a number") from None
+        if not math.isfinite(figures[name]):
+            raise RunError(f"{source} printed {name} = {found[0]}")
+    return figures
 
 
 def run_side_by_side(jobs, workers, finished=None):

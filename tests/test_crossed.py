@@ -96,8 +96,9 @@ def write_runs(spec, corner, figures, netlist="schematic"):
         folder = spec / bench / name
         folder.mkdir(parents=True)
         lines = [f"{key.split('.')[1]} = {value}" for key, value in figures.items() if key.startswith(bench + ".")]
-        log = "post.log" if bench == "adc_corners" else "run.log"
-        (folder / "run.log").write_text("Circuit: * run\nr0                  =  3.999887e-02\n")
+        log = "command.log" if bench == "adc_corners" else "run.log"
+        if log == "run.log":
+            (folder / "run.log").write_text("Circuit: * run\nr0                  =  3.999887e-02\n")
         with (folder / log).open("a") as handle:
             handle.write("\n".join(lines) + "\n")
     values = spec / "values.csv"
@@ -234,14 +235,24 @@ def test_an_unreadable_figure_fails(setup, line, message):
         crossed.collect(spec, crossed.load_crossings(config))
 
 
-def test_a_failed_post_script_fails(setup):
-    print("adc_corners post script that printed one figure and then raised")
+def test_a_failed_command_fails(setup):
+    print("adc_corners command that printed one figure and then raised")
     config, spec = setup
     write_runs(spec, "cold", GOOD)
     write_runs(spec, "hot", GOOD)
-    post = spec / "adc_corners" / "hot" / "post.log"
-    post.write_text(post.read_text() + "Traceback (most recent call last):\nValueError: no strobes\n")
+    log = spec / "adc_corners" / "hot" / "command.log"
+    log.write_text(log.read_text() + "Traceback (most recent call last):\nValueError: no strobes\n")
     with pytest.raises(crossed.CrossedError, match="Traceback"):
+        crossed.collect(spec, crossed.load_crossings(config))
+
+
+def test_a_run_without_a_log_fails(setup):
+    print("adc_corners run folder at hot with no log at all")
+    config, spec = setup
+    write_runs(spec, "cold", GOOD)
+    write_runs(spec, "hot", GOOD)
+    (spec / "adc_corners" / "hot" / "command.log").unlink()
+    with pytest.raises(crossed.CrossedError, match="neither run.log nor command.log"):
         crossed.collect(spec, crossed.load_crossings(config))
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coast-Shaper whole-circuit figures of a corner run"""
+"""Coast-Shaper whole circuit and network at a corner"""
 
 import math
 import os
@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coastshaper import measure, record, windows  # noqa: E402
+from coastshaper import measure, model, record, runs, windows  # noqa: E402
 
 CONVERSIONS = 8
 SETTLING_CONVERSIONS = 4
@@ -21,9 +21,43 @@ DELAY_LIMIT = 10e-9
 KICK_RESIDUE_MIN = 15e-3
 
 
+ROOT = Path(__file__).resolve().parents[1]
+WHOLE_DECK = ROOT / "benches" / "adc_corners.sp"
+NETWORK_DECK = ROOT / "benches" / "network_gain.sp"
+
+
+def deck_body(path):
+    """A deck's lines after its title and its include of the common bench, with the project's root filled in."""
+    lines = path.read_text().splitlines()[1:]
+    lines = [line for line in lines if not line.startswith(".include $ROOT/benches/adc_common.spice")]
+    while lines and lines[-1].strip() in ("", ".end"):
+        lines.pop()
+    return "\n".join(lines).replace("$ROOT", str(ROOT)) + "\n"
+
+
+def whole_deck(header, netlist, folder):
+    """The whole-circuit deck of this bench, built on the common bench."""
+    common = runs.whole_circuit_deck("Coast-Shaper whole circuit, 12 conversions of a -1 dBFS tone at fs/8",
+                                     header, netlist, folder, {})
+    return common.removesuffix(".end\n") + deck_body(WHOLE_DECK) + ".end\n"
+
+
+def network_deck(header, netlist):
+    """The network bench's deck on this corner's header and cells."""
+    title = NETWORK_DECK.read_text().splitlines()[0]
+    return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{deck_body(NETWORK_DECK)}.end\n"
+
+
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    header, netlist, place = runs.signoff_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
+
+    # Run the whole circuit and the network side by side
+    folder, network = place / "whole", place / "network"
+    network.mkdir(parents=True, exist_ok=True)
+    logs = runs.run_side_by_side([(folder, whole_deck(header, netlist, folder)),
+                                  (network, network_deck(header, netlist))], 2)
+    network_figures = runs.printed_figures(logs[1], model.NETWORK_FIGURES, "the network run")
 
     # Read the codes at each valid strobe
     needed = SETTLING_CONVERSIONS + CONVERSIONS
@@ -37,7 +71,7 @@ def main():
     amplitude, phase, offset, residual = measure.fit_tone(instants, codes, TONE)
     delay = math.remainder(math.radians(PHASE_DEGREES) - phase, 2 * math.pi) / (2 * math.pi * TONE)
     if abs(delay) > DELAY_LIMIT:
-        sys.exit(f"adc_post: the codes trail the stimulus by {delay * 1e9:.1f} ns, so they do not follow it")
+        sys.exit(f"adc_corners: the codes trail the stimulus by {delay * 1e9:.1f} ns, so they do not follow it")
     for number, (volts, code, error) in enumerate(zip(sampled, codes, residual), SETTLING_CONVERSIONS):
         print(f"conversion {number}: input {volts:+.4f} V, code {code / measure.LSB_CODE:+9.3f} LSB, "
               f"error {error / measure.LSB_CODE:+.3f} LSB")
@@ -64,7 +98,7 @@ def main():
     unforced = windows.unforced_in_run(folder, strobes).size
     print(f"unforced_strobes = {unforced}")
     if unforced:
-        sys.exit(f"adc_post: {unforced} strobes fall outside the forced decision windows")
+        sys.exit(f"adc_corners: {unforced} strobes fall outside the forced decision windows")
 
     # Fit the loop's zero on the pieces, from the cleared state before the kicked first conversion
     pieces = record.read_pieces(folder)
@@ -72,7 +106,7 @@ def main():
     integrated = record.piece_voltage(pieces, all_edges[:needed])
     cleared = record.piece_voltage(pieces, all_edges[:1] - record.FRAME)[0]
     if abs(residue[0]) < KICK_RESIDUE_MIN:
-        sys.exit(f"adc_post: the kicked conversion left {residue[0] * 1e3:.2f} mV, too little to fit the zero on")
+        sys.exit(f"adc_corners: the kicked conversion left {residue[0] * 1e3:.2f} mV, too little to fit the zero on")
     zero, share, constant, spread = measure.fit_ntf_zero(residue, integrated, initial=cleared)
     print(f"kick_residue_mv = {residue[0] * 1e3:.3f}")
     print(f"cleared_uv = {cleared * 1e6:.2f}")
@@ -80,6 +114,11 @@ def main():
     print(f"ntf_zero_stderr = {spread:.4f}")
     print(f"ntf_b = {share:.4f}")
     print(f"ntf_constant_uv = {constant * 1e6:.2f}")
+
+    # Compare with the zero that the model takes from the network run
+    predicted = model.ntf_zero(model.network_parameters(network_figures))
+    print(f"ntf_zero_model = {predicted:.4f}")
+    print(f"ntf_zero_diff = {abs(predicted - zero):.4f}")
 
 
 if __name__ == "__main__":
