@@ -31,7 +31,7 @@ build/netlist/cap_core.spice: spice/cap_core.spice build/xschem/cdac.spice build
 netlists: build/netlist/bootstrap_switch.spice build/netlist/strongarm_comparator.spice build/netlist/cap_core.spice
 
 # Compile the SAR control for d_cosim under Icarus
-build/rtl/sar_cosim.vvp: rtl/sar_control.sv rtl/sar_cosim.sv
+build/rtl/sar_cosim.vvp: rtl/startup_search.sv rtl/sar_control.sv rtl/sar_cosim.sv
 	@mkdir -p build/rtl
 	@iverilog -V 2>&1 | head -1 | grep -q "version 13" || (echo "ngspice's libvvp runs only Icarus 13 output"; exit 1)
 	iverilog -g2012 -Wall -s sar_cosim -o $@ $^

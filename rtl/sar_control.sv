@@ -79,42 +79,54 @@ module sar_control (
     end
   end
 
+  // Start-up search
+  logic       searching, searching_next, clearing, clearing_next;
+  logic [1:0] force_index;
+  logic       force_minus;
+
+  startup_search search (
+      .clk(clk),
+      .rst_n(core_rst_n),
+      .enable(cal_select),
+      .count(count),
+      .count_next(count_next),
+      .decoded(decoded),
+      .dp(dp),
+      .dn(dn),
+      .searching(searching),
+      .searching_next(searching_next),
+      .clearing(clearing),
+      .clearing_next(clearing_next),
+      .force_index(force_index),
+      .force_minus(force_minus),
+      .word_w256(correction_w256),
+      .word_w128(correction_w128),
+      .word_w64(correction_w64),
+      .word_w32(correction_w32),
+      .done(cal_done),
+      .error(cal_err)
+  );
+
   // Rising-edge registers
   // The counter resets to clock 14, so the first frame after release is the
   // tail of a conversion: integ and eq open at rise 15 and the gate reset runs.
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
-      count           <= 4'd14;
-      eq              <= 1'b1;
-      dout            <= 16'sd0;
-      dvalid          <= 1'b0;
-      cal_done        <= 1'b0;
-      cal_err         <= 1'b0;
-      correction_w256 <= 9'sd0;
-      correction_w128 <= 9'sd0;
-      correction_w64  <= 9'sd0;
-      correction_w32  <= 9'sd0;
+      count  <= 4'd14;
+      dout   <= 16'sd0;
+      dvalid <= 1'b0;
     end else begin
-      count    <= count_next;
-      eq       <= 1'b0;
-      dvalid   <= (count_next == 4'd14);
-      cal_done <= cal_select;
-      cal_err  <= cal_select;
+      count  <= count_next;
+      dvalid <= (count_next == 4'd14);
       if (count_next == 4'd14) dout <= decoded;
-
-      // Hold the nominal weights
-      // Zero is loaded on every clock, because synthesis turns a register
-      // that only its reset writes into an undefined constant.
-      correction_w256 <= 9'sd0;
-      correction_w128 <= 9'sd0;
-      correction_w64  <= 9'sd0;
-      correction_w32  <= 9'sd0;
     end
   end
 
   // Decisions, captured and applied on falling edges
   // comp_n is not read. The SR latch holds it at the inverse of comp_p, so
   // comp_p alone carries the decision.
+  // In a search conversion the decisions above force_index stay neutral and
+  // the one at force_index takes the forced sign where it would be captured.
   always_ff @(negedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       dp <= 11'b0;
@@ -125,45 +137,67 @@ module sar_control (
     end else begin
       for (int i = 0; i < 11; i++) begin
         if (count == 4'(13 - i)) begin
-          dp[i] <= comp_p;
-          dn[i] <= !comp_p;
+          if (!searching || 10 - i > int'(force_index)) begin
+            dp[i] <= comp_p;
+            dn[i] <= !comp_p;
+          end else if (10 - i == int'(force_index)) begin
+            dp[i] <= !force_minus;
+            dn[i] <= force_minus;
+          end
         end
       end
     end
   end
 
-  // Phases that move on both edges: {track, strobe, stack, integ, grst}
+  // Phases that move on both edges: {track, strobe, stack, integ, grst, eq}
   // The stack opens at rise 14, half a clock after decision 11 moves its
   // termination at fall 13, because a stack switch that opens while its top
   // plate is still moving takes a charge that depends on that decision.
   // Integrate then closes at fall 14.
-  logic [4:0] level_after_rise;
-  logic [4:0] level_after_fall;
-  logic [4:0] rise_half;
-  logic [4:0] fall_half;
+  // A search conversion closes eq in place of the input switches, so it
+  // samples a differential zero. Neutral and forced decisions get no strobe.
+  // The clearing conversion keeps the stack open and the gate reset off
+  // while integ and eq hold the pieces shorted. Fall 14 holds eq, which stays
+  // closed from reset to rise 15 of the tail after release.
+  logic [5:0] level_after_rise;
+  logic [5:0] level_after_fall;
+  logic [5:0] rise_half;
+  logic [5:0] fall_half;
+  logic       window_after_rise;
+  logic       window_after_fall;
+  logic       strobed;
 
   always_comb begin
-    level_after_rise = {count_next <= 4'd2,
-                        count_next >= 4'd3 && count_next <= 4'd13,
-                        count_next <= 4'd13,
+    window_after_rise = count_next <= 4'd2;
+    window_after_fall = count <= 4'd1;
+    strobed = !searching || count_next > 4'd3 + 4'(force_index);
+    level_after_rise = {window_after_rise && !searching_next,
+                        count_next >= 4'd3 && count_next <= 4'd13 && strobed,
+                        count_next <= 4'd13 && !clearing_next,
+                        clearing_next,
+                        count_next == 4'd15 && !clearing_next,
+                        (window_after_rise && searching_next) || clearing_next};
+    level_after_fall = {window_after_fall && !searching,
                         1'b0,
-                        count_next == 4'd15};
-    level_after_fall = {count <= 4'd1, 1'b0, count <= 4'd13, count == 4'd14, 1'b0};
+                        count <= 4'd13 && !clearing,
+                        count == 4'd14 || clearing,
+                        1'b0,
+                        (window_after_fall && searching) || clearing || (count == 4'd14 && eq)};
   end
 
   // Each phase is the XOR of a rising-edge flop and a falling-edge flop. Only
   // one of the two flops changes at any edge, so the output cannot glitch.
-  // Integrate stays closed through reset.
+  // Integrate and equalize stay closed through reset.
   always_ff @(posedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) rise_half <= 5'b00010;
+    if (!core_rst_n) rise_half <= 6'b000101;
     else rise_half <= level_after_rise ^ fall_half;
   end
 
   always_ff @(negedge clk or negedge core_rst_n) begin
-    if (!core_rst_n) fall_half <= 5'b0;
+    if (!core_rst_n) fall_half <= 6'b0;
     else fall_half <= level_after_fall ^ rise_half;
   end
 
-  assign {track, strobe, stack, integ, grst} = rise_half ^ fall_half;
+  assign {track, strobe, stack, integ, grst, eq} = rise_half ^ fall_half;
 
 endmodule

@@ -11,6 +11,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "logic"
 CONTROL = ROOT / "rtl" / "sar_control.sv"
+SEARCH = ROOT / "rtl" / "startup_search.sv"
 COSIM = ROOT / "rtl" / "sar_cosim.sv"
 BENCHES = ROOT / "tests" / "logic"
 CASES = ["edges", "reset", "calibration", "decoder"]
@@ -52,7 +53,7 @@ def run_bench(vvp, *plusargs):
 
 @pytest.fixture(scope="module")
 def control_bench():
-    return compile_bench("tb_sar_control", [BENCHES / "tb_sar_control.sv", CONTROL])
+    return compile_bench("tb_sar_control", [BENCHES / "tb_sar_control.sv", SEARCH, CONTROL])
 
 
 def check_case(bench, case):
@@ -69,7 +70,7 @@ def test_control(control_bench, case):
 
 
 def test_reset_unknowns():
-    vvp = compile_bench("tb_sar_reset", [BENCHES / "tb_sar_reset.sv", CONTROL])
+    vvp = compile_bench("tb_sar_reset", [BENCHES / "tb_sar_reset.sv", SEARCH, CONTROL])
     output = run_bench(vvp)
     errors = [line for line in output.splitlines() if line.startswith("ERROR")]
     assert not errors, "\n".join(errors)
@@ -79,7 +80,7 @@ def test_reset_unknowns():
 
 
 def test_cosim_wrapper_compiles():
-    compile_bench("sar_cosim", [COSIM, CONTROL])
+    compile_bench("sar_cosim", [COSIM, SEARCH, CONTROL])
 
 
 @pytest.fixture(scope="module")
@@ -88,7 +89,7 @@ def netlist_bench():
     netlist = BUILD / "sar_control_synth.v"
     netlist.unlink(missing_ok=True)
     print("synthesizing sar_control with yosys")
-    script = f"read_slang {CONTROL}; synth -top sar_control; write_verilog -noattr {netlist}"
+    script = f"read_slang {SEARCH} {CONTROL}; synth -top sar_control; write_verilog -noattr {netlist}"
     result = subprocess.run([tool("yosys"), "-q", "-p", script], capture_output=True, text=True,
                             cwd=ROOT, env={**os.environ, "TMPDIR": "/tmp"})
     if result.returncode != 0 or not netlist.exists():

@@ -64,14 +64,33 @@ module tb_sar_control;
   bit                 ref_active = 1'b0;
   logic               cal_at_release = 1'b0;
 
+  // Search conversions since release: -1 in the tail, 0 the clearing one
+  // The reference follows only the w32 blocks, in which decision 4 is forced
+  // and every word is still zero.
+  localparam int W32_CONVERSIONS = 69;
+  localparam int W32_MINUS_FROM = 35;
+  localparam int FORCED = 4;
+  int ref_conversion = -1;
+
+  function automatic bit searching;
+    return cal_at_release && ref_conversion < W32_CONVERSIONS;
+  endfunction
+
+  function automatic bit clearing;
+    return cal_at_release && ref_conversion <= 0;
+  endfunction
+
   // Decisions of the current frame: bit 11-j holds decision j, 1 for +1
   logic        [10:0] pattern = 11'b0;
   logic        [10:0] directed [$];
   int                 pattern_index = 0;
 
-  function automatic int reference_code(input logic [10:0] bits);
+  function automatic int reference_code(input logic [10:0] plus, input logic [10:0] minus);
     int sum = 0;
-    for (int j = 1; j <= 11; j++) sum += bits[11-j] ? weight(j) : -weight(j);
+    for (int j = 1; j <= 11; j++) begin
+      if (plus[11-j]) sum += weight(j);
+      else if (minus[11-j]) sum -= weight(j);
+    end
     return sum;
   endfunction
 
@@ -90,36 +109,46 @@ module tb_sar_control;
     ref_k      = 14;
     sync_edges = 0;
     ref_active = 1'b0;
+    ref_conversion = -1;
   endtask
 
   task automatic rise_actions;
     ref_k      = (ref_k + 1) % 16;
-    exp_eq     = 1'b0;
-    exp_cal    = cal_at_release;
+    exp_cal    = 1'b0;
     exp_dvalid = 1'b0;
+    if (ref_k == 0) ref_conversion++;
+    if (cal_at_release && ref_conversion >= W32_CONVERSIONS)
+      error("the reference follows the search only through its w32 blocks");
     case (ref_k)
       0: begin
-        exp_stack = 1'b1;
-        exp_track = 1'b1;
+        exp_stack = !clearing();
+        exp_track = !searching();
+        exp_eq    = searching();
       end
       14: begin
         exp_stack  = 1'b0;
         exp_dvalid = 1'b1;
-        exp_dout   = 16'(reference_code(pattern));
+        exp_dout   = 16'(reference_code(exp_dp, exp_dn));
       end
       15: begin
-        exp_integ = 1'b0;
-        exp_grst  = 1'b1;
+        if (!(cal_at_release && ref_conversion < 0)) begin
+          exp_integ = 1'b0;
+          exp_grst  = 1'b1;
+          exp_eq    = 1'b0;
+        end
       end
       default: ;
     endcase
-    if (ref_k >= 3 && ref_k <= 13) exp_strobe = 1'b1;
+    if (ref_k >= 3 && ref_k <= 13 && !(searching() && ref_k - 2 <= FORCED)) exp_strobe = 1'b1;
   endtask
 
   task automatic fall_actions;
     int j;
     case (ref_k)
-      2:  exp_track = 1'b0;
+      2: begin
+        exp_track = 1'b0;
+        if (!clearing()) exp_eq = 1'b0;
+      end
       14: exp_integ = 1'b1;
       15: begin
         exp_grst = 1'b0;
@@ -131,8 +160,13 @@ module tb_sar_control;
     if (ref_k >= 3 && ref_k <= 13) begin
       j = ref_k - 2;
       exp_strobe = 1'b0;
-      exp_dp[11-j] = pattern[11-j];
-      exp_dn[11-j] = !pattern[11-j];
+      if (!searching() || j > FORCED) begin
+        exp_dp[11-j] = pattern[11-j];
+        exp_dn[11-j] = !pattern[11-j];
+      end else if (j == FORCED) begin
+        exp_dp[11-j] = ref_conversion < W32_MINUS_FROM;
+        exp_dn[11-j] = ref_conversion >= W32_MINUS_FROM;
+      end
     end
   endtask
 
@@ -208,6 +242,7 @@ module tb_sar_control;
     if (|(dp & dn)) error($sformatf("dp and dn both set, %b (%s)", dp & dn, frame));
     if (track && !(ref_active && ref_k <= 2))
       error($sformatf("track outside its window (%s)", frame));
+    if (track && eq) error($sformatf("track and eq closed together (%s)", frame));
     if (strobe && !(ref_active && ref_k >= 3 && ref_k <= 13))
       error($sformatf("strobe outside clocks 3 to 13 (%s)", frame));
   endtask
@@ -381,7 +416,7 @@ module tb_sar_control;
     release_reset();
     wait_conversions(2);
 
-    $display("%s: cal_en low in reset, high at release", case_name);
+    $display("%s: cal_en low in reset, high at release, through both w32 blocks", case_name);
     assert_reset();
     wait_clocks(3);
     cal_en = 1'b1;
@@ -389,7 +424,7 @@ module tb_sar_control;
     release_reset();
     wait_clocks(4);
     cal_en = 1'b0;
-    wait_conversions(2);
+    wait_conversions(W32_CONVERSIONS - 1);
   endtask
 
   task automatic case_decoder;

@@ -1,0 +1,158 @@
+// Coast-Shaper start-up search
+
+`timescale 1ns / 1ps
+
+module startup_search (
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic               enable,
+    input  logic        [ 3:0] count,
+    input  logic        [ 3:0] count_next,
+    input  logic signed [15:0] decoded,
+    input  logic        [10:0] dp,
+    input  logic        [10:0] dn,
+    output logic               searching,
+    output logic               searching_next,
+    output logic               clearing,
+    output logic               clearing_next,
+    output logic        [ 1:0] force_index,
+    output logic               force_minus,
+    output logic signed [ 8:0] word_w256,
+    output logic signed [ 8:0] word_w128,
+    output logic signed [ 8:0] word_w64,
+    output logic signed [ 8:0] word_w32,
+    output logic               done,
+    output logic               error
+);
+
+  localparam logic [1:0] TAIL = 2'd0, CLEAR = 2'd1, MEASURE = 2'd2, FINISHED = 2'd3;
+  localparam int SETTLING = 2;
+  localparam int ACCUMULATOR_BITS = 24;
+
+  // Block lengths of w32, w64, w128 and w256 as log2(2L)
+  function automatic int shift_of(input logic [1:0] weight_step);
+    case (weight_step)
+      2'd0: return 6;
+      2'd1: return 6;
+      2'd2: return 5;
+      default: return 5;
+    endcase
+  endfunction
+
+  logic        [1:0] stage;
+  logic        [1:0] step;
+  logic        [5:0] position;
+  logic signed [ACCUMULATOR_BITS-1:0] total;
+  logic              clipped;
+  logic              any_error;
+
+  // Frame modes now and after the coming rising edge
+  // The tail after release and the clearing conversion hold the pieces in
+  // clear until rise 15 of that conversion, where integrate opens as usual.
+  logic       boundary;
+  logic       last_position;
+  logic [1:0] stage_next;
+
+  assign boundary = (count_next == 4'd0);
+  assign last_position = (position == 6'((1 << (shift_of(step) - 1)) + SETTLING - 1));
+
+  always_comb begin
+    stage_next = stage;
+    if (boundary) begin
+      case (stage)
+        TAIL:    stage_next = enable ? CLEAR : FINISHED;
+        CLEAR:   stage_next = MEASURE;
+        MEASURE: if (last_position && force_minus && step == 2'd3) stage_next = FINISHED;
+        default: stage_next = FINISHED;
+      endcase
+    end
+  end
+
+  assign searching = enable && stage != FINISHED;
+  assign searching_next = enable && stage_next != FINISHED;
+  assign clearing = enable && (stage == TAIL || (stage == CLEAR && count != 4'd15));
+  assign clearing_next = enable && (stage_next == TAIL || (stage_next == CLEAR && count_next != 4'd15));
+  assign force_index = 2'd3 - step;
+
+  // End code of the lower decisions
+  logic [10:0] lower_mask;
+  logic        end_code;
+
+  assign lower_mask = 11'((12'd1 << (4'd10 - 4'(force_index))) - 12'd1);
+  assign end_code = ((dp & lower_mask) == lower_mask) || ((dn & lower_mask) == lower_mask);
+
+  // Rounded word, held within the limit
+  localparam logic signed [ACCUMULATOR_BITS-1:0] LIMIT = 255;
+
+  logic signed [ACCUMULATOR_BITS-1:0] rounded;
+  logic signed [8:0]                  word;
+  logic                               saturated;
+
+  always_comb begin
+    rounded = (total + ACCUMULATOR_BITS'(1 << (shift_of(step) - 1))) >>> shift_of(step);
+    saturated = 1'b0;
+    if (rounded > LIMIT) begin
+      word = 9'sd255;
+      saturated = 1'b1;
+    end else if (rounded < -LIMIT) begin
+      word = -9'sd255;
+      saturated = 1'b1;
+    end else begin
+      word = 9'(rounded);
+    end
+  end
+
+  // Schedule, sums and words
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      stage       <= TAIL;
+      step        <= 2'd0;
+      position    <= 6'd0;
+      force_minus <= 1'b0;
+      total       <= '0;
+      clipped     <= 1'b0;
+      any_error   <= 1'b0;
+      word_w256   <= 9'sd0;
+      word_w128   <= 9'sd0;
+      word_w64    <= 9'sd0;
+      word_w32    <= 9'sd0;
+      done        <= 1'b0;
+      error       <= 1'b0;
+    end else begin
+      stage <= stage_next;
+
+      // Add each counted code, the minus block positive
+      if (count_next == 4'd14 && stage == MEASURE && position >= 6'(SETTLING)) begin
+        if (force_minus) total <= total + ACCUMULATOR_BITS'(decoded);
+        else total <= total - ACCUMULATOR_BITS'(decoded);
+        if (end_code) clipped <= 1'b1;
+      end
+
+      // Advance at the end of each measuring conversion
+      if (boundary && stage == MEASURE) begin
+        position <= position + 6'd1;
+        if (last_position) begin
+          position    <= 6'd0;
+          force_minus <= !force_minus;
+          if (force_minus) begin
+            case (step)
+              2'd0: word_w32 <= clipped ? 9'sd0 : word;
+              2'd1: word_w64 <= clipped ? 9'sd0 : word;
+              2'd2: word_w128 <= clipped ? 9'sd0 : word;
+              default: word_w256 <= clipped ? 9'sd0 : word;
+            endcase
+            any_error <= any_error || clipped || saturated;
+            total     <= '0;
+            clipped   <= 1'b0;
+            step      <= step + 2'd1;
+            if (step == 2'd3) begin
+              done  <= 1'b1;
+              error <= any_error || clipped || saturated;
+            end
+          end
+        end
+      end
+    end
+  end
+
+endmodule
