@@ -1,5 +1,6 @@
 # Logic testbenches in Icarus
 
+import importlib.util
 import os
 import re
 import shutil
@@ -105,3 +106,119 @@ def netlist_bench():
 @pytest.mark.parametrize("case", CASES)
 def test_netlist(netlist_bench, case):
     check_case(netlist_bench, case)
+
+
+# Reading the logic bench's testbench output
+def load_script(name):
+    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+logic_bench = load_script("logic_bench")
+
+GOOD_CASE = """tb_search nominal: 217 conversions, cal_en 1
+tb_search nominal: mismatches = 0 over 217 conversions
+"""
+
+
+def test_case_output_read():
+    assert logic_bench.case_mismatches(GOOD_CASE, "nominal") == 0
+
+
+def test_case_mismatches_counted():
+    output = ("MISMATCH at 35236.375 ns: conversion 69: dout -7, expected -8\n"
+              "tb_search tie: mismatches = 79 over 217 conversions\n")
+    assert logic_bench.case_mismatches(output, "tie") == 79
+
+
+@pytest.mark.parametrize("output", [
+    "",
+    "tb_search nominal: 217 conversions, cal_en 1\n",
+    "tb_search nominal: mismatches = over 217 conversions\n",
+    "tb_search nominal: mismatches = 3 over 0 conversions\n",
+    "tb_search nominal: mismatches = 0 over 217 conversions\ntb_search nominal: mismatches = 0 over 217 conversions\n",
+    "ERROR: case nominal: no words line\n",
+    GOOD_CASE + "ERROR: case nominal: conversion 12\n",
+])
+def test_bad_case_output_fails(output):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.case_mismatches(output, "nominal")
+
+
+def test_other_case_summary_not_taken():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.case_mismatches(GOOD_CASE, "tie")
+
+
+def test_reset_output_read():
+    assert logic_bench.reset_unknowns("reset test: 0 samples\nreset_unknowns = 3\n") == 3
+
+
+@pytest.mark.parametrize("output", ["", "reset_unknowns = \n", "reset_unknowns = 0\nreset_unknowns = 0\n",
+                                    "ERROR: outputs known before reset\nreset_unknowns = 0\n"])
+def test_bad_reset_output_fails(output):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.reset_unknowns(output)
+
+
+def test_every_case_listed():
+    cases = sorted(path.stem for path in (ROOT / "tests" / "cases" / "logic").glob("*.txt"))
+    assert cases == sorted(logic_bench.CASE_NAMES)
+
+
+# The committed cases must be what the generator writes from the model today.
+def test_cases_current():
+    generator = load_script("logic_cases")
+    for case in generator.all_cases():
+        print(f"regenerating case {case.name}")
+        conversions, words, cal_err, clock, _ = generator.run_case(case)
+        text = generator.case_text(case, conversions, words, cal_err, clock)
+        assert (generator.OUTPUT / f"{case.name}.txt").read_text() == text, f"{case.name} is stale"
+
+
+@pytest.fixture(scope="module")
+def search_bench():
+    return compile_bench("tb_search", [BENCHES / "tb_search.sv", SEARCH, CONTROL])
+
+
+def altered_case(name, change):
+    lines = (ROOT / "tests" / "cases" / "logic" / "nominal.txt").read_text().splitlines()
+    lines = change(lines)
+    path = BUILD / f"{name}.txt"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_search_bench_passes_nominal(search_bench):
+    output = run_bench(search_bench, f"+case={ROOT / 'tests' / 'cases' / 'logic' / 'nominal.txt'}")
+    assert logic_bench.case_mismatches(output, "nominal") == 0
+
+
+def test_search_bench_sees_a_wrong_code_and_word(search_bench):
+    def change(lines):
+        for i, line in enumerate(lines):
+            fields = line.split()
+            if line.startswith("words "):
+                lines[i] = "words " + " ".join([str(int(fields[1]) + 1)] + fields[2:])
+            elif fields[0] == "100":
+                lines[i] = " ".join(fields[:3] + [str(int(fields[3]) - 1)])
+        return lines
+
+    output = run_bench(search_bench, f"+case={altered_case('wrong_code_and_word', change)}")
+    assert logic_bench.case_mismatches(output, "nominal") == 2
+
+
+def test_search_bench_sees_a_late_cal_done(search_bench):
+    def change(lines):
+        return [line.replace("cal_done_clock 3348", "cal_done_clock 3349") for line in lines]
+
+    output = run_bench(search_bench, f"+case={altered_case('late_cal_done', change)}")
+    assert logic_bench.case_mismatches(output, "nominal") == 1
+
+
+def test_search_bench_stops_on_a_cut_case(search_bench):
+    output = run_bench(search_bench, f"+case={altered_case('cut', lambda lines: lines[:50])}")
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.case_mismatches(output, "nominal")

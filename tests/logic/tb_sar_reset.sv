@@ -6,19 +6,29 @@ module tb_sar_reset;
 
   localparam real HALF_PERIOD = 15.625;
   localparam int  OUTPUT_BITS = 47;
+  localparam int  SEARCH_CLOCKS = 3400;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;
-  logic cal_en = 1'b0;
   logic comp_p = 1'b0;
   logic comp_n = 1'b1;
 
-  wire               track, strobe, stack, integ, grst, eq;
-  wire        [10:0] dp, dn;
-  wire signed [15:0] dout;
-  wire               dvalid, cal_done, cal_err;
+  // One controller with CAL_EN low and one with it high, which runs the search
+  wire [OUTPUT_BITS-1:0] outputs_low, outputs_high;
 
-  sar_control dut (.*);
+  sar_control dut_low (
+      .clk(clk), .rst_n(rst_n), .cal_en(1'b0), .comp_p(comp_p), .comp_n(comp_n),
+      .track(outputs_low[46]), .strobe(outputs_low[45]), .stack(outputs_low[44]), .integ(outputs_low[43]),
+      .grst(outputs_low[42]), .eq(outputs_low[41]), .dp(outputs_low[40:30]), .dn(outputs_low[29:19]),
+      .dout(outputs_low[18:3]), .dvalid(outputs_low[2]), .cal_done(outputs_low[1]), .cal_err(outputs_low[0])
+  );
+
+  sar_control dut_high (
+      .clk(clk), .rst_n(rst_n), .cal_en(1'b1), .comp_p(comp_p), .comp_n(comp_n),
+      .track(outputs_high[46]), .strobe(outputs_high[45]), .stack(outputs_high[44]), .integ(outputs_high[43]),
+      .grst(outputs_high[42]), .eq(outputs_high[41]), .dp(outputs_high[40:30]), .dn(outputs_high[29:19]),
+      .dout(outputs_high[18:3]), .dvalid(outputs_high[2]), .cal_done(outputs_high[1]), .cal_err(outputs_high[0])
+  );
 
   always #(HALF_PERIOD) clk = ~clk;
 
@@ -29,27 +39,33 @@ module tb_sar_reset;
     comp_n = !comp_p;
   end
 
-  // Output bits that have been X or Z at any sample
-  logic [OUTPUT_BITS-1:0] outputs;
-  logic [OUTPUT_BITS-1:0] ever_unknown = '0;
-  bit                     sampling = 1'b0;
-  int                     samples = 0;
+  // Output bits that have been X or Z at any sample, CAL_EN high in the upper half
+  logic [2*OUTPUT_BITS-1:0] outputs;
+  logic [2*OUTPUT_BITS-1:0] ever_unknown = '0;
+  bit                       sampling = 1'b0;
+  int                       samples = 0;
 
-  assign outputs = {track, strobe, stack, integ, grst, eq, dp, dn, dout, dvalid, cal_done, cal_err};
+  assign outputs = {outputs_high, outputs_low};
 
-  function automatic int count_unknown(input logic [OUTPUT_BITS-1:0] bits);
+  function automatic int count_unknown(input logic [2*OUTPUT_BITS-1:0] bits);
     int n = 0;
-    for (int i = 0; i < OUTPUT_BITS; i++) if (bits[i] !== 1'b0 && bits[i] !== 1'b1) n++;
+    for (int i = 0; i < 2 * OUTPUT_BITS; i++) if (bits[i] !== 1'b0 && bits[i] !== 1'b1) n++;
     return n;
   endfunction
 
   function automatic int unknown_bits;
     int n = 0;
-    for (int i = 0; i < OUTPUT_BITS; i++) if (ever_unknown[i]) n++;
+    for (int i = 0; i < 2 * OUTPUT_BITS; i++) if (ever_unknown[i]) n++;
     return n;
   endfunction
 
-  function automatic string bit_name(input int i);
+  function automatic string bit_name(input int position);
+    int i;
+    i = position % OUTPUT_BITS;
+    return {position >= OUTPUT_BITS ? "cal_en high: " : "cal_en low: ", signal_name(i)};
+  endfunction
+
+  function automatic string signal_name(input int i);
     if (i == 46) return "track";
     if (i == 45) return "strobe";
     if (i == 44) return "stack";
@@ -66,7 +82,7 @@ module tb_sar_reset;
 
   task automatic sample;
     samples++;
-    for (int i = 0; i < OUTPUT_BITS; i++)
+    for (int i = 0; i < 2 * OUTPUT_BITS; i++)
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) ever_unknown[i] = 1'b1;
   endtask
 
@@ -82,7 +98,7 @@ module tb_sar_reset;
     repeat (2) @(posedge clk);
     #3;
     unknown_before = count_unknown(outputs);
-    $display("reset test: %0d of %0d output bits unknown before reset", unknown_before, OUTPUT_BITS);
+    $display("reset test: %0d of %0d output bits unknown before reset", unknown_before, 2 * OUTPUT_BITS);
     if (unknown_before == 0)
       $display("ERROR: outputs known before reset, so the registers did not start unknown");
 
@@ -100,10 +116,11 @@ module tb_sar_reset;
     rst_n = 1'b1;
     $display("reset test: rst_n released at %0.3f ns", $realtime);
 
-    repeat (40) @(posedge clk);
+    repeat (SEARCH_CLOCKS) @(posedge clk);
     #2;
-    $display("reset test: %0d samples from reset through two conversions", samples);
-    for (int i = OUTPUT_BITS - 1; i >= 0; i--)
+    if (outputs_high[1] !== 1'b1) $display("ERROR: cal_done low %0d clocks after release", SEARCH_CLOCKS);
+    $display("reset test: %0d samples from reset through the search and two conversions", samples);
+    for (int i = 2 * OUTPUT_BITS - 1; i >= 0; i--)
       if (ever_unknown[i]) $display("reset test: %s was unknown", bit_name(i));
     $display("reset_unknowns = %0d", unknown_bits());
     $finish;
