@@ -53,31 +53,8 @@ module sar_control (
   logic signed [8:0] correction_w64;
   logic signed [8:0] correction_w32;
 
-  // Decoder
-  logic signed [15:0] weight   [11];
+  // Code of the conversion in progress
   logic signed [15:0] decoded;
-
-  always_comb begin
-    weight[0]  = 16'sd8192 + 16'(correction_w256);
-    weight[1]  = 16'sd4096 + 16'(correction_w128);
-    weight[2]  = 16'sd2048 + 16'(correction_w64);
-    weight[3]  = 16'sd1024 + 16'(correction_w32);
-    weight[4]  = 16'sd1024;
-    weight[5]  = 16'sd512;
-    weight[6]  = 16'sd256;
-    weight[7]  = 16'sd128;
-    weight[8]  = 16'sd64;
-    // Decode the two minimum cmims at their drawn weights, 1.17 and 0.59 LSB,
-    // because a cell's extracted fringe of about 0.45 fF is 20 % of c0.
-    weight[9]  = 16'sd37;
-    weight[10] = 16'sd19;
-
-    decoded = 16'sd0;
-    for (int j = 0; j < 11; j++) begin
-      if (dp[10-j]) decoded = decoded + weight[j];
-      else if (dn[10-j]) decoded = decoded - weight[j];
-    end
-  end
 
   // Start-up search
   logic       searching, searching_next, clearing, clearing_next;
@@ -124,28 +101,68 @@ module sar_control (
 
   // Decisions, captured and applied on falling edges
   // comp_n is not read. The SR latch holds it at the inverse of comp_p, so
-  // comp_p alone carries the decision.
-  // In a search conversion the decisions above force_index stay neutral and
-  // the one at force_index takes the forced sign where it would be captured.
+  // comp_p alone carries the decision. In a search conversion the decisions
+  // above force_index stay neutral and the one at force_index takes the
+  // forced sign where it would be captured.
+  logic step_plus;
+  logic step_minus;
+
+  always_comb begin
+    step_plus  = comp_p;
+    step_minus = !comp_p;
+    if (count < 4'd3 || count > 4'd13) begin
+      step_plus  = 1'b0;
+      step_minus = 1'b0;
+    end else if (searching && count == 4'd3 + 4'(force_index)) begin
+      step_plus  = !force_minus;
+      step_minus = force_minus;
+    end else if (searching && count < 4'd3 + 4'(force_index)) begin
+      step_plus  = 1'b0;
+      step_minus = 1'b0;
+    end
+  end
+
+  // Weight of the decision captured at this fall, in LSB/32
+  logic signed [15:0] step_weight;
+
+  always_comb begin
+    case (count)
+      4'd3:    step_weight = 16'sd8192 + 16'(correction_w256);
+      4'd4:    step_weight = 16'sd4096 + 16'(correction_w128);
+      4'd5:    step_weight = 16'sd2048 + 16'(correction_w64);
+      4'd6:    step_weight = 16'sd1024 + 16'(correction_w32);
+      4'd7:    step_weight = 16'sd1024;
+      4'd8:    step_weight = 16'sd512;
+      4'd9:    step_weight = 16'sd256;
+      4'd10:   step_weight = 16'sd128;
+      4'd11:   step_weight = 16'sd64;
+      // Decode the two minimum cmims at their drawn weights, 1.17 and 0.59
+      // LSB, because a cell's extracted fringe of about 0.45 fF is 20 % of c0.
+      4'd12:   step_weight = 16'sd37;
+      4'd13:   step_weight = 16'sd19;
+      default: step_weight = 16'sd0;
+    endcase
+  end
+
+  // Capture each decision and add its weight to the code
   always_ff @(negedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
-      dp <= 11'b0;
-      dn <= 11'b0;
+      dp      <= 11'b0;
+      dn      <= 11'b0;
+      decoded <= 16'sd0;
     end else if (count == 4'd15) begin
-      dp <= 11'b0;
-      dn <= 11'b0;
+      dp      <= 11'b0;
+      dn      <= 11'b0;
+      decoded <= 16'sd0;
     end else begin
       for (int i = 0; i < 11; i++) begin
         if (count == 4'(13 - i)) begin
-          if (!searching || 10 - i > int'(force_index)) begin
-            dp[i] <= comp_p;
-            dn[i] <= !comp_p;
-          end else if (10 - i == int'(force_index)) begin
-            dp[i] <= !force_minus;
-            dn[i] <= force_minus;
-          end
+          dp[i] <= step_plus;
+          dn[i] <= step_minus;
         end
       end
+      if (step_plus) decoded <= decoded + step_weight;
+      else if (step_minus) decoded <= decoded - step_weight;
     end
   end
 

@@ -27,7 +27,7 @@ module startup_search (
 
   localparam logic [1:0] TAIL = 2'd0, CLEAR = 2'd1, MEASURE = 2'd2, FINISHED = 2'd3;
   localparam int SETTLING = 2;
-  localparam int ACCUMULATOR_BITS = 24;
+  localparam int ACCUMULATOR_BITS = 22;
 
   // Block lengths of w32, w64, w128 and w256 as log2(2L)
   function automatic int shift_of(input logic [1:0] weight_step);
@@ -82,14 +82,20 @@ module startup_search (
   assign end_code = ((dp & lower_mask) == lower_mask) || ((dn & lower_mask) == lower_mask);
 
   // Rounded word, held within the limit
+  // The sum starts at L rather than zero, so the shift alone rounds to the
+  // nearest word with ties upward.
   localparam logic signed [ACCUMULATOR_BITS-1:0] LIMIT = 255;
+
+  function automatic logic signed [ACCUMULATOR_BITS-1:0] half_of(input logic [1:0] weight_step);
+    return ACCUMULATOR_BITS'(1 << (shift_of(weight_step) - 1));
+  endfunction
 
   logic signed [ACCUMULATOR_BITS-1:0] rounded;
   logic signed [8:0]                  word;
   logic                               saturated;
 
   always_comb begin
-    rounded = (total + ACCUMULATOR_BITS'(1 << (shift_of(step) - 1))) >>> shift_of(step);
+    rounded = total >>> shift_of(step);
     saturated = 1'b0;
     if (rounded > LIMIT) begin
       word = 9'sd255;
@@ -102,6 +108,11 @@ module startup_search (
     end
   end
 
+  // Counted code, negated in the plus block by inversion and a carry in
+  logic signed [ACCUMULATOR_BITS-1:0] addend;
+
+  assign addend = ACCUMULATOR_BITS'(decoded) ^ {ACCUMULATOR_BITS{!force_minus}};
+
   // Schedule, sums and words
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -109,7 +120,7 @@ module startup_search (
       step        <= 2'd0;
       position    <= 6'd0;
       force_minus <= 1'b0;
-      total       <= '0;
+      total       <= half_of(2'd0);
       clipped     <= 1'b0;
       any_error   <= 1'b0;
       word_w256   <= 9'sd0;
@@ -123,8 +134,7 @@ module startup_search (
 
       // Add each counted code, the minus block positive
       if (count_next == 4'd14 && stage == MEASURE && position >= 6'(SETTLING)) begin
-        if (force_minus) total <= total + ACCUMULATOR_BITS'(decoded);
-        else total <= total - ACCUMULATOR_BITS'(decoded);
+        total <= total + addend + ACCUMULATOR_BITS'(!force_minus);
         if (end_code) clipped <= 1'b1;
       end
 
@@ -142,7 +152,7 @@ module startup_search (
               default: word_w256 <= clipped ? 9'sd0 : word;
             endcase
             any_error <= any_error || clipped || saturated;
-            total     <= '0;
+            total     <= half_of(step + 2'd1);
             clipped   <= 1'b0;
             step      <= step + 2'd1;
             if (step == 2'd3) begin
