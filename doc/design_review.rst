@@ -40,31 +40,36 @@ First review
      - Alternating the forced sign measured the weight at fs/2, where the NTF is 1.8.
      - high
      - Each sign is forced for a whole block after two settling conversions.
-     - Not covered yet: the start-up search and the model are not built.
+     - ``tests/test_search.py`` recovers +2.3 LSB on w256 and -1.7 LSB on w32, and the reverse, within
+       0.05 LSB on the noiseless loop, where alternate signs leave 0.2 LSB or more. The 10-seed run comes
+       with the model.
    * - R4
      - Search errors built up toward w256, and LSB/8 words were too coarse.
      - high
      - Full-resolution sums, LSB/32 words (9 bits), longer blocks for w32 and w64.
-     - The 9-bit LSB/32 correction registers are in ``sar_control`` and its decoder test. The search and its
-       model tests are not built.
+     - ``tests/test_search.py`` (a scale error of the LSB array reads as zero, ties round upward, words held
+       at ±255); the logic bench's planted fault ``search_word_truncated`` (a truncated word) fails
+       ``logic_bench``.
    * - R5
      - One redundant 16 could not balance the 4 LSB weight window plus a 3-sigma offset.
      - medium
      - The redundant weight is 32 (weights sum to 543.5).
-     - ``cdac`` carries the redundant 32; the logic bench checks the decoder with it. The clipped-block case
-       and the model runs come with the search.
+     - ``cdac`` carries the redundant 32. ``tests/test_search.py`` calibrates the weights at ±4 LSB in both
+       orders with a ±10 LSB offset, and the logic bench's cases ``limits_*``, ``offset_*`` and ``clipped_*``
+       check the RTL, a clipped block included.
    * - R6
      - The integration pieces were never cleared before the search.
      - medium
      - Integrate and equalize switches closed while RST_N is low (and through the first search conversion).
-     - The logic bench checks both switches closed during reset. The model cases and the charged-piece
-       whole-circuit run come with the model and the search.
+     - The logic testbench checks both switches closed during reset and the clearing conversion;
+       ``tests/test_search.py`` presets ±24 and ±100 LSB on the pieces. The charged-piece whole-circuit run
+       is not built.
    * - R7
      - Every whole-circuit run began with a search, 131 CPU-minutes of runs.
      - medium
      - CAL_EN, sampled at reset, skips the search.
-     - The logic bench checks CAL_EN high and low. ``adc_typical`` fails unless its first conversion follows
-       reset directly. The CPU time of each bench is printed in CI.
+     - The logic bench runs cases with CAL_EN high and low, and the reset test both ways. ``adc_typical``
+       fails unless its first conversion follows reset directly. The CPU time of each bench is printed in CI.
    * - R8
      - A 1.8 V / 1056 LSB made the weight rows fail from C_P alone.
      - high
@@ -113,7 +118,8 @@ Second review
      - high
      - Each search tracking phase grounds both top plates with all bottom plates at VSS, releases them, then
        sets neutral (about 0.44 V). In conversions the common mode is set again by tracking at every rise 0.
-     - Not built: the rule stands with the start-up search on the pending list.
+     - Not built: the drawn core has no bottom-plate state with both halves at VSS nor top-plate switches
+       to ground, so the search only equalizes the top plates (document Start-up search, Limitation).
    * - S2
      - Stacking charges C_B and the comparator gate from the pieces, and that charge is lost when the stack
        opens, so a falls from 0.80 to about 0.70.

@@ -139,8 +139,10 @@ def main():
             found = ties(result)
             moved_total += len(moved)
             tie_total += len(found)
+            errors = search.calibration_error(words, loop_of(case).weights_true)
+            worst = max(errors.values(), key=abs)
             summary += (f", words {result.register_words}, cal_err {int(cal_err)}, CAL_DONE at clock {clock}, "
-                        f"ties {found}, truncation would move {moved}")
+                        f"worst calibration error {worst:+.3f} LSB, ties {found}, truncation would move {moved}")
         print(f"logic_cases: {path.relative_to(ROOT)}: {summary}", file=sys.stderr)
 
     # Make sure a truncated word and a wrong tie rule are seen
