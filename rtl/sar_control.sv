@@ -122,26 +122,37 @@ module sar_control (
     end
   end
 
-  // Weight of the decision captured at this fall, in LSB/32
+  // Weight of the decision captured at this fall, with its stored word
+  logic signed [15:0] weight [11];
+  logic signed [15:0] step_nominal;
+  logic signed [15:0] step_correction;
   logic signed [15:0] step_weight;
 
   always_comb begin
+    weight[0]  = 16'sd8192;
+    weight[1]  = 16'sd4096;
+    weight[2]  = 16'sd2048;
+    weight[3]  = 16'sd1024;
+    weight[4]  = 16'sd1024;
+    weight[5]  = 16'sd512;
+    weight[6]  = 16'sd256;
+    weight[7]  = 16'sd128;
+    weight[8]  = 16'sd64;
+    // Decode the two minimum cmims at their drawn weights, 1.17 and 0.59 LSB,
+    // because a cell's extracted fringe of about 0.45 fF is 20 % of c0.
+    weight[9]  = 16'sd37;
+    weight[10] = 16'sd19;
+
+    step_nominal = 16'sd0;
+    for (int j = 0; j < 11; j++) if (count == 4'(3 + j)) step_nominal = weight[j];
     case (count)
-      4'd3:    step_weight = 16'sd8192 + 16'(correction_w256);
-      4'd4:    step_weight = 16'sd4096 + 16'(correction_w128);
-      4'd5:    step_weight = 16'sd2048 + 16'(correction_w64);
-      4'd6:    step_weight = 16'sd1024 + 16'(correction_w32);
-      4'd7:    step_weight = 16'sd1024;
-      4'd8:    step_weight = 16'sd512;
-      4'd9:    step_weight = 16'sd256;
-      4'd10:   step_weight = 16'sd128;
-      4'd11:   step_weight = 16'sd64;
-      // Decode the two minimum cmims at their drawn weights, 1.17 and 0.59
-      // LSB, because a cell's extracted fringe of about 0.45 fF is 20 % of c0.
-      4'd12:   step_weight = 16'sd37;
-      4'd13:   step_weight = 16'sd19;
-      default: step_weight = 16'sd0;
+      4'd3:    step_correction = 16'(correction_w256);
+      4'd4:    step_correction = 16'(correction_w128);
+      4'd5:    step_correction = 16'(correction_w64);
+      4'd6:    step_correction = 16'(correction_w32);
+      default: step_correction = 16'sd0;
     endcase
+    step_weight = step_nominal + step_correction;
   end
 
   // Capture each decision and add its weight to the code
@@ -161,8 +172,8 @@ module sar_control (
           dn[i] <= step_minus;
         end
       end
-      if (step_plus) decoded <= decoded + step_weight;
-      else if (step_minus) decoded <= decoded - step_weight;
+      if (step_plus || step_minus)
+        decoded <= decoded + (step_weight ^ {16{step_minus}}) + 16'(step_minus);
     end
   end
 
