@@ -86,7 +86,8 @@ module sar_control (
 
   // Rising-edge registers
   // The counter resets to clock 14, so the first frame after release is the
-  // tail of a conversion: integ and eq open at rise 15 and the gate reset runs.
+  // tail of a conversion: integ and eq open at rise 15 and the gate reset runs,
+  // unless the search holds them closed through its clearing conversion.
   always_ff @(posedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       count  <= 4'd14;
@@ -102,8 +103,8 @@ module sar_control (
   // Decisions, captured and applied on falling edges
   // comp_n is not read. The SR latch holds it at the inverse of comp_p, so
   // comp_p alone carries the decision. In a search conversion the decisions
-  // above force_index stay neutral and the one at force_index takes the
-  // forced sign where it would be captured.
+  // before force_index stay neutral and the one at force_index takes the
+  // forced sign at the fall that would capture it.
   logic step_plus;
   logic step_minus;
 
