@@ -2,29 +2,26 @@
 
 import math
 from dataclasses import dataclass, field, replace
-from pathlib import Path
 
 import numpy as np
 from scipy.signal import windows
 
-from . import drawn
-
-try:
-    from .search import NOMINAL
-except ImportError:
-    NOMINAL = tuple(round(32 * drawn.decoder_weights(Path(__file__).resolve().parents[1] / "rtl" / "sar_control.sv")
-                          [bit]) for bit in drawn.BITS)
+from . import search
+from .search import NOMINAL
 
 DECISIONS = 11
 NOMINAL_LSB = (256, 128, 64, 32, 32, 16, 8, 4, 2, 1, 0.5)
 LSB_CODE = 32
 REDUNDANT = 4
 
-# Conversion timing: 16 clocks at 32 MHz, sampling at fall 2, decision j strobed at rise 2 + j, integrate at fall 14
+# Leakage time before each strobe and before integration
+# The switches sample at fall 2, decision j is strobed at rise 2 + j and applied at the fall after it, and the
+# pieces integrate at fall 14. The held value leaks only once decision 1 has moved the top plates away from the
+# input, one clock after the sampling edge.
 SAMPLE_RATE = 2e6
 CLOCK = 31.25e-9
-DECISION_DELAY = tuple((j + 0.5) * CLOCK for j in range(DECISIONS))
-INTEGRATE_DELAY = 12 * CLOCK
+LEAK_BEFORE_DECISION = tuple(max(0.0, j - 0.5) * CLOCK for j in range(DECISIONS))
+LEAK_BEFORE_INTEGRATION = 11 * CLOCK
 
 # Signal band and the -1 dBFS tone of the 1.8 Vpp full scale
 BAND = 62.5e3
@@ -49,7 +46,6 @@ class Parameters:
     gain: float = 4.0
     weights: tuple = NOMINAL_LSB
     lsb_volts: float = FULL_SCALE_VPP / 1088
-    input_gain: float = 1.0
     gate_response: float = 1.0
     sampling_noise: float = 0.0
     integration_noise: float = 0.0
@@ -64,32 +60,41 @@ class Parameters:
     def __post_init__(self):
         if len(self.weights) != DECISIONS:
             raise ModelError(f"{len(self.weights)} weights, {DECISIONS} expected")
-        numbers = [self.a, self.b, self.gain, self.lsb_volts, self.input_gain, self.gate_response,
+        numbers = [self.a, self.b, self.gain, self.lsb_volts, self.gate_response,
                    self.sampling_noise, self.integration_noise, self.comparator_noise, self.offset, *self.weights]
         if not all(math.isfinite(value) for value in numbers):
             raise ModelError("a loop parameter is not finite")
-        if self.lsb_volts <= 0 or self.input_gain <= 0 or self.gate_response <= 0:
-            raise ModelError("the LSB, the input gain and the gate response must be positive")
+        if self.lsb_volts <= 0 or self.gate_response <= 0:
+            raise ModelError("the LSB and the gate response must be positive")
         for levels, values, name in ((self.error_levels, self.errors, "static error"),
                                      (self.droop_levels, self.droop_rates, "droop")):
             if len(levels) != len(values) or (len(levels) and np.any(np.diff(levels) <= 0)):
                 raise ModelError(f"the {name} curve needs sorted, distinct levels, one value each")
 
     def static_error(self, x):
-        """Error of the sampled value at a level in LSB, the curve held flat beyond its ends."""
-        if not len(self.error_levels):
-            return 0.0
-        return float(np.interp(x, self.error_levels, self.errors))
+        """Input less the sampled value at a level, in LSB."""
+        return interpolate(x, self.error_levels, self.errors)
 
     def droop(self, x):
         """Drift of the held value at a level, in LSB a second."""
-        if not len(self.droop_levels):
-            return 0.0
-        return float(np.interp(x, self.droop_levels, self.droop_rates))
+        return interpolate(x, self.droop_levels, self.droop_rates)
 
     def tone_peak(self):
-        """Peak of the -1 dBFS tone in LSB at the top plates, which the input reaches 1:1 through the switches."""
-        return FULL_SCALE_VPP / 2 * 10 ** (TONE_DBFS / 20) * self.input_gain / self.lsb_volts
+        """Peak of the -1 dBFS tone in LSB, the input landing 1:1 on the top plates."""
+        return FULL_SCALE_VPP / 2 * 10 ** (TONE_DBFS / 20) / self.lsb_volts
+
+
+def interpolate(x, levels, values):
+    """Piecewise-linear curve through the points, continued along its end segments, zero without points."""
+    if not len(levels):
+        return 0.0
+    if len(levels) == 1:
+        return float(values[0])
+    if x < levels[0]:
+        return float(values[0] + (x - levels[0]) * (values[1] - values[0]) / (levels[1] - levels[0]))
+    if x > levels[-1]:
+        return float(values[-1] + (x - levels[-1]) * (values[-1] - values[-2]) / (levels[-1] - levels[-2]))
+    return float(np.interp(x, levels, values))
 
 
 def ntf_zero(parameters):
@@ -99,6 +104,28 @@ def ntf_zero(parameters):
 
 def ntf_pole(parameters):
     return parameters.a - parameters.b * parameters.gain
+
+
+def stack_responses(piece, middle=0.0, bypass=0.0, gate=0.0):
+    """Gate response of one side's stack to its top plate and to the voltage v held on each piece.
+
+    Two pieces sit in series from the top plate to the gate, with middle (C_X) from the node between them to
+    ground, bypass (C_B) from the top plate to the gate and gate (C_g) from the gate to ground. Each island
+    starts without charge, so the responses are the charge-conservation solution.
+    """
+    if piece <= 0 or min(middle, bypass, gate) < 0:
+        raise ModelError("capacitances must be positive, the parasitics zero or more")
+
+    # Balance the charge on the middle node and on the gate, top plate and v as sources
+    system = np.array([[2 * piece + middle, -piece], [-piece, piece + bypass + gate]])
+    solution = np.linalg.solve(system, np.array([[piece, 0.0], [bypass, piece]]))
+    return float(solution[1, 0]), float(solution[1, 1])
+
+
+def stack_gain(piece, middle=0.0, bypass=0.0, gate=0.0):
+    """Passive gain G, the differential gate response to v over that to the residue."""
+    to_top, to_piece = stack_responses(piece, middle, bypass, gate)
+    return 2 * to_piece / to_top
 
 
 class Loop:
@@ -144,12 +171,12 @@ class Loop:
         # own offset and noise.
         fed_back = 0.0 if clear else p.gain * self.v
         for j in range(first, DECISIONS):
-            seen = p.offset + noise[j] + (0.0 if clear else residue + rate * DECISION_DELAY[j] + fed_back)
+            seen = p.offset + noise[j] + (0.0 if clear else residue + rate * LEAK_BEFORE_DECISION[j] + fed_back)
             decisions[j] = 1 if seen >= 0 else -1
             residue -= decisions[j] * weights[j]
 
         # Share the residue, decision 11's step included, with the pieces
-        self.residue = residue + rate * INTEGRATE_DELAY
+        self.residue = residue + rate * LEAK_BEFORE_INTEGRATION
         if clear:
             self.v = 0.0
         else:
@@ -169,14 +196,6 @@ def decoder_weights(words=(0, 0, 0, 0)):
 def decode(decisions, words=(0, 0, 0, 0)):
     """Code of each conversion in LSB/32 from its decisions, one row a conversion."""
     return np.asarray(decisions, dtype=np.int64) @ decoder_weights(words)
-
-
-def calibration_errors(weights_true, words):
-    """Stored minus true weight of w256, w128, w64 and w32 in LSB, true weights in the redundant 32's unit."""
-    true = np.asarray(weights_true, dtype=float)
-    scale = LSB_CODE / true[REDUNDANT]
-    stored = decoder_weights(words)[:4] / LSB_CODE
-    return stored - true[:4] * scale
 
 
 def tone_bin(length, near=TONE_NEAR, rate=SAMPLE_RATE):
@@ -236,3 +255,72 @@ def inband_noise(codes, signal_bin, band):
 def with_offset(parameters, sign):
     """The parameters with the offset taken at the given sign."""
     return replace(parameters, offset=sign * abs(parameters.offset))
+
+
+def sampled_gain(parameters):
+    """Slope of the sampled value against the input, from a line through the static error curve."""
+    if len(parameters.error_levels) < 2:
+        return 1.0
+    x = np.asarray(parameters.error_levels, dtype=float)
+    slope = np.polyfit(x, x - np.asarray(parameters.errors, dtype=float), 1)[0]
+    if not slope > 0:
+        raise ModelError(f"the sampled value falls as the input rises (slope {slope})")
+    return float(slope)
+
+
+@dataclass
+class Outcome:
+    """Figures of one evaluation, each the worse of the two offset signs."""
+
+    sndr_db: float
+    sndr_precal_db: float
+    cal_clocks: int
+    cal_error_lsb: float
+    cal_err: bool
+    full_scale_vpp: float
+    crest_margin_lsb: float
+    runs: list
+
+
+def evaluate(parameters, seed, length=4096, settle=64, report=None):
+    """Calibrate, then convert a -1 dBFS tone, once with each sign of the offset.
+
+    Each run draws its noise from its own generator seeded with seed, so both signs see the same noise.
+    """
+    signal_bin, band = tone_bin(length), band_bins(length)
+    gain = sampled_gain(parameters)
+    reach = float(np.sum(parameters.weights))
+    runs = []
+    for sign in (1, -1):
+        p = with_offset(parameters, sign)
+
+        # Calibrate from reset
+        loop = Loop(p, seed)
+        result = search.run_search(loop)
+        errors = search.calibration_error(result.words, loop.weights_true)
+        words = result.register_words
+
+        # Convert the tone and decode it with the nominal and the stored words
+        decisions = tone_record(loop, p.tone_peak(), length, signal_bin, settle)
+        codes = decode(decisions, words)
+        run = {"sign": sign, "words": words, "cal_err": result.cal_err, "clocks": result.clocks,
+               "cal_errors": [errors[index] for index in search.REGISTER_ORDER],
+               "sndr_precal_db": sndr_db(decode(decisions), signal_bin, band),
+               "sndr_db": sndr_db(codes, signal_bin, band),
+               "peak_lsb": float(np.max(np.abs(codes))) / LSB_CODE}
+        runs.append(run)
+        if report:
+            report(f"offset {sign * abs(p.offset):+.3f} LSB: words {words}, cal_err {int(result.cal_err)}, "
+                   f"{result.clocks} clocks, calibration errors (LSB) "
+                   + " ".join(f"{value:+.4f}" for value in run["cal_errors"])
+                   + f"; SNDR {run['sndr_db']:.2f} dB, {run['sndr_precal_db']:.2f} dB before calibration, "
+                     f"peak code {run['peak_lsb']:.2f} LSB")
+
+    return Outcome(sndr_db=min(run["sndr_db"] for run in runs),
+                   sndr_precal_db=min(run["sndr_precal_db"] for run in runs),
+                   cal_clocks=max(run["clocks"] for run in runs),
+                   cal_error_lsb=max(max(abs(value) for value in run["cal_errors"]) for run in runs),
+                   cal_err=any(run["cal_err"] for run in runs),
+                   full_scale_vpp=2 * reach * parameters.lsb_volts / gain,
+                   crest_margin_lsb=reach - gain * parameters.tone_peak() - abs(parameters.offset),
+                   runs=runs)
