@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# Logic bench: reset test and start-up search cases
+# Logic reset test and start-up search cases
 
 import os
 import re
