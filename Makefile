@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main continuous mismatch crossed commonmode netlists rtl layout extract test pytest signoff clean
+.PHONY: all main continuous search mismatch crossed commonmode netlists rtl layout extract test pytest signoff clean
 
 all: main
 
@@ -70,12 +70,16 @@ main: netlists rtl layout
 
 # Convert the same tone as one continuous 136-conversion run at tt, about three CPU-hours
 continuous: netlists rtl layout
-	ADC_SEGMENTS=1 signoff sim studies/continuous.toml adc_continuous --corner tt --out build/signoff/continuous \
+	set -o pipefail; ADC_SEGMENTS=1 signoff sim studies/continuous.toml adc_continuous --corner tt --out build/signoff/continuous \
 	  | tee build/continuous.log
+
+# Run the start-up search's clearing conversion and first block on the whole circuit at tt, about an hour
+search: netlists rtl layout
+	set -o pipefail; signoff sim studies/search.toml adc_search --corner tt --out build/signoff/search | tee build/search.log
 
 # Run adc_corners at tt with device mismatch, two seeds, about 25 CPU-minutes
 mismatch: netlists rtl layout
-	signoff sim studies/whole_mismatch.toml adc_corners --corner tt --samples 2 -j 2 --out build/signoff/mismatch \
+	set -o pipefail; signoff sim studies/whole_mismatch.toml adc_corners --corner tt --samples 2 -j 2 --out build/signoff/mismatch \
 	  | tee build/mismatch.log
 
 # Run linearity at slow_cold with the input common mode at 0.40 and 0.50 V, 17 levels, outside CI

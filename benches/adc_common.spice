@@ -3,8 +3,9 @@
 .include $ROOT/spice/coast_shaper.spice
 .include $ROOT/spice/sar_logic.spice
 
-* Defaults for a deck that sets none: a -1 dBFS tone with no phase offset at a 0.45 V common mode, and no kick
-.param vdc=0 amplitude=0.80224 phase=0 vcm=0.45 kick=0 kick_stop=400n
+* Defaults for a deck that sets none: a -1 dBFS tone with no phase offset at a 0.45 V common mode, no kick, and
+* the search skipped
+.param vdc=0 amplitude=0.80224 phase=0 vcm=0.45 kick=0 kick_stop=400n cal=0
 
 * Supplies and reference
 vdda vdda 0 {vdd}
@@ -16,9 +17,9 @@ rref vref_src vref {rref}
 vclk clk_s 0 pulse(0 {vdd} 0 100p 100p 15.525n 31.25n)
 xbclk clk clk_s vddd 0 sg13g2_buf_4
 
-* Reset released after 100 ns with the search skipped
+* Reset released after 100 ns, with CAL_EN set before it
 vrst rst_s 0 pwl(0 0 100n 0 100.1n {vdd})
-vcal cal_s 0 0
+vcal cal_s 0 {cal * vdd}
 xbrst rst_n rst_s vddd 0 sg13g2_buf_1
 xbcal cal_en cal_s vddd 0 sg13g2_buf_1
 
