@@ -130,3 +130,17 @@ test: pytest signoff
 
 clean:
 	rm -rf build
+
+# Run the model at the three corners, then at two mismatch seeds, one run at a time
+MODEL_CORNERS := tt slow_cold fast_hot
+
+.PHONY: model
+model: netlists rtl layout
+	@set -o pipefail; status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	  signoff sim signoff/coast_shaper.toml model --corner $$corner --samples 0 --out build/signoff/model_$$corner \
+	    | tee build/model_$$corner.log || status=1; \
+	done; \
+	signoff sim signoff/coast_shaper.toml model --corner tt --samples 2 --out build/signoff/model_seeds \
+	  | tee build/model_seeds.log || status=1; \
+	exit $$status

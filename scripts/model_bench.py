@@ -89,12 +89,13 @@ def run_decks(folder, decks):
     return {name: folder / name / "run.log" for name in decks}
 
 
-def sampled_curve(folder, jobs, weights, lsb_volts, droop):
+def sampled_curve(folder, jobs, decoder, lsb_volts, droop):
     """Sampled value of each level in LSB before the hold leakage, from the sampling decks.
 
-    The converted value counts the decisions with the array's measured weights, not the decoder's, so that the
-    array's own error stays out of the sampled value. The leakage between the code's move and the read is taken
-    off, because the model adds it back at each decision.
+    The code counts the decisions with the decoder's weights, as the sampling bench does. At slow_cold the
+    weights deck reads w128 half an LSB high while the sampling decks show no step where w128 changes sign,
+    and counting with the measured weights turned the 0.3 LSB bump into steps of 1 LSB. The leakage between
+    the code's move and the read is taken off, because the model adds it back at each decision.
     """
     zero = [name for name, (level, _, _) in jobs.items() if level == 0]
     if len(zero) != 1:
@@ -109,7 +110,7 @@ def sampled_curve(folder, jobs, weights, lsb_volts, droop):
     for name, (level, decisions, _) in sorted(jobs.items(), key=lambda item: item[1][0]):
         time, top = sampling.read_samples(folder / name / "samples.txt")
         residue = sampling.top_at(time, top, [sampling.READ])[0]
-        code = sum(sign * weights[10 - bit] for bit, sign in decisions.items())
+        code = sum(sign * decoder[bit] for bit, sign in decisions.items())
         x = level / lsb_volts
         levels.append(x)
         values.append(code + residue / deck_lsb - droop(x) * leak_time)
@@ -189,7 +190,7 @@ def main():
         progress("hold leakage (LSB/us): " + " ".join(f"{level:+.2f} V {rate * 1e-6:+.4f}"
                                                       for level, rate in zip(HOLD_LEVELS, droop_rates)))
         parameters = replace(parameters, droop_levels=tuple(droop_levels), droop_rates=tuple(droop_rates))
-        x, sampled = sampled_curve(folder, levels, weights, lsb_volts, parameters.droop)
+        x, sampled = sampled_curve(folder, levels, decoder, lsb_volts, parameters.droop)
         errors = x - sampled
         gain, _, _ = measure.fit_gain_offset(x, sampled)
         line = sampling.static_errors(x, sampled)
