@@ -1,7 +1,7 @@
 """Coast-Shaper loop model"""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.signal import windows
@@ -55,7 +55,6 @@ class Parameters:
     errors: tuple = ()
     droop_levels: tuple = ()
     droop_rates: tuple = ()
-    sources: dict = field(default_factory=dict)
 
     def __post_init__(self):
         if len(self.weights) != DECISIONS:
@@ -129,7 +128,7 @@ def stack_gain(piece, middle=0.0, bypass=0.0, gate=0.0):
 
 
 class Loop:
-    """One side-by-side pair of CDACs, integration network and comparator, conversion by conversion."""
+    """Both CDAC sides, the integration network and the comparator, one conversion at a time."""
 
     def __init__(self, parameters=None, seed=1):
         self.parameters = parameters if parameters is not None else Parameters()
