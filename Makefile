@@ -141,6 +141,6 @@ model: netlists rtl layout
 	  signoff sim signoff/coast_shaper.toml model --corner $$corner --samples 0 --out build/signoff/model_$$corner \
 	    | tee build/model_$$corner.log || status=1; \
 	done; \
-	signoff sim signoff/coast_shaper.toml model --corner tt --samples 2 --out build/signoff/model_seeds \
+	signoff sim signoff/coast_shaper.toml model --corner tt --samples 2 -j 1 --out build/signoff/model_seeds \
 	  | tee build/model_seeds.log || status=1; \
 	exit $$status

@@ -60,6 +60,10 @@ Sampled value                   ``sampling`` decks          code plus residue at
                                                             continued along the end segments
 =============================== =========================== ===================================================
 
+Decision 11's step is the weights deck's too. ``network_gain`` prints its own ratio of decision 11 to decision 10
+(``d11_step_lsb``, 0.499 at tt against 0.585 / 1.166 = 0.502 from the weights deck), which the progress shows
+beside it.
+
 The weights deck runs on the extracted array. At a corner run the kit's models carry no mismatch, so the model
 multiplies each measured weight by a mismatch drawn from the kit's cmim law for each drawn cmim of the
 decision's four halves, with the run's seed (seed 1 when no seed is set). At a seed run the weights deck
@@ -133,14 +137,64 @@ Figure               Meaning
 Results
 -------
 
-RESULTS
+Every figure below is from the model, fed by block decks on the extracted ``cap_core`` with the other blocks as
+schematics. The corner runs were made with
+``signoff sim signoff/coast_shaper.toml model --corner X --samples 0 --out build/signoff/model_X``, the seed
+runs with ``signoff sim signoff/coast_shaper.toml model --corner tt --samples 2 --out build/signoff/model_seeds``.
+
+=============================== ============== ============== ==============
+Figure                          tt             slow_cold      fast_hot
+=============================== ============== ============== ==============
+``sndr_db``                     79.03          72.38          79.40
+``sndr_precal_db``              79.15          61.07          79.43
+``cal_clocks``                  3348           3348           3348
+``cal_error_lsb``               0.088          0.135          0.149
+``ntf_zero``                    0.680          0.717          0.671
+``ntf_pole``                    0.054          0.101          0.002
+``full_scale_vpp``              1.625          1.639          1.611
+``crest_margin_lsb``            3.23           7.80           -1.60
+``offset_3sigma_mv``            4.89           4.89           4.89
+Sampled value, line-fit error   0.013 LSB      0.289 LSB      0.025 LSB
+Comparator noise at the gates   183 uV         120 uV         253 uV
+Hold leakage at ±0.79 V         0.002 LSB/us   0.000 LSB/us   0.382 LSB/us
+``ngspice_cpu_s``               333            373            298
+Wall time, two decks at a time  173 s          196 s          158 s
+=============================== ============== ============== ==============
+
+At fast_hot the crest of the tone with the offset at 3 sigma passes the end code by 1.6 LSB, and the peak
+code sits at the end code with either sign. The clipped crests cost little SNDR, because only a few
+conversions near each crest reach the end code.
+
+At slow_cold the weights deck reads w128 0.57 LSB high and w256 0.23 LSB low, which the nominal words leave
+uncorrected (61.1 dB before calibration). The sampling decks show no step where w128 changes sign, so the
+weights deck's read, 20 ns after each step, may be caught by the stack's lag at -40 C. The model takes the
+weights deck's figures as the array's.
+
+The calibration error depends on the sign of the offset. At the two seeds the search left w256 at -0.129
+and -0.004 LSB (seed 1) and at -0.179 and +0.197 LSB (seed 2) for an offset of +3.8 and -3.8 LSB, so seed 2
+misses the 0.15 LSB of the specification:
+
+=============================== ============== ==============
+Figure                          seed 1         seed 2
+=============================== ============== ==============
+``sndr_db``                     79.28          79.40
+``sndr_precal_db``              79.97          78.87
+``cal_clocks``                  3348           3348
+``cal_error_lsb``               0.129          0.197
+w256 before trim                -0.215 LSB     +0.116 LSB
+``ngspice_cpu_s``               166            155
+=============================== ============== ==============
+
+A corner run costs about 5.8 CPU-minutes and a seed run about 2.7, so three corners and ten seeds take
+about 45 CPU-minutes.
 
 Limitations
 -----------
 
 The offset uses the threshold law of the input pair alone (1.63 mV of sigma at the gates). The
-``comparator_offset`` bench, which draws every device of the comparator, gives a larger spread, so the range
-that the model leaves for the crest is optimistic.
+``comparator_offset`` bench draws every device of the comparator, and the architecture plan (section
+Comparator and input switch) gives its measured spread as 7.0 mV, so the range that the model leaves for the
+crest is optimistic.
 
 Sampling noise is taken on C_T, without C_P, which overstates it by about 5 %. The comparator noise is an
 estimate from .noise and is drawn afresh at every decision.
