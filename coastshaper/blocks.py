@@ -45,7 +45,7 @@ def value(text):
 
 
 def read_figures(path, names):
-    """Figures printed as "name = value" in a run log, each of the given names exactly once or the last time."""
+    """The last value printed as "name = value" in a run log under each of the given names."""
     path = Path(path)
     if not path.is_file():
         raise BlockError(f"{path} is missing")
