@@ -1,6 +1,5 @@
 """Whole-circuit decks run side by side"""
 
-import math
 import os
 import re
 import subprocess
@@ -79,22 +78,6 @@ def run_one(folder, deck, finished=None):
     if finished is not None:
         finished(folder, cpu)
     return text
-
-
-def printed_figures(text, names, source):
-    """Figures that a run printed as "name = value", each exactly once and finite."""
-    figures = {}
-    for name in names:
-        found = re.findall(rf"(?m)^{re.escape(name)} = (\S+)\s*$", text)
-        if len(found) != 1:
-            raise RunError(f"{source} printed {len(found)} lines of {name}, expected one")
-        try:
-            figures[name] = float(found[0])
-        except ValueError:
-            raise RunError(f"{source} printed {name} = {found[0]}, which is not a number") from None
-        if not math.isfinite(figures[name]):
-            raise RunError(f"{source} printed {name} = {found[0]}")
-    return figures
 
 
 def run_side_by_side(jobs, workers, finished=None):

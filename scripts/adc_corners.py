@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from coastshaper import measure, model, record, runs, windows  # noqa: E402
+from coastshaper import blocks, measure, model, record, runs, windows  # noqa: E402
 
 CONVERSIONS = 8
 SETTLING_CONVERSIONS = 4
@@ -42,12 +42,6 @@ def whole_deck(header, netlist, folder):
     return common.removesuffix(".end\n") + deck_body(WHOLE_DECK) + ".end\n"
 
 
-def network_deck(header, netlist):
-    """The network bench's deck on this corner's header and cells."""
-    title = NETWORK_DECK.read_text().splitlines()[0]
-    return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{deck_body(NETWORK_DECK)}.end\n"
-
-
 def main():
     header, netlist, place = runs.signoff_inputs()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -55,9 +49,9 @@ def main():
     # Run the whole circuit and the network side by side
     folder, network = place / "whole", place / "network"
     network.mkdir(parents=True, exist_ok=True)
-    logs = runs.run_side_by_side([(folder, whole_deck(header, netlist, folder)),
-                                  (network, network_deck(header, netlist))], 2)
-    network_figures = runs.printed_figures(logs[1], model.NETWORK_FIGURES, "the network run")
+    network_deck = blocks.adapt_deck(NETWORK_DECK, "Coast-Shaper network gain beside the whole circuit", header, netlist)
+    runs.run_side_by_side([(folder, whole_deck(header, netlist, folder)), (network, network_deck)], 2)
+    loop = blocks.read_figures(network / "run.log", ("a", "b", "gain"))
 
     # Read the codes at each valid strobe
     needed = SETTLING_CONVERSIONS + CONVERSIONS
@@ -116,7 +110,7 @@ def main():
     print(f"ntf_constant_uv = {constant * 1e6:.2f}")
 
     # Compare with the zero that the model takes from the network run
-    predicted = model.ntf_zero(model.network_parameters(network_figures))
+    predicted = model.ntf_zero(model.Parameters(a=loop["a"], b=loop["b"], gain=loop["gain"]))
     print(f"ntf_zero_model = {predicted:.4f}")
     print(f"ntf_zero_diff = {abs(predicted - zero):.4f}")
 

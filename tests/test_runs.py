@@ -46,20 +46,3 @@ def test_a_failed_run_is_not_reported(tmp_path):
                               lambda folder, cpu: reported.append(folder))
     assert reported == []
 
-
-def test_printed_figures_are_read_once_each():
-    print("a network log with ngspice's own lines between the figures")
-    text = "Circuit: network\na = 0.6803\nr0 = 1e-3 at 2e-7\ngain = 3.957\n"
-    assert runs.printed_figures(text, ["a", "gain"], "network") == {"a": 0.6803, "gain": 3.957}
-
-
-@pytest.mark.parametrize("text, message", [
-    ("gain = 3.957\n", "0 lines of a"),
-    ("a = 0.68\na = 0.70\ngain = 3.9\n", "2 lines of a"),
-    ("a = slow\ngain = 3.9\n", "not a number"),
-    ("a = nan\ngain = 3.9\n", "a = nan"),
-])
-def test_a_missing_or_garbled_figure_fails(text, message):
-    print(f"log holding {text!r}")
-    with pytest.raises(runs.RunError, match=message):
-        runs.printed_figures(text, ["a", "gain"], "network")
