@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main continuous mismatch crossed commonmode netlists rtl layout extract test pytest signoff clean
+.PHONY: all main continuous mismatch crossed commonmode flow netlists rtl layout extract test pytest signoff clean
 
 all: main
 
@@ -106,6 +106,10 @@ crossed: netlists rtl layout
 	-signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $(CROSSED_CORNERS) \
 	  --samples 0 -j 3 --out build/crossed | tee build/crossed.log
 	$(PYTHON) scripts/crossed_table.py build/crossed doc/crossed_corners.rst
+
+# Take the SAR logic through the stock OpenROAD flow on two cores, about 10 minutes
+flow:
+	SIGNOFF_DIR=build/flow NUM_CORES=2 bash flow/run_flow.sh
 
 pytest: netlists rtl extract
 	$(PYTHON) -m pytest -v

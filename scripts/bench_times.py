@@ -6,8 +6,8 @@ import re
 import sys
 from pathlib import Path
 
-# Lines in which a run reports the CPU time of its own simulator process, as the child's rusage gives it
-CHILD_CPU = re.compile(r"(ngspice|iverilog|vvp) CPU (\S+) s\b")
+# Lines in which a run reports the CPU time of its own simulator process or flow, as the child's rusage gives it
+CHILD_CPU = re.compile(r"(ngspice|iverilog|vvp|flow) CPU (\S+) s\b")
 
 
 class TimeError(RuntimeError):

@@ -54,6 +54,13 @@ def test_a_command_bench_adds_up_its_children(tmp_path):
     assert row(result.stdout, "logic", "tt") == [1400.0, 0.1]
 
 
+def test_the_flow_reports_its_own_cpu(tmp_path):
+    print("a flow of 512.3 CPU-seconds")
+    result = report(spec_folder(tmp_path, "flow", wall=420.0))
+    assert result.returncode == 0
+    assert row(result.stdout, "flow", "tt") == [420.0, 512.3]
+
+
 def test_benches_add_up(tmp_path):
     print("the deck and the command benches together")
     result = report(spec_folder(tmp_path, "deck", "command"))

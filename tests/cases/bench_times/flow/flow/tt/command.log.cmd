@@ -1,0 +1,1 @@
+cd /project && bash -e -o pipefail -c 'bash flow/run_flow.sh'
