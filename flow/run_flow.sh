@@ -8,6 +8,7 @@ OUT=$(mkdir -p "${SIGNOFF_DIR:-$ROOT/build/flow}" && cd "${SIGNOFF_DIR:-$ROOT/bu
 RUN=$OUT/run
 RESULTS=$RUN/results/ihp-sg13g2/sar_logic/base
 LIBERTY_DIR=${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}/platforms/ihp-sg13g2/lib
+NUM_CORES=${NUM_CORES:-2}
 export TMPDIR=/tmp
 
 say() { echo "run_flow: $*" >&2; }
@@ -30,7 +31,8 @@ say "RTL: $verilog"
 # Run the flow from synthesis to the final report in a clean run folder
 rm -rf "$RUN" "$OUT/reports"
 mkdir -p "$RUN" "$OUT/reports"
-say "flow in $RUN on ${NUM_CORES:=2} cores, log in $OUT/flow.log"
+: > "$OUT/flow.log"
+say "flow in $RUN on $NUM_CORES cores, log in $OUT/flow.log"
 status=0
 /usr/bin/time -f "%e %U %S" -o "$OUT/flow.time" \
   make -C "$RUN" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$ROOT/flow/config.mk" FLOW_DIR="$ROOT/flow" \
@@ -60,7 +62,7 @@ for corner in slow fast typical; do
     fast) stem=fast_1p32V_m40C; activity= ;;
     typical) stem=typ_1p20V_25C; activity=0.5 ;;
   esac
-  say "timing at the $corner corner"
+  say "timing${activity:+ and power} at the $corner corner"
   env RESULTS="$RESULTS" LIBERTY="$LIBERTY_DIR/sg13g2_stdcell_$stem.lib" SDC="$ROOT/flow/sar_logic.sdc" \
     REPORT="$OUT/reports/$corner.rpt" ${activity:+ACTIVITY=$activity} \
     openroad -no_init -exit "$ROOT/flow/corner_report.tcl" > "$OUT/reports/$corner.log" 2>&1 \

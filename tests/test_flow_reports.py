@@ -16,6 +16,17 @@ sys.path.insert(0, str(ROOT / "flow"))
 import read_reports  # noqa: E402
 
 
+# Figures of the sample run, the whole logic routed
+EXPECTED = {
+    "route_violations": 0,
+    "setup_slack_slow_ns": 0.932,
+    "hold_slack_slow_ns": 0.372,
+    "setup_slack_fast_ns": 3.660,
+    "hold_slack_fast_ns": 0.096,
+    "logic_power_uw": 696.950,
+}
+
+
 def run_reader(folder):
     result = subprocess.run([sys.executable, str(SCRIPT), str(folder)], capture_output=True, text=True)
     print(result.stdout + result.stderr)
