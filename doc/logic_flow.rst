@@ -133,7 +133,7 @@ kit buffers that the outputs drive are outside the block and are not counted.
 Results
 -------
 
-The run below is ``signoff sim signoff/coast_shaper.toml flow --corner tt`` on commit 317b2ca, the whole
+The run below is ``signoff sim signoff/coast_shaper.toml flow --corner tt`` on commit 07ed536, the whole
 logic, on the routed netlist. Synthesis gives 1197 cells (18,444 um2), placed on a 214 um core in a die of
 255 um square.
 
@@ -164,8 +164,9 @@ logic, on the routed netlist. Synthesis gives 1197 cells (18,444 um2), placed on
      - of which 438 uW is the clock alone, in the tree and the registers' clock pins (the same report
        with no input activity)
 
-The flow took 458 s of wall time and 677 CPU-seconds on 2 cores, detailed routing the most of it, and the
-whole bench 7 min 54 s of wall time.
+The flow took 468 s of wall time and 694 CPU-seconds on 2 cores, detailed routing the most of it, and the
+whole bench 8 min 9 s of wall time. An earlier run of the same logic (commit 317b2ca, whose RTL differs only in
+comments) gave the same reports to the last digit.
 
 The slow corner's setup slack is the smallest margin. It is what the decode path leaves of the half clock
 after the 10 ns that the constraints give the strobe and the comparator, so a slower comparator would need a
