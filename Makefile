@@ -7,11 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-<<<<<<< HEAD
-.PHONY: all main continuous search mismatch crossed commonmode netlists rtl layout extract test pytest signoff clean
-=======
-.PHONY: all main continuous mismatch crossed commonmode flow netlists rtl layout extract test pytest signoff clean
->>>>>>> flow
+.PHONY: all main continuous search mismatch crossed commonmode flow model netlists rtl layout extract test pytest signoff clean
 
 all: main
 
@@ -146,7 +142,6 @@ clean:
 # Run the model at the three corners, then at two mismatch seeds, one run at a time
 MODEL_CORNERS := tt slow_cold fast_hot
 
-.PHONY: model
 model: netlists rtl layout
 	@set -o pipefail; status=0; \
 	for corner in $(MODEL_CORNERS); do \
