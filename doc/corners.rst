@@ -150,6 +150,12 @@ phase. The loop's pole a - b G is then about 0.27 at slow_cold against 0.10 from
 shaping there is weaker than the block benches show. The model's loop at slow_cold should take its zero and
 its pole from this fit, not from ``network_gain``.
 
+The bench runs ``network_gain``'s deck beside the whole circuit at the same corner, because benches share no
+results, and prints the model's zero from that run (``ntf_zero_model``, the network's a, which is the zero of
+``coastshaper.model``) and its distance from the fitted zero (``ntf_zero_diff``). At tt that gave 0.680 against
+the fitted 0.688, a difference of 0.008 (``signoff sim`` of ``adc_corners`` at tt, extracted core). From the
+figures above, slow_cold is the widest at about 0.033, inside the 0.05 of the specification.
+
 The fit's tests run a closed loop with a = 0.680, b = 0.158 and G = 3.957. With 2 uV injected at each
 integration the fit returns a exactly. With the kick and 5 uV rms of reading noise it holds a within 0.02 at
 every seed. Without the kick, over 12 conversions, its standard error exceeds 0.02 and covers its error.

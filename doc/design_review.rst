@@ -26,7 +26,8 @@ First review
      - Decision 11 moves one termination c0 (P side for +1, N side for -1) before integration, a 0.5 LSB step.
        On the drawn core the minimum cmim with its fringe makes it 0.59 LSB, which the decoder uses.
      - ``network_gain`` prints ``d11_step_lsb`` (0.5 at tt); ``weights`` prints ``error_d11_lsb``;
-       ``adc_typical``. The model test of the 27 uV quantization noise comes with the model, which is not built.
+       ``adc_typical``; ``tests/test_model.py`` gives 27.6 uV of in-band quantization noise with the step and
+       167.7 uV without it on the plan's loop.
    * - R2
      - A parasitic C_X on a middle stack node raises the loop gain to 4 + 2 C_X / C_I, so the gain row
        (at most 4.0) failed by construction.
@@ -34,15 +35,15 @@ First review
      - A bypass capacitor of one unit from each top plate to its gate holds G near 3.8. G is the gate response
        to v over the gate response to r. No Metal5 plate sits on a middle stack node (the pieces' plus plates
        face the middle nodes).
-     - ``network_gain`` prints ``gain``, ``gate_resp_v`` and ``gate_resp_r`` at every corner. The model test of
-       a known C_X and C_B comes with the model.
+     - ``network_gain`` prints ``gain``, ``gate_resp_v`` and ``gate_resp_r`` at every corner;
+       ``tests/test_model.py`` gives 4 + 2 C_X / C_I for a known C_X and 4 C_S / (C_S + C_B) for a known C_B.
    * - R3
      - Alternating the forced sign measured the weight at fs/2, where the NTF is 1.8.
      - high
      - Each sign is forced for a whole block after two settling conversions.
      - ``tests/test_search.py`` recovers +2.3 LSB on w256 and -1.7 LSB on w32, and the reverse, within
-       0.05 LSB on the noiseless loop, where alternate signs leave 0.2 LSB or more. The 10-seed run comes
-       with the model.
+       0.05 LSB on the noiseless loop, where alternate signs leave 0.2 LSB or more. The ``model`` bench runs
+       the search at the 10 seeds of ``cal_error``.
    * - R4
      - Search errors built up toward w256, and LSB/8 words were too coarse.
      - high
@@ -62,8 +63,8 @@ First review
      - medium
      - Integrate and equalize switches closed while RST_N is low (and through the first search conversion).
      - The logic testbench checks both switches closed during reset and the clearing conversion;
-       ``tests/test_search.py`` presets ±24 and ±100 LSB on the pieces. The charged-piece whole-circuit run
-       is not built.
+       ``tests/test_search.py`` and ``tests/test_model.py`` preset ±24 and ±100 LSB on the pieces. The
+       charged-piece whole-circuit run is not built.
    * - R7
      - Every whole-circuit run began with a search, 131 CPU-minutes of runs.
      - medium

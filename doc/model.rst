@@ -192,9 +192,9 @@ Limitations
 -----------
 
 The offset uses the threshold law of the input pair alone (1.63 mV of sigma at the gates). The
-``comparator_offset`` bench draws every device of the comparator, and the architecture plan (section
-Comparator and input switch) gives its measured spread as 7.0 mV, so the range that the model leaves for the
-crest is optimistic.
+``comparator_offset`` bench draws every device of the comparator through its stack path, and its ten samples
+in CI spread with a standard deviation of 7.0 mV, so the range that the model leaves for the crest is
+optimistic.
 
 Sampling noise is taken on C_T, without C_P, which overstates it by about 5 %. The comparator noise is an
 estimate from .noise and is drawn afresh at every decision.
