@@ -7,7 +7,9 @@ conversion is shared with four integration pieces, and in the next conversion th
 between the CDAC top plates and the comparator gates. The comparator then sees the new residue plus about four
 times the integrated one, which gives the noise transfer function 1 - a z^-1 with no amplifier and no
 residue-sampling capacitor. The design is a first cut on transistors with a drawn capacitor core (described
-in the document Capacitor core layout). The model and the start-up search are not built.
+in the document Capacitor core layout), a start-up search that calibrates the four largest weights, and a
+Python model that takes its parameters from the block benches at each corner. The datasheet
+(`doc/datasheet.md`) describes the IP for its users.
 
 ```
  VINP -[bootstrap_switch]- TOPP --+-- cdac, P side (bottom plates to VREF or VSS)
@@ -24,7 +26,8 @@ The capacitor core is drawn, and every bench that holds it simulates the core as
 (capacitance only). The comparator, the input switches and the logic buffers are simulated from their
 schematics with junction areas and estimated wire loads. Each figure names its run: CI is the `signoff run` of
 `make test` in a clean clone (`.ci/run`) of this design, and `signoff sim` is a run of one bench at one corner
-on the same circuit. No figure comes from the model yet.
+on the same circuit. The model's figures come from `signoff sim` runs of the `model` bench, and the logic's
+from the `logic` and `flow` benches. The datasheet gathers the main figures with their plots.
 
 | Figure | tt | slow_cold | fast_hot | Limit | Bench, run |
 |---|---|---|---|---|---|
@@ -50,6 +53,15 @@ on the same circuit. No figure comes from the model yet.
 | NTF zero fitted on the pieces, with its standard error | 0.688 ± 0.009 | 0.750 ± 0.012 | 0.683 ± 0.012 | | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
 | Largest distance of a wrong decision from the fitted threshold | 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
 | Drawn core: DRC errors, LVS, area | 0, matched, 42,814 um2 | | | | `signoff/cap_core.toml`, CI |
+| SNDR after calibration, -1 dBFS near 10 kHz, 8192 conversions (model) | 79.03 dB | 72.38 dB | 79.40 dB | 70 dB | model, signoff sim |
+| SNDR before calibration (model) | 79.15 dB | 61.07 dB | 79.43 dB | printed | model, signoff sim |
+| Start-up search length | 3348 clocks | 3348 clocks | 3348 clocks | 4096 clocks | model, signoff sim |
+| Largest calibration error of the four weights (model) | 0.088 LSB | 0.135 LSB | 0.149 LSB | 0.15 LSB | model, signoff sim |
+| Same, two mismatch seeds at tt (model) | 0.129 and 0.197 LSB | | | 0.15 LSB | model, signoff sim |
+| NTF zero of the model less the zero fitted on the pieces | 0.008 | | | 0.05 | adc_corners, signoff sim |
+| Logic bench mismatches against the model's cases; unknown outputs after reset | 0; 0 | | | 0; 0 | logic, signoff sim |
+| Routing violations; worst setup and hold slack at slow and fast with 5 % derate | 0; 0.932 and 0.372 ns slow, 3.660 and 0.096 ns fast | | | 0; no negative slack | flow, signoff sim |
+| Logic power at 32 MHz, routed block | 697 uW | | | reported | flow, signoff sim |
 
 CI is the clean-clone run of this design with decision windows forced at corners 200 ps apart. That spacing
 left wrong decisions 1.016 mV (`adc_corners`) and 0.650 mV (`linearity`) from the threshold at fast_hot, inside
@@ -118,10 +130,10 @@ so each CPU-second there is longer than on an idle machine.
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V analog and logic supplies, ground |
 | CLK | in | 32 MHz, 50 % duty |
 | RST_N | in | asynchronous reset, active low |
-| CAL_EN | in | sampled when RST_N rises; low keeps the nominal weights |
+| CAL_EN | in | sampled when RST_N rises; high runs the start-up search, low keeps the nominal weights |
 | DOUT[15:0] | out | two's complement code in LSB/32 |
 | DVALID | out | one-clock strobe per conversion |
-| CAL_DONE, CAL_ERR | out | both rise after reset when CAL_EN was high, because the search is not built |
+| CAL_DONE, CAL_ERR | out | the search ended 3348 clocks after reset; a search block reached its end code or a word its limit |
 
 ## Using it
 
@@ -137,6 +149,9 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `make continuous` | converts the typical tone as one continuous 136-conversion record at tt through `studies/continuous.toml`, about three CPU-hours, outside CI |
 | `make commonmode` | runs `linearity` at slow_cold with the input common mode at 0.40 and 0.50 V and 17 levels, outside CI, as recorded in `doc/common_mode.rst` |
 | `make mismatch` | runs `adc_corners` at tt with device mismatch at two seeds, outside CI, as recorded in `doc/mismatch.rst` |
+| `make model` | runs the `model` bench at the three corners and two mismatch seeds, one run at a time (document Loop model) |
+| `make flow` | takes `sar_control` and `startup_search` through the kit's stock OpenROAD flow into `build/flow` (document SAR logic through the OpenROAD flow) |
+| `make search` | runs the search's clearing conversion and first block on the whole circuit at tt, about an hour, outside CI (document Start-up search) |
 | `make crossed` | runs each block's shortest bench at ten crossings of supply, temperature, MOS and passive corners, three runs at a time, outside CI, and writes the table in `doc/crossed_corners.rst` |
 
 `.ci/run` installs what the build uses and calls `make test`.
@@ -148,10 +163,11 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `xschem/` | leaf cells: `bootstrap_switch`, `strongarm_comparator`, `cdac`, `integration_network`, and the MOS symbols with junction areas |
 | `spice/` | `cap_core` (CDAC and integration network, the drawn core), `coast_shaper` (the whole circuit) and `sar_logic` (the d_cosim boundary) |
 | `layout/` | the Magic script that draws `cap_core` |
-| `rtl/` | `sar_control` and its d_cosim wrapper |
+| `rtl/` | `sar_control`, `startup_search` and the d_cosim wrapper |
+| `flow/` | the OpenROAD flow script, its configuration, constraints and report readers |
 | `benches/` | ngspice testbenches, one for each bench that signoff runs |
-| `coastshaper/`, `scripts/` | measurements and records of the whole-circuit runs, the segment and DC-level runners, the logic bench and the bench-time report |
+| `coastshaper/`, `scripts/` | the loop model, the start-up search in Python, measurements and records of the whole-circuit runs, the segment and DC-level runners, the model and logic benches, the datasheet plots and the bench-time report |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `corners/`, `studies/` | the crossed corners, the whole-circuit mismatch run and the continuous record, which only `make crossed`, `make mismatch` and `make continuous` read |
+| `corners/`, `studies/` | the crossed corners, the whole-circuit mismatch run, the continuous record and the search run, which only `make crossed`, `make mismatch`, `make continuous` and `make search` read |
 | `tests/` | pytest, Icarus benches, and the test cases in `tests/cases/` |
-| `doc/` | design review, design failures, the core layout, the crossed corners and the studies of the corners, the sampled value, the common mode, the conversion cost and the typical record |
+| `doc/` | the datasheet, design review, design failures, the core layout, the model, the start-up search, the logic flow, the crossed corners and the studies of the corners, the sampled value, the common mode, the conversion cost and the typical record |
