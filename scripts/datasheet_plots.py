@@ -45,9 +45,9 @@ def spectrum_dbfs(codes):
     return 10 * np.log10(np.maximum(power / full_scale, 1e-30))
 
 
-def plot_spectrum(frequencies, levels, title, path, band=model.BAND):
+def plot_spectrum(frequencies, levels, title, path, band=model.BAND, marker=None):
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    axes.semilogx(frequencies[1:], levels[1:], linewidth=0.8)
+    axes.semilogx(frequencies[1:], levels[1:], linewidth=0.8, marker=marker, markersize=3)
     axes.axvline(band, color="grey", linestyle="--", linewidth=0.8)
     axes.text(band * 1.05, -20, "62.5 kHz", color="grey", fontsize=8)
     axes.set_xlabel("Frequency (Hz)")
@@ -140,7 +140,7 @@ def transistor_plot(run):
     frequencies = np.fft.rfftfreq(data.size, 1 / model.SAMPLE_RATE)
     sndr = measure.sndr_db(kept, 1, 4)
     plot_spectrum(frequencies, levels, f"Transistors at tt, -1 dBFS at fs/128, 128 conversions, no window: "
-                  f"SNDR {sndr:.1f} dB", DOC / "spectrum_transistors.png")
+                  f"SNDR {sndr:.1f} dB", DOC / "spectrum_transistors.png", marker="o")
 
 
 def main():

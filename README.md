@@ -138,7 +138,7 @@ so each CPU-second there is longer than on an idle machine.
 ## Using it
 
 You need the IHP SG13G2 kit in `$PDK_ROOT` (default `/opt/pdk`), xschem, ngspice 45 with d_cosim and Icarus
-Verilog 13, Python 3 with numpy, scipy and pytest, and `signoff`. signoff is the project's sign-off tool and the
+Verilog 13, Python 3 with numpy, scipy, pytest and matplotlib (for the datasheet plots), and `signoff`. signoff is the project's sign-off tool and the
 project cannot be signed off without it: only a run whose last line is `SIGNOFF PASS` is signed off.
 
 | Command | What it does |
