@@ -121,6 +121,18 @@ benches used 453 CPU-minutes, 278 of them in the eight segments of `adc_typical`
 200 ps corners). About twenty ngspice processes share the eight cores while `signoff run` starts every bench,
 so each CPU-second there is longer than on an idle machine.
 
+## Planted faults
+
+Each planted fault is a patch that `signoff run` applies to a copy of the project, and each must make its row
+fail there. The first lines of each patch say what it breaks.
+
+| Patch | Slip | Row that catches it |
+|---|---|---|
+| `tests/cases/comparator_cint_small.patch` | comparator integration caps drawn 3 um instead of 6 um | `comparator_noise` |
+| `tests/cases/bootstrap_boost_small.patch` | input switch boost cap drawn 5 um instead of 14 um, so the model's SNDR at slow_cold falls to 67.2 dB | `sndr` (model) |
+| `tests/cases/cap_core_w256_unit_on_w128.patch` | one unit of w256 drawn on the w128 line of the core | LVS of `signoff/cap_core.toml` |
+| `tests/cases/search_word_truncated.patch` | the search's sums start at zero, so its words are truncated, not rounded | `logic_bench` |
+
 ## Ports
 
 | Port | Dir | Description |
