@@ -193,3 +193,21 @@ has a tie on w256 as well.
 ``tests/cases/search_word_truncated.patch`` starts the sums at zero, so every word is truncated. The same
 command on a copy of the tree with the patch applied and ``make rtl`` run prints ``failures = 476``, in six
 of the nine cases.
+
+On transistors
+--------------
+
+``make search`` runs the whole circuit at tt with CAL_EN high from reset through the clearing conversion and
+the first block of w32 (two settling and 32 counted conversions with decision 4 forced to +1), on the extracted
+core, with the input held at the common mode (``scripts/search_run.py`` through ``studies/search.toml``). It
+checks every decision against the gates before its strobe and every strobe against the forced windows, and
+counts the TRACK and EQ pulses and the strobes of each conversion.
+
+In the run on the committed circuit TRACK never rose after reset, EQ rose once in every conversion after the
+clearing one, each conversion had exactly the 7 strobes of decisions 5 to 11, and no decision disagreed with
+the gates (0 wrong decisions, 0 strobes outside the windows). The lower codes settled within the first
+settling conversion into a cycle of three, -32.25, -32.25 and -31.75 LSB, and the 32 counted ones averaged
+-32.078 LSB. The devices are noiseless in a transient, so nothing dithers the loop there, and its
+quantization error repeats instead of averaging out. This is the case the search's noise budget is about:
+the model draws comparator and kT/C noise at every conversion, and the transistor run shows what is left
+without it. The run took 2526 CPU-seconds for 35 conversions.
