@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-import klayout.lay as lay
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import layout_png  # noqa: E402
 
 GDS = Path(sys.argv[1] if len(sys.argv) > 1 else "build/flow/run/results/ihp-sg13g2/sar_logic/base/6_final.gds")
 PNG = Path("doc/sar_logic_layout.png")
@@ -21,31 +22,7 @@ LAYERS = [
 
 
 def main():
-    if not GDS.is_file():
-        sys.exit(f"{GDS} is missing: run make flow first")
-    print(f"reading {GDS}")
-    view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
-    view.max_hier()
-
-    # Show the routing layers only, half transparent so the cells read through the power grid
-    view.clear_layers()
-    for layer, datatype, colour, name in LAYERS:
-        props = lay.LayerPropertiesNode()
-        props.source = f"{layer}/{datatype}@1"
-        props.name = name
-        props.fill_color = colour
-        props.frame_color = colour
-        props.dither_pattern = 5
-        view.insert_layer(view.end_layers(), props)
-    view.set_config("background-color", "#ffffff")
-    view.zoom_fit()
-
-    view.save_image(str(PNG), 800, 800)
-    size = PNG.stat().st_size
-    print(f"wrote {PNG}, {size // 1024} kB")
-    if size > 300 * 1024:
-        sys.exit("the picture is over 300 kB")
+    layout_png.draw(GDS, PNG, LAYERS, 800, 800, "run make flow first")
 
 
 if __name__ == "__main__":

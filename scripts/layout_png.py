@@ -23,17 +23,18 @@ LAYERS = [
 ]
 
 
-def main():
-    if not GDS.is_file():
-        sys.exit(f"{GDS} is missing: run make layout first")
-    print(f"reading {GDS}")
+def draw(gds, png, layers, width, height, missing):
+    """Draw the listed layers of a GDS into a PNG of at most 300 kB, half transparent so lower layers read through."""
+    if not gds.is_file():
+        sys.exit(f"{gds} is missing: {missing}")
+    print(f"reading {gds}")
     view = lay.LayoutView()
-    view.load_layout(str(GDS), True)
+    view.load_layout(str(gds), True)
     view.max_hier()
 
-    # Show only the listed layers, half transparent so the array reads through the top metals
+    # Show only the listed layers
     view.clear_layers()
-    for layer, datatype, colour, name in LAYERS:
+    for layer, datatype, colour, name in layers:
         props = lay.LayerPropertiesNode()
         props.source = f"{layer}/{datatype}@1"
         props.name = name
@@ -44,12 +45,16 @@ def main():
     view.set_config("background-color", "#ffffff")
     view.zoom_fit()
 
-    PNG.parent.mkdir(exist_ok=True)
-    view.save_image(str(PNG), 800, 1100)
-    size = PNG.stat().st_size
-    print(f"wrote {PNG}, {size // 1024} kB")
+    png.parent.mkdir(exist_ok=True)
+    view.save_image(str(png), width, height)
+    size = png.stat().st_size
+    print(f"wrote {png}, {size // 1024} kB")
     if size > 300 * 1024:
         sys.exit("the picture is over 300 kB")
+
+
+def main():
+    draw(GDS, PNG, LAYERS, 800, 1100, "run make layout first")
 
 
 if __name__ == "__main__":
