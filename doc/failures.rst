@@ -556,3 +556,17 @@ Third harmonic of the typical record
    of the last two decisions (1.17 and 0.59 LSB) and the comparator's threshold. The repair belongs to the stack
    switch's (less junction on the middle nodes, or junctions that do not follow the input), and the model does
    not yet carry the term.
+
+Planted faults
+--------------
+
+Hold-state slips that the model does not see
+   The first candidates for the planted fault on the model's SNDR undid the input switch's hold state, each
+   in a copy of the tree with the model run at fast_hot (``signoff sim`` of ``model``, scratch runs): the bulk
+   reset's gate tied to VSS, so the bulk is never pulled down in hold, gave a droop of 0.38 LSB/us at
+   ±0.79 V and 79.48 dB; the gate-off device's source tied to the input instead of VSS gave 0.53 LSB/us and
+   80.04 dB; the bulk reset driven without its delay, so the bulk is released with the gate, left the
+   sampled value within 0.022 LSB and gave 79.21 dB. The model's SNDR at fast_hot is 79.40 dB, so none moved
+   it. Over the 0.4 us between sampling and the last decision these droops leave under 0.2 LSB, mostly
+   proportional to the input. The planted fault draws the boost capacitor 5 um square instead of 14 um,
+   which bends the sampled value at slow_cold by 0.38 LSB and takes the model's SNDR there to 67.2 dB.
