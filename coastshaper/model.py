@@ -145,10 +145,18 @@ class Loop:
             return 0.0 if size is None else np.zeros(size)
         return sigma * self.random.standard_normal(size)
 
-    def convert(self, x, force=None, clear=False):
+    def convert(self, x, force=None, clear=False, preset=None):
         p = self.parameters
         weights = self.weights_true
         decisions = np.zeros(DECISIONS, dtype=int)
+
+        # Release a bottom plate held at one sign while sampling, which adds its weight to the sample
+        added = 0.0
+        if preset is not None:
+            index, sign = preset
+            if not 0 <= index < DECISIONS or sign not in (1, -1):
+                raise ModelError(f"preset {preset}: index 0 to {DECISIONS - 1} and sign +1 or -1")
+            added = sign * weights[index]
 
         # Apply a forced decision, the higher ones neutral
         first = 0
@@ -160,7 +168,7 @@ class Loop:
             first = index + 1
 
         # Sample the input with its static error and kT/C
-        sampled = x - p.static_error(x) + self._normal(p.sampling_noise)
+        sampled = x - p.static_error(x) + added + self._normal(p.sampling_noise)
         rate = p.droop(x)
         residue = sampled - float(decisions[:first] @ weights[:first])
         noise = self._normal(p.comparator_noise, DECISIONS)

@@ -7,9 +7,13 @@ import numpy as np
 NOMINAL = (8192, 4096, 2048, 1024, 1024, 512, 256, 128, 64, 37, 19)
 DECISIONS = len(NOMINAL)
 ORDER = (3, 2, 1, 0)
-LENGTHS = (32, 32, 16, 16)
+LENGTHS = (64, 16, 16, 16)
 SETTLING = 2
 WORD_LIMIT = 255
+FRACTION_BITS = 7
+DITHER_INDEX = 9
+DITHER_SEED = 1
+DITHER_MASK = 0x7F
 CLOCKS_PER_CONVERSION = 16
 RELEASE_CLOCKS = 4
 REGISTER_ORDER = (0, 1, 2, 3)
@@ -29,6 +33,7 @@ class Conversion:
     force: tuple = None
     clear: bool = False
     counted: bool = False
+    dither: int = 0
 
 
 @dataclass
@@ -42,6 +47,7 @@ class SearchResult:
     sums: dict = field(default_factory=dict)
     clipped: dict = field(default_factory=dict)
     saturated: dict = field(default_factory=dict)
+    fractions: dict = field(default_factory=dict)
 
     @property
     def register_words(self):
@@ -81,28 +87,55 @@ def shift_of(length):
     return shift
 
 
-def round_word(total, length):
-    """Word of a sum over both blocks: total / 2L to the nearest integer, ties upward, held within +-255.
+def rescale(value, bits, new_bits):
+    """A fixed-point value with bits fraction bits given new_bits fraction bits, rounded down when bits are lost."""
+    if new_bits >= bits:
+        return value << (new_bits - bits)
+    return value >> (bits - new_bits)
 
-    Returns the word and whether it was held at the limit.
+
+def carried_word(total, length, fraction):
+    """Word, held flag and carried fraction of a weight, its sum started at L plus the fraction carried so far.
+
+    The fraction is what the stored words of the weights measured so far lack, in LSB/32 with FRACTION_BITS
+    fraction bits, because their codes enter every later sum. A held word adds nothing to it.
     """
     shift = shift_of(length)
-    rounded = (int(total) + length) >> shift
-    if rounded > WORD_LIMIT:
-        return WORD_LIMIT, True
-    if rounded < -WORD_LIMIT:
-        return -WORD_LIMIT, True
-    return rounded, False
+    started = int(total) + length + rescale(fraction, FRACTION_BITS, shift)
+    rounded = started >> shift
+    if abs(rounded) > WORD_LIMIT:
+        return (WORD_LIMIT if rounded > 0 else -WORD_LIMIT), True, fraction
+    remainder = started - (rounded << shift) - length
+    return rounded, False, fraction + rescale(remainder, shift, FRACTION_BITS)
 
 
-def schedule(lengths=LENGTHS):
-    """Force, clear and counted flag of every search conversion, the clearing conversion first."""
-    steps = [((ORDER[0], 1), True, False)]
+def dither_signs(count, seed=DITHER_SEED):
+    """Signs of the dither preset over a block.
+
+    Each output bit of a 7-bit LFSR (x^7 + x^6 + 1) gives two conversions, +1 then -1 for a one and the
+    reverse for a zero, so that the dither adds to zero over every pair.
+    """
+    state = seed
+    signs = []
+    while len(signs) < count:
+        sign = 1 if state & 1 else -1
+        signs += [sign, -sign]
+        state = ((state << 1) | (((state >> 6) ^ (state >> 5)) & 1)) & DITHER_MASK
+    return signs[:count]
+
+
+def schedule(lengths=LENGTHS, dither=True):
+    """Force, clear flag, counted flag and dither sign of every search conversion, the clearing one first.
+
+    The dither sequence restarts with each block, so that both blocks of a weight carry the same one.
+    """
+    steps = [((ORDER[0], 1), True, False, 0)]
     for index, length in zip(ORDER, lengths):
         shift_of(length)
+        signs = dither_signs(SETTLING + length) if dither else [0] * (SETTLING + length)
         for sign in (1, -1):
             for position in range(SETTLING + length):
-                steps.append(((index, sign), False, position >= SETTLING))
+                steps.append(((index, sign), False, position >= SETTLING, signs[position]))
     return steps
 
 
@@ -119,11 +152,12 @@ def check_force(decisions, force):
         raise SearchError(f"loop returned an undecided lower decision in {list(decisions)}")
 
 
-def run_search(loop, lengths=LENGTHS, input_noise_lsb=0.0, seed=0):
+def run_search(loop, lengths=LENGTHS, input_noise_lsb=0.0, seed=0, dither=True, carry=True):
     """Run the start-up search on a loop, bit for bit as startup_search does.
 
-    The input switches are open and the top plates equalized while tracking, so every conversion samples zero.
-    A model whose convert() does not add its own sampling noise passes it as input_noise_lsb.
+    The input switches are open and the top plates equalized while tracking, so every conversion samples zero
+    plus the dither preset. A model whose convert() does not add its own sampling noise passes it as
+    input_noise_lsb. Other lengths, no dither or no carried fraction are for studies only.
     """
     if len(lengths) != len(ORDER):
         raise SearchError(f"{len(lengths)} block lengths for {len(ORDER)} weights")
@@ -132,43 +166,49 @@ def run_search(loop, lengths=LENGTHS, input_noise_lsb=0.0, seed=0):
     sums = {}
     clipped = {}
     saturated = {}
+    fractions = {}
     conversions = []
     total = 0
+    fraction = 0
     clip = False
     error = False
-    steps = schedule(lengths)
+    steps = schedule(lengths, dither)
     last_of_weight = {}
-    for number, ((index, _), _, _) in enumerate(steps):
+    for number, ((index, _), _, _, _) in enumerate(steps):
         last_of_weight[index] = number
 
-    for number, (force, clear, counted) in enumerate(steps):
+    for number, (force, clear, counted, preset_sign) in enumerate(steps):
         index, sign = force
         sample = float(input_noise_lsb * rng.standard_normal()) if input_noise_lsb else 0.0
-        decisions = tuple(int(d) for d in loop.convert(sample, force=force, clear=clear))
+        preset = (DITHER_INDEX, preset_sign) if preset_sign else None
+        decisions = tuple(int(d) for d in loop.convert(sample, force=force, clear=clear, preset=preset))
         if len(decisions) != DECISIONS:
             raise SearchError(f"loop returned {len(decisions)} decisions")
         check_force(decisions, force)
-        code = decode(decisions, words)
-        conversions.append(Conversion(decisions, code, force, clear, counted))
+        code = decode(decisions, words) - preset_sign * NOMINAL[DITHER_INDEX]
+        conversions.append(Conversion(decisions, code, force, clear, counted, preset_sign))
 
         # Accumulate the counted codes, minus block positive
         if counted:
             total += code if sign < 0 else -code
             clip = clip or end_code(decisions, index)
 
-        # Store the word at the end of the weight
+        # Store the word at the end of the weight, and carry what its rounding left out
         if not clear and number == last_of_weight[index]:
             length = lengths[ORDER.index(index)]
-            word, held = round_word(total, length)
-            sums[index] = total
+            word, held, carried = carried_word(total, length, fraction)
+            sums[index] = total + rescale(fraction, FRACTION_BITS, shift_of(length))
             clipped[index] = clip
             saturated[index] = held
             words[index] = 0 if clip else word
+            if carry and not clip:
+                fraction = carried
+            fractions[index] = fraction
             error = error or clip or held
             total = 0
             clip = False
 
-    return SearchResult(words, error, search_clocks(lengths), conversions, sums, clipped, saturated)
+    return SearchResult(words, error, search_clocks(lengths), conversions, sums, clipped, saturated, fractions)
 
 
 def convert_normal(loop, x, words):

@@ -46,10 +46,11 @@ First review
    * - R4
      - Search errors built up toward w256, and LSB/8 words were too coarse.
      - high
-     - Full-resolution sums, LSB/32 words (9 bits), longer blocks for w32 and w64.
+     - Full-resolution sums, LSB/32 words (9 bits) whose rounding is carried into the next weight's sum, and
+       the longest block for w32.
      - ``tests/test_search.py`` (a scale error of the LSB array reads as zero, ties round upward, words held
-       at ±255); the logic bench's planted fault ``search_word_truncated`` (a truncated word) fails
-       ``logic_bench``.
+       at ±255, the carried fraction); the logic bench's planted fault ``search_word_truncated`` (a truncated
+       word) fails ``logic_bench``.
    * - R5
      - One redundant 16 could not balance the 4 LSB weight window plus a 3-sigma offset.
      - medium

@@ -243,6 +243,45 @@ Two clock edges from one transition
    An input bridge with a band between its thresholds gave Icarus two rising edges for every clock edge
    (0 to X, then X to 1). Both thresholds sit at half the supply.
 
+Start-up search
+---------------
+
+Calibration error over 0.15 LSB at the ten seeds
+   With 32, 32, 16 and 16 conversions a sign, the ten-seed run gave ``cal_error_lsb`` from 0.032 to 0.318 LSB,
+   four seeds over 0.15 LSB and the worst at seed 6, always on w256 (``signoff sim signoff/coast_shaper.toml
+   model --corner tt --samples 10 -j 2 --out build/signoff/model_seeds``, model). The bench now writes each
+   loop's parameters into its run folder, and ``scripts/search_study.py`` reruns the search on them. The study
+   showed three causes. The comparator noise (0.14 LSB rms) and the kT/C noise (0.04 LSB rms) are too small to
+   break the loop's limit cycles, so a block keeps a bias that a longer block does not remove, and eight times
+   the former lengths brought the drawn rms only from 0.154 to 0.088 LSB (the study with its lengths changed).
+   Each stored word enters every later weight, w32's four times in w256, and with it the rounding of the words
+   to LSB/32, worth about 0.04 LSB rms on w256. And the loop passes 0.34 of its quantization error at DC, about
+   0.12 LSB rms a conversion, so 4096 clocks leave w256 near 0.06 LSB rms even with white errors.
+
+   The three attempts below are rated on the same run's loops by the larger error of the two offset signs, at
+   each loop's own noise seed (the bench's figure) and over 30 further noise draws of each loop, and on the
+   loops of the three corner runs (``signoff sim signoff/coast_shaper.toml model --corner X --samples 0 --out
+   build/signoff/model_X``).
+
+   The first attempt split the count as the chain asks, 64 conversions a sign for w32 and 16 for the others
+   (3860 clocks). It gave 0.155 LSB at seed 3, 0.212 LSB at fast_hot and 0.133 LSB rms over the draws (95 %
+   below 0.228 LSB). The lengths were kept, because a longer w32 block is where the chain needs it, but they
+   do not hold the row.
+
+   The second attempt also carried the fraction that each rounded word leaves into the next weight's sum. It
+   gave 0.124 LSB at the ten seeds, within the row, but 0.180 LSB at fast_hot and 0.133 LSB rms over the draws
+   (95 % below 0.233 LSB), so the pass at the ten seeds belongs to those noise draws. The carry was kept,
+   because it removes a known error for a 10-bit register.
+
+   The third attempt added the dither of decision 10 (see the start-up search's rules), taken off at its
+   nominal weight and carried by both blocks of a weight. It gave 0.155 LSB at seed 3, 0.088 LSB at the corners
+   and 0.095 LSB rms over the draws (95 % below 0.166 LSB), and it is the rule built. The row still misses at
+   seed 3 by 0.005 LSB and in about one draw in ten, and the work stopped there. Forcing decision 11 from the
+   LFSR in place of its comparison was tried first and dropped, because the dither then sits in the
+   quantization error, the quantizer's step doubles and the drawn spread grew. Presets of decision 9 or 11,
+   pairs of presets, and an ideal uniform dither of ±1.2 LSB in the model gave no smaller spread than decision
+   10 alone.
+
 Comparator
 ----------
 

@@ -92,8 +92,8 @@ moved. It reads the drift from 60 to 360 ns after the sampling edge. The input s
 Start-up search and SNDR
 ------------------------
 
-The model runs ``coastshaper.search.run_search`` on the loop from reset, with the loop's own sampling noise as
-the only input, and then converts the tone on the same loop. The tone is -1 dBFS of 1.8 Vpp in bin 41 of
+The model runs ``coastshaper.search.run_search`` on the loop from reset, with the loop's own sampling noise and
+the search's dither preset as the only input, and then converts the tone on the same loop. The tone is -1 dBFS of 1.8 Vpp in bin 41 of
 8192 conversions (10.01 kHz), after 64 conversions that are discarded. The SNDR is taken over the 256 bins of
 62.5 kHz with a Blackman-Harris window, leaving out the four bins of DC and the seven of the tone's main lobe.
 The whole sequence runs once with the offset at each sign, and the worse figure of the two is printed, as is
@@ -116,7 +116,9 @@ To run it at two mismatch seeds, type::
 ``make model`` runs the three corners and then two seeds, one run at a time. A corner run simulates
 ``network_gain``, the weights, ``comparator_noise``, five hold levels and 19 sampling levels, two decks at a
 time. A seed run simulates only ``network_gain``, the weights and ``comparator_noise``, and has no static error
-or hold leakage. The bench exits non-zero when a deck fails or a figure is missing.
+or hold leakage. The bench exits non-zero when a deck fails or a figure is missing. Each run writes the loop's
+parameters and seed to ``parameters.json`` in its run folder, from which ``scripts/search_study.py`` reruns the
+search.
 
 ==================== ==============================================================================
 Figure               Meaning
@@ -138,17 +140,19 @@ Results
 -------
 
 Every figure below is from the model, fed by block decks on the extracted ``cap_core`` with the other blocks as
-schematics. The corner runs were made with
+schematics, with the start-up search of 64, 16, 16 and 16 conversions a sign, its carried fraction and its
+dither. The corner runs were made with
 ``signoff sim signoff/coast_shaper.toml model --corner X --samples 0 --out build/signoff/model_X``, the seed
-runs with ``signoff sim signoff/coast_shaper.toml model --corner tt --samples 2 --out build/signoff/model_seeds``.
+run with ``signoff sim signoff/coast_shaper.toml model --corner tt --samples 10 -j 1 --out
+build/signoff/model_seeds``.
 
 =============================== ============== ============== ==============
 Figure                          tt             slow_cold      fast_hot
 =============================== ============== ============== ==============
-``sndr_db``                     79.03          72.38          79.40
-``sndr_precal_db``              79.15          61.07          79.43
-``cal_clocks``                  3348           3348           3348
-``cal_error_lsb``               0.088          0.135          0.149
+``sndr_db``                     80.26          74.22          79.25
+``sndr_precal_db``              80.46          61.10          79.22
+``cal_clocks``                  3860           3860           3860
+``cal_error_lsb``               0.088          0.054          0.055
 ``ntf_zero``                    0.680          0.717          0.671
 ``ntf_pole``                    0.054          0.101          0.002
 ``full_scale_vpp``              1.625          1.639          1.611
@@ -157,8 +161,7 @@ Figure                          tt             slow_cold      fast_hot
 Sampled value, line-fit error   0.013 LSB      0.289 LSB      0.025 LSB
 Comparator noise at the gates   183 uV         120 uV         253 uV
 Hold leakage at ±0.79 V         0.002 LSB/us   0.000 LSB/us   0.382 LSB/us
-``ngspice_cpu_s``               333            373            298
-Wall time, two decks at a time  173 s          196 s          158 s
+``ngspice_cpu_s``               348            384            380
 =============================== ============== ============== ==============
 
 At fast_hot the crest of the tone with the offset at 3 sigma passes the end code by 1.6 LSB, and the peak
@@ -168,25 +171,33 @@ conversions near each crest reach the end code.
 At slow_cold the weights deck reads w128 0.57 LSB high and w256 0.23 LSB low, which the nominal words leave
 uncorrected (61.1 dB before calibration). The sampling decks show no step where w128 changes sign, so the
 weights deck's read, 20 ns after each step, may be caught by the stack's lag at -40 C. The model takes the
-weights deck's figures as the array's.
+weights deck's figures as the array's. The search stores 17 on w128 and -6 or -7 on w256, and the SNDR after
+calibration is 74.2 dB.
 
-The calibration error depends on the sign of the offset. At the two seeds the search left w256 at -0.129
-and -0.004 LSB (seed 1) and at -0.179 and +0.197 LSB (seed 2) for an offset of +3.8 and -3.8 LSB, so seed 2
-misses the 0.15 LSB of the specification:
+The calibration error depends on the seed's noise draw and on the sign of the offset. At the ten seeds it
+ranges from 0.036 to 0.155 LSB, mostly largest on w256, and seed 3 misses the 0.15 LSB of the
+specification:
 
-=============================== ============== ==============
-Figure                          seed 1         seed 2
-=============================== ============== ==============
-``sndr_db``                     79.28          79.40
-``sndr_precal_db``              79.97          78.87
-``cal_clocks``                  3348           3348
-``cal_error_lsb``               0.129          0.197
-w256 before trim                -0.215 LSB     +0.116 LSB
-``ngspice_cpu_s``               166            155
-=============================== ============== ==============
+====== =================== ===================== ============== ==================
+Seed   ``cal_error_lsb``   Worst weight, offset  ``sndr_db``    ``sndr_precal_db``
+====== =================== ===================== ============== ==================
+1      0.036               w64, +3.8 LSB         78.92          80.00
+2      0.134               w256, -3.9 LSB        79.58          78.81
+3      0.155               w256, -3.8 LSB        80.35          72.65
+4      0.064               w128, +3.8 LSB        79.08          79.78
+5      0.091               w256, either          79.82          74.63
+6      0.130               w256, +3.9 LSB        79.49          77.95
+7      0.139               w256, +3.9 LSB        79.99          77.96
+8      0.036               w128, either          79.55          75.78
+9      0.148               w256, -3.8 LSB        77.62          78.86
+10     0.040               w256, -3.9 LSB        79.38          78.05
+====== =================== ===================== ============== ==================
 
-A corner run costs about 5.8 CPU-minutes and a seed run about 2.7, so three corners and ten seeds take
-about 45 CPU-minutes.
+Every seed stores its words within 3860 clocks. The spread of these figures over further noise draws, and
+the rules that were tried before, are given with the start-up search.
+
+A corner run costs about 6 CPU-minutes and a seed run about 2, so three corners and ten seeds take
+about 40 CPU-minutes.
 
 Limitations
 -----------

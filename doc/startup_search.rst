@@ -9,10 +9,10 @@ the same search bit for bit on any loop object, so that the model and the logic 
 For each weight the higher decisions stay neutral and the weight's own decision is forced to +1 for a block of
 conversions and then to -1 for a block. The lower decisions convert what is left on the top plates while the
 shaping loop keeps running. The input switches stay open and the top plates are equalized while tracking, so
-every search conversion samples a differential zero and its lower code converges on minus the forced weight.
-Each block starts with two settling conversions whose codes are not counted. The weights are measured in the
-order w32, w64, w128, w256, and every code is decoded with the words already stored, so w64 is measured
-against the corrected w32 and so on.
+every search conversion samples a differential zero plus a known dither, and its lower code converges on minus
+the forced weight. Each block starts with two settling conversions whose codes are not counted. The weights are
+measured in the order w32, w64, w128, w256, and every code is decoded with the words already stored, so w64 is
+measured against the corrected w32 and so on.
 
 The decoder in ``sar_control`` adds each decision's weight to the code at the falling edge that captures it,
 so the four words cost one adder rather than a wider sum at clock 14.
@@ -28,21 +28,26 @@ Phase                       Conversions  Forced decision     Clocks
 =========================== ============ =================== ======
 Reset synchronizer and tail                                  4
 Clearing conversion         1            4 (w32) at +1       16
-w32, +1 then -1             2 x (2 + 32) 4                   1088
-w64, +1 then -1             2 x (2 + 32) 3                   1088
+w32, +1 then -1             2 x (2 + 64) 4                   2112
+w64, +1 then -1             2 x (2 + 16) 3                   576
 w128, +1 then -1            2 x (2 + 16) 2                   576
 w256, +1 then -1            2 x (2 + 16) 1                   576
-Total                       209                              3348
+Total                       241                              3860
 =========================== ============ =================== ======
 
-CAL_DONE rises at the 3348th rising edge, which also starts the first normal conversion.
+CAL_DONE rises at the 3860th rising edge, which also starts the first normal conversion. That is 260 clocks
+more than the 3600 that the architecture plan set for the final lengths, and 236 within the 4096 of the
+specification.
 
-In every search conversion the controller differs from a normal conversion in three ways:
+In every search conversion the controller differs from a normal conversion in four ways:
 
 * TRACK stays low, and EQ closes at rise 0 and opens at fall 2 in its place.
 * The neutral and forced decisions get no strobe. The forced decision is applied at the falling edge that
   would capture it (fall 6 for decision 4, fall 3 for decision 1).
 * DP and DN of the neutral decisions stay low, so the neutral halves stay where tracking left them.
+* Decision 10 is set to the dither sign at fall 0, while EQ is closed, and returned to neutral at fall 3,
+  half a clock before the first strobe. It is then decided as usual at rise 12. The clearing conversion has no
+  dither.
 
 The clearing conversion keeps INTEG and EQ closed from reset through rise 15 of the first conversion, so the
 four pieces are shorted whatever they held at reset. The stack stays open and the gate reset is skipped in the
@@ -67,14 +72,20 @@ Registers and flags
      - 2
      - weight being measured, 0 for w32 to 3 for w256
    * - ``position``
-     - 6
+     - 7
      - conversion within the block, 0 and 1 settling
    * - ``force_minus``
      - 1
      - sign of the forced decision, low in the first block
    * - ``total``
      - 22, signed
-     - L plus the minus block's counted codes minus the plus block's, in LSB/32
+     - L plus the carried fraction plus the minus block's counted codes minus the plus block's, in LSB/32
+   * - ``fraction``
+     - 10, signed
+     - what the stored words lack, in LSB/32 over 128
+   * - ``dither``
+     - 7
+     - LFSR state, 1 at the start of every block
    * - ``clipped``
      - 1
      - a counted conversion of this weight reached its end code
@@ -93,8 +104,9 @@ Registers and flags
      - During and after the search
    * - DOUT, DVALID
      - Every search conversion gives its code with a DVALID pulse at clock 14, as a normal conversion does.
-       The code holds the forced decision at its nominal weight and nothing for the neutral ones. These codes
-       are not input samples, and CAL_DONE low marks them.
+       The code holds the forced decision at its nominal weight, nothing for the neutral ones, and the dither
+       taken off at decision 10's nominal weight. These codes are not input samples, and CAL_DONE low marks
+       them.
    * - CAL_DONE
      - Rises at the end of the search and stays high until the next reset. It stays low after a reset with
        CAL_EN low.
@@ -110,9 +122,26 @@ Rules
 
 The counted codes of one weight are summed as the minus block's codes minus the plus block's, at full
 resolution. Because every code holds the forced decision at its nominal weight, the new weight is the nominal
-one plus ``total / 2L``, and that quotient is the word. With L a power of two the division is a shift, and
-``total`` starts at L instead of zero, so the shift gives the nearest word with ties rounded upward. A sum of
-1120 over 32 conversions a sign (17.5 words) stores 18, and one of -16 over 16 a sign (-0.5) stores 0.
+one plus ``total / 2L``, and that quotient is the word. The block lengths L are 64 for w32 and 16 for w64, w128
+and w256 conversions a sign. With L a power of two the division is a shift, and ``total`` starts at L, so the
+shift gives the nearest word with ties rounded upward. A sum of 2240 over 64 conversions a sign (17.5 words)
+stores 18, and one of -16 over 16 a sign (-0.5) stores 0.
+
+Each stored word differs from its sum by a fraction of a word, and every later weight is measured through the
+earlier words, so the fractions would add up toward w256 (four times w32's). The search keeps what the stored
+words lack in ``fraction``, in LSB/32 over 128, and starts the next weight's sum at L plus that fraction at the
+next weight's scale, rounded down. The word of 18 above leaves -64, so the w64 sum starts at 16 - 16 = 0. A
+clipped or held word adds nothing to the fraction.
+
+The dither is a preset of decision 10 (1.17 LSB, nominal 37 in LSB/32) while the top plates are equalized,
+which adds plus or minus its weight to the sampled zero. Each output bit of a 7-bit LFSR (x^7 + x^6 + 1,
+started at 1) gives two conversions, +1 then -1 for a one and the reverse for a zero, so the dither adds to
+zero over every pair. The LFSR restarts with each block and steps after every second conversion, so both
+blocks of a weight carry the same sequence and the sequence over a block starts +1, -1, -1, +1, -1, +1. Each
+code is taken off by the dither at the nominal weight. The error of decision 10's true weight against 37
+cancels in the difference of the two blocks, and again over every pair. The dither breaks the loop's limit
+cycles, which the comparator noise (0.14 LSB rms at tt) is too small to break, and which left each block with
+a bias that more conversions do not average away.
 
 A word beyond ±255 is held at ±255 and raises CAL_ERR. A weight that is more than 8 LSB from nominal is far
 outside the ±4 LSB window of the drawn core, so the held word is kept only as a sign of the fault.
@@ -122,14 +151,59 @@ weight is then stored as zero (the nominal weight) and CAL_ERR rises at the end.
 not tested.
 
 ``coastshaper.search.run_search(loop)`` returns a ``SearchResult`` with the words by decision index
-(``register_words`` gives them in the order w256, w128, w64, w32), ``cal_err``, ``clocks`` (3348), the sums,
-the clipped and held flags of each weight, and every conversion's decisions, force and code. It raises
-``SearchError`` if the loop returns decisions that do not keep to the force. A model whose ``convert`` does not
-add its own sampling noise passes it as ``input_noise_lsb``. The ``lengths`` argument exists for studies only,
-because the RTL holds 32, 32, 16 and 16.
+(``register_words`` gives them in the order w256, w128, w64, w32), ``cal_err``, ``clocks`` (3860), the sums
+with their carried fractions, the fraction after each weight, the clipped and held flags of each weight, and
+every conversion's decisions, force, dither and code. It raises ``SearchError`` if the loop returns decisions
+that do not keep to the force. The loop's ``convert`` takes the dither as ``preset=(9, sign)``. A model whose
+``convert`` does not add its own sampling noise passes it as ``input_noise_lsb``. The ``lengths``, ``dither``
+and ``carry`` arguments exist for studies only, because the RTL holds 64, 16, 16 and 16 with both.
 
 The calibration error of a weight is its stored weight minus its true weight in units of the redundant 32's
 charge divided by 32 (``search.calibration_error``), so a scale error of the whole LSB array is not counted.
+
+Choice of the rules
+-------------------
+
+``scripts/search_study.py`` reruns the search on the loops that the model bench wrote into the run folders of a
+``model`` run (``parameters.json``), under the former rule and each step of the present one. It prints the
+worst calibration error of each loop at the run's own noise seed, which is the bench's ``cal_error_lsb``, and
+with ``--draws N`` the rms and the 95th percentile of that error over N further noise draws of every loop. To
+rerun it on the ten-seed run, type::
+
+   python3 scripts/search_study.py build/signoff/model_seeds/spec/model/tt_sample_* --draws 30
+
+The figures below are from the model, on the loops of the ten-seed run
+``signoff sim signoff/coast_shaper.toml model --corner tt --samples 10 -j 1 --out build/signoff/model_seeds``
+and of the three corner runs
+``signoff sim signoff/coast_shaper.toml model --corner X --samples 0 --out build/signoff/model_X``. Each error
+is the larger of the two offset signs, and the drawn figures take 30 further noise draws of each seed's loop.
+
+=============================== ======== ====== ========= ======= ========== ===========
+Rule                            Lengths  Clocks Ten seeds Corners Drawn, rms Drawn, 95 %
+=============================== ======== ====== ========= ======= ========== ===========
+Former                          32, 32,  3348   0.318     0.149   0.154      0.272
+                                16, 16
+Longer w32 block                64, 16,  3860   0.155     0.212   0.133      0.228
+                                16, 16
+And the carried fraction        64, 16,  3860   0.124     0.180   0.133      0.233
+                                16, 16
+And the dither (built)          64, 16,  3860   0.155     0.088   0.095      0.166
+                                16, 16
+=============================== ======== ====== ========= ======= ========== ===========
+
+The chain of words sets the lengths. An error of w32 enters w64 once, w128 twice and w256 four times, so w32
+gets the longest block. With the codes' error falling as one over the square root of the block length, the
+best split of a fixed count is 4 : 2 : 1 : 1, and 64, 16, 16, 16 spends the 4096 clocks about as well as any
+split in powers of two. The carried fraction takes the rounding of the words out of the chain, and the dither
+brings the drawn rms down by about 30 % and the corners from 0.180 to 0.088 LSB. The built rule misses the
+specification's 0.15 LSB at seed 3 by 0.005 LSB, and in about one draw in ten. None of the rules holds every
+weight within 0.15 LSB with margin.
+
+The spread depends on the comparator offset, which moves the lower array's codes by about a third of the
+offset, and the model takes the offset at ±3 sigma only. With the offset scaled to 0, 1/3, 2/3 and 1 of its
+3-sigma value the drawn rms of the built rule is 0.094, 0.086, 0.094 and 0.073 LSB, and that of the rule
+without the dither 0.066, 0.108, 0.097 and 0.091 LSB (30 draws of each loop). At zero offset the dither itself
+leaves a bias.
 
 Limitation
 ----------
@@ -142,6 +216,11 @@ equalizes the top plates with the input switches open, which samples a different
 common mode where the last reset or conversion put it, and leakage moves it through the search. No
 whole-circuit bench runs the search, because they all run with CAL_EN low.
 
+The search holds every weight within the specification's 0.15 LSB at the three corners but not at the ten
+seeds (0.155 LSB at seed 3), and its drawn spread leaves no margin (see Choice of the rules). Within 4096
+clocks the loop's own quantization error sets a floor near 0.06 LSB rms on w256, so a lower figure needs more
+clocks or a loop that passes less of its quantization error at DC.
+
 Verification
 ------------
 
@@ -151,7 +230,9 @@ reverse, are recovered within 0.05 LSB, while forcing the sign in alternate conv
 0.2 LSB. It also covers a 5 % scale error of the whole array (every word zero), the weights at ±4 LSB in both
 orders with a ±10 LSB comparator offset, a w256 36 LSB high that clips and keeps word zero, pieces charged
 to ±24 and ±100 LSB that change no decision after the clearing conversion, the rounding and holding rules,
-and the 3348 clocks.
+the carried fraction (seven known sums, and the tie of w32 entering the w64 sum as -16), the dither sequence
+and its restart with every block, a dither preset 0.3 LSB off decision 10's weight in either direction that
+leaves every weight within 0.05 LSB, and the 3860 clocks.
 
 The logic bench (``logic``) runs ``tests/logic/tb_sar_reset.sv``, with one controller at CAL_EN low and one
 at CAL_EN high through the whole search, and ``tests/logic/tb_search.sv`` on each case in
@@ -159,7 +240,9 @@ at CAL_EN high through the whole search, and ``tests/logic/tb_search.sv`` on eac
 ``run_search``. Each case holds the decision at every strobe of every conversion, the expected DOUT of every
 conversion, the words, CAL_ERR and the clock of CAL_DONE. The testbench drives COMP_P 5 ns after each strobe
 rises and a random value everywhere else, and counts every mismatch of DOUT, DVALID, STROBE, TRACK, the
-words and the flags. To regenerate the cases after a change to the search or the model, type::
+words and the flags, and of decision 10's DP and DN against the case's dither sign from clock 1 to clock 3
+and against neutral from clock 4 to clock 12. To regenerate the cases after a change to the search or the
+model, type::
 
    python3 scripts/logic_cases.py
 
@@ -173,23 +256,22 @@ and offsets are in LSB, words are w256, w128, w64, w32, and the calibration erro
 Case               Weight errors                Offset Words                CAL_ERR Cal. error
 ================== ============================ ====== ==================== ======= ==============
 cal_en_low         1.3, -0.8, 0.4, -0.2         0      search not run       0
-nominal            0                            0      0, -1, 0, 0          0       -0.031
-limits_high_first  4, 4, -4, -4                 0      125, 128, -128, -128 0       -0.094
-limits_low_first   -4, -4, 4, 4                 0      -129, -128, 128, 128 0       -0.031
-offset_plus        2.3, 0, 0, -1.7              10     72, -1, 0, -55       0       -0.050
-offset_minus       -2.3, 0, 0, 1.7              -10    -73, 0, 0, 54        0       +0.019
-clipped_w256       36, -1, 0.5, 0               10     0, -34, 14, -1       1       w256 clipped
+nominal            0                            0      1, 0, 0, 0           0       +0.031
+limits_high_first  4, 4, -4, -4                 0      129, 128, -128, -128 0       +0.031
+limits_low_first   -4, -4, 4, 4                 0      -128, -128, 128, 128 0       +0.000
+offset_plus        2.3, 0, 0, -1.7              10     74, 0, 0, -55        0       -0.019
+offset_minus       -2.3, 0, 0, 1.7              -10    -71, 1, 1, 54        0       +0.081
+clipped_w256       36, -1, 0.5, 0               10     0, -32, 15, 0        1       w256 clipped
 clipped_w32        1, -1, 0.5, 36               0      -255, -255, -255, 0  1       w32 clipped
-tie                0.6, -0.3, 0.2, 0.1          0      20, -10, 7, 3        0       +0.025
+tie                0.6, -0.3, 0.2, 0.1          0      18, -10, 6, 3        0       -0.038
 ================== ============================ ====== ==================== ======= ==============
 
 In ``clipped_w32`` the clipped w32 keeps its nominal weight, 36 LSB below the true one, so the lower codes
 of every later weight are off by as much and their words are held at -255. The ``tie`` case is the first
-seed whose sums land exactly half way between two words (w64), so that the tie rule is exercised. ``nominal``
-has a tie on w256 as well.
+seed (9) whose sums land exactly half way between two words (w256), so that the tie rule is exercised.
 
 ``signoff sim signoff/coast_shaper.toml logic --corner tt --out build/signoff/logic`` prints
 ``failures = 0`` and ``reset_unknowns = 0`` on the RTL. The planted fault
-``tests/cases/search_word_truncated.patch`` starts the sums at zero, so every word is truncated. The same
-command on a copy of the tree with the patch applied and ``make rtl`` run prints ``failures = 476``, in six
-of the nine cases.
+``tests/cases/search_word_truncated.patch`` starts the sums at the carried fraction alone, without L, so every
+word is truncated. The same command on a copy of the tree made with ``git archive``, with the patch applied
+by ``patch -p1`` and ``make rtl`` run, prints ``failures = 717``, in seven of the nine cases.

@@ -60,6 +60,7 @@ module sar_control (
   logic       searching, searching_next, clearing, clearing_next;
   logic [1:0] force_index;
   logic       force_minus;
+  logic       dither_on, dither_minus;
 
   startup_search search (
       .clk(clk),
@@ -76,6 +77,8 @@ module sar_control (
       .clearing_next(clearing_next),
       .force_index(force_index),
       .force_minus(force_minus),
+      .dither_on(dither_on),
+      .dither_minus(dither_minus),
       .word_w256(correction_w256),
       .word_w128(correction_w128),
       .word_w64(correction_w64),
@@ -157,6 +160,9 @@ module sar_control (
   end
 
   // Capture each decision and add its weight to the code
+  // A search conversion holds decision 10 at the dither sign from fall 0,
+  // while eq is closed, and releases it at fall 3, so the top plates sample
+  // its weight. The code starts at minus that weight at its nominal value.
   always_ff @(negedge clk or negedge core_rst_n) begin
     if (!core_rst_n) begin
       dp      <= 11'b0;
@@ -166,7 +172,17 @@ module sar_control (
       dp      <= 11'b0;
       dn      <= 11'b0;
       decoded <= 16'sd0;
+    end else if (count == 4'd0) begin
+      if (dither_on) begin
+        dp[1]   <= !dither_minus;
+        dn[1]   <= dither_minus;
+        decoded <= dither_minus ? weight[9] : -weight[9];
+      end
     end else begin
+      if (count == 4'd3) begin
+        dp[1] <= 1'b0;
+        dn[1] <= 1'b0;
+      end
       for (int i = 0; i < 11; i++) begin
         if (count == 4'(13 - i)) begin
           dp[i] <= step_plus;

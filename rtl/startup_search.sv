@@ -17,6 +17,8 @@ module startup_search (
     output logic               clearing_next,
     output logic        [ 1:0] force_index,
     output logic               force_minus,
+    output logic               dither_on,
+    output logic               dither_minus,
     output logic signed [ 8:0] word_w256,
     output logic signed [ 8:0] word_w128,
     output logic signed [ 8:0] word_w64,
@@ -28,21 +30,23 @@ module startup_search (
   localparam logic [1:0] TAIL = 2'd0, CLEAR = 2'd1, MEASURE = 2'd2, FINISHED = 2'd3;
   localparam int SETTLING = 2;
   localparam int ACCUMULATOR_BITS = 22;
+  localparam int FRACTION_BITS = 7;
+  localparam logic [6:0] DITHER_SEED = 7'd1;
 
   // Block lengths of w32, w64, w128 and w256 as log2(2L)
   function automatic int shift_of(input logic [1:0] weight_step);
     case (weight_step)
-      2'd0: return 6;
-      2'd1: return 6;
-      2'd2: return 5;
+      2'd0: return 7;
       default: return 5;
     endcase
   endfunction
 
   logic        [1:0] stage;
   logic        [1:0] step;
-  logic        [5:0] position;
+  logic        [6:0] position;
   logic signed [ACCUMULATOR_BITS-1:0] total;
+  logic signed [9:0] fraction;
+  logic        [6:0] dither;
   logic              clipped;
   logic              any_error;
 
@@ -54,7 +58,7 @@ module startup_search (
   logic [1:0] stage_next;
 
   assign boundary = (count_next == 4'd0);
-  assign last_position = (position == 6'((1 << (shift_of(step) - 1)) + SETTLING - 1));
+  assign last_position = (position == 7'((1 << (shift_of(step) - 1)) + SETTLING - 1));
 
   always_comb begin
     stage_next = stage;
@@ -74,6 +78,13 @@ module startup_search (
   assign clearing_next = enable && (stage_next == TAIL || (stage_next == CLEAR && count_next != 4'd15));
   assign force_index = 2'd3 - step;
 
+  // Dither preset of decision 10
+  // Each bit of a 7-bit LFSR (x^7 + x^6 + 1) is applied and then inverted, so
+  // the dither adds to zero over every pair. The LFSR restarts with each
+  // block, so both blocks of a weight carry one sequence.
+  assign dither_on = enable && stage == MEASURE;
+  assign dither_minus = !(dither[0] ^ position[0]);
+
   // End code of the lower decisions
   logic [10:0] lower_mask;
   logic        end_code;
@@ -81,21 +92,30 @@ module startup_search (
   assign lower_mask = 11'((12'd1 << (4'd10 - 4'(force_index))) - 12'd1);
   assign end_code = ((dp & lower_mask) == lower_mask) || ((dn & lower_mask) == lower_mask);
 
-  // Rounded word, held within the limit
-  // The sum starts at L rather than zero, so the shift alone rounds to the
-  // nearest word with ties upward.
+  // Rounded word, held within the limit, and the fraction it leaves out
+  // The sum starts at L plus the carried fraction, so the shift alone rounds
+  // to the nearest word with ties upward. The fraction that the stored words
+  // lack is carried into the next sum, because their codes enter it.
   localparam logic signed [ACCUMULATOR_BITS-1:0] LIMIT = 255;
 
-  function automatic logic signed [ACCUMULATOR_BITS-1:0] half_of(input logic [1:0] weight_step);
-    return ACCUMULATOR_BITS'(1 << (shift_of(weight_step) - 1));
+  function automatic logic signed [ACCUMULATOR_BITS-1:0] start_of(input logic [1:0] weight_step,
+                                                                  input logic signed [9:0] carried);
+    logic signed [ACCUMULATOR_BITS-1:0] half, part;
+    half = ACCUMULATOR_BITS'(1 << (shift_of(weight_step) - 1));
+    part = ACCUMULATOR_BITS'(carried) >>> (FRACTION_BITS - shift_of(weight_step));
+    return half + part;
   endfunction
 
   logic signed [ACCUMULATOR_BITS-1:0] rounded;
+  logic signed [ACCUMULATOR_BITS-1:0] remainder;
+  logic signed [9:0]                  fraction_next;
   logic signed [8:0]                  word;
   logic                               saturated;
 
   always_comb begin
     rounded = total >>> shift_of(step);
+    remainder = total - (rounded <<< shift_of(step)) - ACCUMULATOR_BITS'(1 << (shift_of(step) - 1));
+    fraction_next = fraction + 10'(remainder <<< (FRACTION_BITS - shift_of(step)));
     saturated = 1'b0;
     if (rounded > LIMIT) begin
       word = 9'sd255;
@@ -118,9 +138,11 @@ module startup_search (
     if (!rst_n) begin
       stage       <= TAIL;
       step        <= 2'd0;
-      position    <= 6'd0;
+      position    <= 7'd0;
       force_minus <= 1'b0;
-      total       <= half_of(2'd0);
+      total       <= start_of(2'd0, 10'sd0);
+      fraction    <= 10'sd0;
+      dither      <= DITHER_SEED;
       clipped     <= 1'b0;
       any_error   <= 1'b0;
       word_w256   <= 9'sd0;
@@ -140,9 +162,11 @@ module startup_search (
 
       // Advance at the end of each measuring conversion
       if (boundary && stage == MEASURE) begin
-        position <= position + 6'd1;
+        position <= position + 7'd1;
+        if (position[0]) dither <= {dither[5:0], dither[6] ^ dither[5]};
         if (last_position) begin
-          position    <= 6'd0;
+          position    <= 7'd0;
+          dither      <= DITHER_SEED;
           force_minus <= !force_minus;
           if (force_minus) begin
             case (step)
@@ -152,7 +176,8 @@ module startup_search (
               default: word_w256 <= clipped ? 9'sd0 : word;
             endcase
             any_error <= any_error || clipped || saturated;
-            total     <= half_of(step + 2'd1);
+            total     <= start_of(step + 2'd1, (clipped || saturated) ? fraction : fraction_next);
+            if (!(clipped || saturated)) fraction <= fraction_next;
             clipped   <= 1'b0;
             step      <= step + 2'd1;
             if (step == 2'd3) begin

@@ -94,7 +94,8 @@ def case_text(case, conversions, words, cal_err, clock):
     ]
     for number, conversion in enumerate(conversions):
         force = conversion.force[0] if conversion.force else -1
-        lines.append(f"{number} {force} {decision_text(conversion.decisions)} {conversion.code}")
+        dither = decision_text([conversion.dither])
+        lines.append(f"{number} {force} {decision_text(conversion.decisions)} {conversion.code} {dither}")
     return "\n".join(lines) + "\n"
 
 

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Coast-Shaper loop model fed by its block benches"""
 
+import json
 import math
 import os
 import resource
@@ -11,7 +12,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from dataclasses import replace
+from dataclasses import asdict, replace
 
 from coastshaper import blocks, drawn, measure, model, runs, sampling  # noqa: E402
 
@@ -196,6 +197,9 @@ def main():
         line = sampling.static_errors(x, sampled)
         progress(f"sampled value: gain {gain:.5f}, largest error after a line fit {np.max(np.abs(line)):.4f} LSB")
         parameters = replace(parameters, error_levels=tuple(x), errors=tuple(errors))
+
+    # Keep the loop's parameters beside the logs, so that a study can rerun the search on them
+    (folder / "parameters.json").write_text(json.dumps({"seed": seed, **asdict(parameters)}, indent=1) + "\n")
 
     # Run the search and the tone with the offset at either sign, and keep the worse
     outcome = model.evaluate(parameters, seed, RECORD_LENGTH, SETTLE, report=progress)

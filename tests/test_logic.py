@@ -203,7 +203,7 @@ def test_search_bench_sees_a_wrong_code_and_word(search_bench):
             if line.startswith("words "):
                 lines[i] = "words " + " ".join([str(int(fields[1]) + 1)] + fields[2:])
             elif fields[0] == "100":
-                lines[i] = " ".join(fields[:3] + [str(int(fields[3]) - 1)])
+                lines[i] = " ".join(fields[:3] + [str(int(fields[3]) - 1)] + fields[4:])
         return lines
 
     output = run_bench(search_bench, f"+case={altered_case('wrong_code_and_word', change)}")
@@ -212,7 +212,7 @@ def test_search_bench_sees_a_wrong_code_and_word(search_bench):
 
 def test_search_bench_sees_a_late_cal_done(search_bench):
     def change(lines):
-        return [line.replace("cal_done_clock 3348", "cal_done_clock 3349") for line in lines]
+        return [line.replace("cal_done_clock 3860", "cal_done_clock 3861") for line in lines]
 
     output = run_bench(search_bench, f"+case={altered_case('late_cal_done', change)}")
     assert logic_bench.case_mismatches(output, "nominal") == 1

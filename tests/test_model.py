@@ -90,6 +90,20 @@ def test_forced_decision_and_neutral_higher_ones():
         model.Loop(plan_loop()).convert(0.0, force=(11, 1))
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_preset_adds_its_weight_to_the_sample(sign):
+    print(f"decision 10 preset at {sign:+d}: the loop converts plus or minus its 1.3 LSB")
+    weights = list(DRAWN_WEIGHTS)
+    weights[9] = 1.3
+    preset, sampled = model.Loop(plan_loop(weights=tuple(weights))), model.Loop(plan_loop(weights=tuple(weights)))
+    for _ in range(5):
+        found = preset.convert(0.0, force=(3, 1), preset=(9, sign))
+        assert list(found) == list(sampled.convert(sign * 1.3, force=(3, 1)))
+    assert preset.v == pytest.approx(sampled.v)
+    with pytest.raises(model.ModelError):
+        model.Loop(plan_loop()).convert(0.0, preset=(9, 0))
+
+
 def segment_codes(parameters, start, count):
     """Decisions of count conversions from reset of the fs/128 tone, its phase at record position start."""
     loop = model.Loop(parameters)

@@ -67,10 +67,27 @@ module tb_sar_control;
   // Search conversions since release: -1 in the tail, 0 the clearing one
   // The reference follows only the w32 blocks, in which decision 4 is forced
   // and every word is still zero.
-  localparam int W32_CONVERSIONS = 69;
-  localparam int W32_MINUS_FROM = 35;
+  localparam int W32_BLOCK = 66;
+  localparam int W32_CONVERSIONS = 1 + 2 * W32_BLOCK;
+  localparam int W32_MINUS_FROM = 1 + W32_BLOCK;
   localparam int FORCED = 4;
+  localparam int DITHERED = 10;
   int ref_conversion = -1;
+
+  // Dither sign of a measuring conversion: bit 0 of the LFSR x^7 + x^6 + 1,
+  // started at 1 with each block and stepped every two conversions, inverted
+  // in the second of each pair
+  function automatic bit dither_plus(input int conversion);
+    logic [6:0] state = 7'd1;
+    int         position;
+    position = (conversion - 1) % W32_BLOCK;
+    for (int n = 0; n < position / 2; n++) state = {state[5:0], state[6] ^ state[5]};
+    return state[0] ^ position[0];
+  endfunction
+
+  function automatic bit measuring;
+    return cal_at_release && ref_conversion >= 1 && ref_conversion < W32_CONVERSIONS;
+  endfunction
 
   function automatic bit searching;
     return cal_at_release && ref_conversion < W32_CONVERSIONS;
@@ -129,6 +146,7 @@ module tb_sar_control;
         exp_stack  = 1'b0;
         exp_dvalid = 1'b1;
         exp_dout   = 16'(reference_code(exp_dp, exp_dn));
+        if (measuring()) exp_dout -= 16'(dither_plus(ref_conversion) ? weight(DITHERED) : -weight(DITHERED));
       end
       15: begin
         if (!(cal_at_release && ref_conversion < 0)) begin
@@ -145,9 +163,17 @@ module tb_sar_control;
   task automatic fall_actions;
     int j;
     case (ref_k)
+      0: if (measuring()) begin
+        exp_dp[11-DITHERED] = dither_plus(ref_conversion);
+        exp_dn[11-DITHERED] = !dither_plus(ref_conversion);
+      end
       2: begin
         exp_track = 1'b0;
         if (!clearing()) exp_eq = 1'b0;
+      end
+      3: begin
+        exp_dp[11-DITHERED] = 1'b0;
+        exp_dn[11-DITHERED] = 1'b0;
       end
       14: exp_integ = 1'b1;
       15: begin

@@ -6,7 +6,7 @@ module tb_sar_reset;
 
   localparam real HALF_PERIOD = 15.625;
   localparam int  OUTPUT_BITS = 47;
-  localparam int  SEARCH_CLOCKS = 3400;
+  localparam int  SEARCH_CLOCKS = 3900;
 
   logic clk = 1'b0;
   logic rst_n = 1'bx;

@@ -32,6 +32,7 @@ module tb_search;
   int    done_clock = 0;
   int    force_of[MAX_CONVERSIONS];
   int    code_of[MAX_CONVERSIONS];
+  int    dither_of[MAX_CONVERSIONS];
   byte   decision_of[MAX_CONVERSIONS][11];
 
   int mismatches = 0;
@@ -55,7 +56,7 @@ module tb_search;
 
   task automatic read_case(input string path);
     int    file, number, forced, code;
-    string line, key, text;
+    string line, key, text, dither;
     int    enable;
 
     file = $fopen(path, "r");
@@ -73,10 +74,17 @@ module tb_search;
     read_key(file, "conversions", conversions);
     if (conversions < 1 || conversions > MAX_CONVERSIONS) unreadable($sformatf("%0d conversions", conversions));
     for (int n = 0; n < conversions; n++) begin
-      if ($fscanf(file, "%d %d %s %d", number, forced, text, code) != 4 || number != n || text.len() != 11)
+      if ($fscanf(file, "%d %d %s %d %s", number, forced, text, code, dither) != 5 || number != n
+          || text.len() != 11 || dither.len() != 1)
         unreadable($sformatf("conversion %0d", n));
       force_of[n] = forced;
       code_of[n] = code;
+      case (dither[0])
+        "+": dither_of[n] = 1;
+        "-": dither_of[n] = -1;
+        "0": dither_of[n] = 0;
+        default: unreadable($sformatf("dither of conversion %0d", n));
+      endcase
       for (int j = 0; j < 11; j++) begin
         case (text[j])
           "+": decision_of[n][j] = 1;
@@ -139,6 +147,11 @@ module tb_search;
                            expect_strobe));
       if (force_of[conversion] >= 0 && track !== 1'b0)
         mismatch($sformatf("conversion %0d clock %0d: track high in a search conversion", conversion, clock));
+      if (clock >= 1 && clock <= 3 && (dp[1] !== (dither_of[conversion] > 0) || dn[1] !== (dither_of[conversion] < 0)))
+        mismatch($sformatf("conversion %0d clock %0d: decision 10 held at %b%b, dither %0d", conversion, clock,
+                           dp[1], dn[1], dither_of[conversion]));
+      if (clock >= 4 && clock <= 12 && (dp[1] !== 1'b0 || dn[1] !== 1'b0))
+        mismatch($sformatf("conversion %0d clock %0d: decision 10 not released", conversion, clock));
       if (clock == 14) begin
         if (dvalid !== 1'b1) mismatch($sformatf("conversion %0d: dvalid %b", conversion, dvalid));
         if (dout !== 16'(code_of[conversion]))
