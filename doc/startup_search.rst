@@ -274,4 +274,4 @@ seed (9) whose sums land exactly half way between two words (w256), so that the 
 ``failures = 0`` and ``reset_unknowns = 0`` on the RTL. The planted fault
 ``tests/cases/search_word_truncated.patch`` starts the sums at the carried fraction alone, without L, so every
 word is truncated. The same command on a copy of the tree made with ``git archive``, with the patch applied
-by ``patch -p1`` and ``make rtl`` run, prints ``failures = 717``, in seven of the nine cases.
+by ``patch -p1`` and ``make rtl`` run, prints ``failures = 614``, in seven of the nine cases.
