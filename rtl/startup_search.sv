@@ -155,7 +155,7 @@ module startup_search (
       stage <= stage_next;
 
       // Add each counted code, the minus block positive
-      if (count_next == 4'd14 && stage == MEASURE && position >= 6'(SETTLING)) begin
+      if (count_next == 4'd14 && stage == MEASURE && position >= 7'(SETTLING)) begin
         total <= total + addend + ACCUMULATOR_BITS'(!force_minus);
         if (end_code) clipped <= 1'b1;
       end
