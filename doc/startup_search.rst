@@ -46,7 +46,7 @@ In every search conversion the controller differs from a normal conversion in fo
   would capture it (fall 6 for decision 4, fall 3 for decision 1).
 * DP and DN of the neutral decisions stay low, so the neutral halves stay where tracking left them.
 * Decision 10 is set to the dither sign at fall 0, while EQ is closed, and returned to neutral at fall 3,
-  half a clock before the first strobe. It is then decided as usual at rise 12. The clearing conversion has no
+  at least half a clock before the first strobe. It is then decided as usual at rise 12. The clearing conversion has no
   dither.
 
 The clearing conversion keeps INTEG and EQ closed from reset through rise 15 of the first conversion, so the
@@ -138,7 +138,7 @@ which adds plus or minus its weight to the sampled zero. Each output bit of a 7-
 started at 1) gives two conversions, +1 then -1 for a one and the reverse for a zero, so the dither adds to
 zero over every pair. The LFSR restarts with each block and steps after every second conversion, so both
 blocks of a weight carry the same sequence and the sequence over a block starts +1, -1, -1, +1, -1, +1. Each
-code is taken off by the dither at the nominal weight. The error of decision 10's true weight against 37
+code has the dither taken off at the nominal weight. The error of decision 10's true weight against 37
 cancels in the difference of the two blocks, and again over every pair. The dither breaks the loop's limit
 cycles, which the comparator noise (0.14 LSB rms at tt) is too small to break, and which left each block with
 a bias that more conversions do not average away.
@@ -200,10 +200,19 @@ specification's 0.15 LSB at seed 3 by 0.005 LSB, and in about one draw in ten. N
 weight within 0.15 LSB with margin.
 
 The spread depends on the comparator offset, which moves the lower array's codes by about a third of the
-offset, and the model takes the offset at ±3 sigma only. With the offset scaled to 0, 1/3, 2/3 and 1 of its
-3-sigma value the drawn rms of the built rule is 0.094, 0.086, 0.094 and 0.073 LSB, and that of the rule
-without the dither 0.066, 0.108, 0.097 and 0.091 LSB (30 draws of each loop). At zero offset the dither itself
-leaves a bias.
+offset, and the model takes the offset at ±3 sigma only. ``--offset-scale`` reruns the study with each loop's
+offset scaled. On the ten seeds' loops with 30 draws each, the drawn rms is:
+
+=============================== ====== ====== ====== ======
+Offset, of its 3-sigma value    0      0.33   0.67   1
+=============================== ====== ====== ====== ======
+Former rule                     0.099  0.162  0.146  0.154
+Carried fraction, no dither     0.065  0.143  0.128  0.133
+Built                           0.108  0.128  0.103  0.095
+=============================== ====== ====== ====== ======
+
+At zero offset the dither itself leaves a bias, and the rule without it does better there. The built rule has
+the lowest worst case over the offsets.
 
 Limitation
 ----------

@@ -5,7 +5,7 @@ import argparse
 import json
 import math
 import sys
-from dataclasses import fields
+from dataclasses import fields, replace
 from pathlib import Path
 
 import numpy as np
@@ -64,12 +64,13 @@ def worst_error(parameters, noise_seed, rule):
     return worst
 
 
-def study(paths, rule, draws):
+def study(paths, rule, draws, offset_scale=1.0):
     """Worst error at each run's own noise seed, then the rms and 95th percentile over further noise draws."""
     own = []
     drawn = []
     for path in paths:
         parameters, seed = load(path)
+        parameters = replace(parameters, offset=offset_scale * parameters.offset)
         own.append(worst_error(parameters, seed, rule))
         drawn.extend(worst_error(parameters, DRAW_SEED + draw, rule) for draw in range(draws))
     drawn = np.array(drawn)
@@ -81,13 +82,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("runs", nargs="+", type=Path, help="run folders holding parameters.json")
     parser.add_argument("--draws", type=int, default=0, help="further noise draws of each loop")
+    parser.add_argument("--offset-scale", type=float, default=1.0, help="factor on each loop's 3-sigma offset")
     options = parser.parse_args()
 
     paths = [folder / "parameters.json" for folder in options.runs]
     try:
         for rule in RULES:
-            print(f"search_study: rule {rule}, {len(paths)} loops", file=sys.stderr, flush=True)
-            own, (rms, percentile) = study(paths, rule, options.draws)
+            print(f"search_study: rule {rule}, {len(paths)} loops, offset times {options.offset_scale}",
+                  file=sys.stderr, flush=True)
+            own, (rms, percentile) = study(paths, rule, options.draws, options.offset_scale)
             lengths, dither, carry = RULES[rule]
             print(f"{rule}: lengths {lengths}, dither {int(dither)}, carried {int(carry)}, "
                   f"{search.search_clocks(lengths)} clocks")

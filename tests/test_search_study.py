@@ -30,9 +30,9 @@ def run_folder(place, w256_error=0.0, offset=0.0, seed=1):
     return place
 
 
-def worst_printed(folders):
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "search_study.py"), *map(str, folders)],
-                            capture_output=True, text=True)
+def worst_printed(folders, *options):
+    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "search_study.py"), *map(str, folders),
+                             *options], capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stderr
     return {name: float(value) for name, value in re.findall(r"^(\w+)_worst_lsb = (\S+)$", result.stdout, re.M)}
@@ -58,6 +58,13 @@ def test_worst_taken_in_either_order(tmp_path):
     print("the former rule leaves 0.144 LSB on the loop with an offset and nothing on the other")
     assert worst_printed([large, small])["former"] == pytest.approx(0.1438, abs=1e-4)
     assert worst_printed([small, large])["former"] == pytest.approx(0.1438, abs=1e-4)
+
+
+def test_offset_scaled(tmp_path):
+    print("with the offset scaled to zero the loop with w256 2.3 LSB high leaves 0.6 LSB/32")
+    folder = run_folder(tmp_path / "a", 2.3, offset=3.0)
+    assert worst_printed([folder], "--offset-scale", "0")["former"] == pytest.approx(0.0188, abs=1e-4)
+    assert worst_printed([folder], "--offset-scale", "1")["former"] == pytest.approx(0.1438, abs=1e-4)
 
 
 @pytest.mark.parametrize("text", [
