@@ -93,8 +93,8 @@ Start-up search and SNDR
 ------------------------
 
 The model runs ``coastshaper.search.run_search`` on the loop from reset, with the loop's own sampling noise and
-the search's dither preset as the only input, and then converts the tone on the same loop. The tone is -1 dBFS of 1.8 Vpp in bin 41 of
-8192 conversions (10.01 kHz), after 64 conversions that are discarded. The SNDR is taken over the 256 bins of
+the search's dither preset as the only input, and then converts the tone on the same loop. The tone is -1 dBFS
+of 1.8 Vpp in bin 41 of 8192 conversions (10.01 kHz), after 64 conversions that are discarded. The SNDR is taken over the 256 bins of
 62.5 kHz with a Blackman-Harris window, leaving out the four bins of DC and the seven of the tone's main lobe.
 The whole sequence runs once with the offset at each sign, and the worse figure of the two is printed, as is
 the larger calibration error.
