@@ -73,7 +73,8 @@ continuous: netlists rtl layout
 	set -o pipefail; ADC_SEGMENTS=1 signoff sim studies/continuous.toml adc_continuous --corner tt --out build/signoff/continuous \
 	  | tee build/continuous.log
 
-# Run the start-up search's clearing conversion and first block on the whole circuit at tt, about an hour
+# Run the start-up search's clearing conversion and the start of its first block on the whole circuit at tt,
+# about half an hour
 search: netlists rtl layout
 	set -o pipefail; signoff sim studies/search.toml adc_search --corner tt --out build/signoff/search | tee build/search.log
 

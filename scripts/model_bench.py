@@ -197,7 +197,7 @@ def main():
         progress(f"sampled value: gain {gain:.5f}, largest error after a line fit {np.max(np.abs(line)):.4f} LSB")
         parameters = replace(parameters, error_levels=tuple(x), errors=tuple(errors))
 
-    # Keep the parameters beside the run, for the datasheet's plots
+    # Keep the loop's parameters beside the logs, for search studies and the datasheet's plots
     (folder / "parameters.json").write_text(json.dumps({"seed": seed, **asdict(parameters)}, indent=1) + "\n")
 
     # Run the search and the tone with the offset at either sign, and keep the worse

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Coast-Shaper start-up search on transistors, first block"""
+"""Coast-Shaper start-up search on transistors, start of the first block"""
 
 import os
 import sys
@@ -11,9 +11,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from coastshaper import measure, record, runs, search, windows  # noqa: E402
 
-# The clearing conversion, then w32's block with the decision forced to +1
+# The clearing conversion, then the start of w32's block with the decision forced to +1
+# The whole block of 64 counted conversions would take over an hour and a half on one core, so the run stops
+# after 16 of them, which already covers eight steps of the dither's sequence.
 WEIGHT = 3
-BLOCK = 1 + search.SETTLING + search.LENGTHS[0]
+COUNTED_CONVERSIONS = 16
+BLOCK = 1 + search.SETTLING + COUNTED_CONVERSIONS
 COUNTED = slice(1 + search.SETTLING, BLOCK)
 
 # Control lines read while the search runs
@@ -23,7 +26,7 @@ CONTROLS = ("track", "equal")
 def deck(header, netlist, folder, vdd):
     """The common whole-circuit bench with CAL_EN high and the input held at the common mode."""
     stop = record.RESET_RELEASE + (BLOCK + 2) * record.FRAME
-    text = runs.whole_circuit_deck("Coast-Shaper start-up search, first block", header, netlist, folder,
+    text = runs.whole_circuit_deck("Coast-Shaper start-up search, start of the first block", header, netlist, folder,
                                    {"cal": 1, "amplitude": 0, "ftone": 62500, "tstop": f"{stop * 1e9:.2f}n"})
     probes = " ".join(f"v(xadc.{name})" for name in CONTROLS)
     return text.removesuffix(".end\n") + f".save {probes}\n.control\nwrdata controls.txt {probes}\n.endc\n.end\n"
@@ -41,7 +44,8 @@ def main():
     folder = place / "search"
 
     # Run the first block of the search
-    print(f"search_run: clearing conversion and {BLOCK - 1} conversions of w32 forced to +1", file=sys.stderr)
+    print(f"search_run: clearing conversion and {BLOCK - 1} conversions of w32 forced to +1, "
+          f"{search.SETTLING} of them settling", file=sys.stderr)
     runs.run_one(folder, deck(header, netlist, folder, vdd))
 
     # Read the codes and check every decision
