@@ -53,11 +53,11 @@ from the `logic` and `flow` benches. The datasheet gathers the main figures with
 | NTF zero fitted on the pieces, with its standard error | 0.688 ± 0.009 | 0.750 ± 0.012 | 0.683 ± 0.012 | | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
 | Largest distance of a wrong decision from the fitted threshold | 0 mV | 0 mV | 0 mV | 2 mV (project) | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
 | Drawn core: DRC errors, LVS, area | 0, matched, 42,814 um2 | | | | `signoff/cap_core.toml`, CI |
-| SNDR after calibration, -1 dBFS near 10 kHz, 8192 conversions (model) | 79.03 dB | 72.38 dB | 79.40 dB | 70 dB | model, signoff sim |
-| SNDR before calibration (model) | 79.15 dB | 61.07 dB | 79.43 dB | printed | model, signoff sim |
-| Start-up search length | 3348 clocks | 3348 clocks | 3348 clocks | 4096 clocks | model, signoff sim |
-| Largest calibration error of the four weights (model) | 0.088 LSB | 0.135 LSB | 0.149 LSB | 0.15 LSB | model, signoff sim |
-| Same, two mismatch seeds at tt (model) | 0.129 and 0.197 LSB | | | 0.15 LSB | model, signoff sim |
+| SNDR after calibration, -1 dBFS near 10 kHz, 8192 conversions (model) | 80.26 dB | 74.22 dB | 79.25 dB | 70 dB | model, signoff sim |
+| SNDR before calibration (model) | 80.46 dB | 61.10 dB | 79.22 dB | printed | model, signoff sim |
+| Start-up search length | 3860 clocks | 3860 clocks | 3860 clocks | 4096 clocks | model, signoff sim |
+| Largest calibration error of the four weights (model) | 0.088 LSB | 0.054 LSB | 0.055 LSB | 0.15 LSB | model, signoff sim |
+| Same, ten mismatch seeds at tt (model) | 0.036 to 0.155 LSB, one seed over | | | 0.15 LSB | model, signoff sim |
 | NTF zero of the model less the zero fitted on the pieces | 0.008 | | | 0.05 | adc_corners, signoff sim |
 | Logic bench mismatches against the model's cases; unknown outputs after reset | 0; 0 | | | 0; 0 | logic, signoff sim |
 | Routing violations; worst setup and hold slack at slow and fast with 5 % derate | 0; 0.932 and 0.372 ns slow, 3.660 and 0.096 ns fast | | | 0; no negative slack | flow, signoff sim |
@@ -145,7 +145,7 @@ fail there. The first lines of each patch say what it breaks.
 | CAL_EN | in | sampled when RST_N rises; high runs the start-up search, low keeps the nominal weights |
 | DOUT[15:0] | out | two's complement code in LSB/32 |
 | DVALID | out | one-clock strobe per conversion |
-| CAL_DONE, CAL_ERR | out | the search ended 3348 clocks after reset; a search block reached its end code or a word its limit |
+| CAL_DONE, CAL_ERR | out | the search ended 3860 clocks after reset; a search block reached its end code or a word its limit |
 
 ## Using it
 

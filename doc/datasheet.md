@@ -64,9 +64,13 @@ With CAL_EN high at the release of RST_N, the logic runs one clearing conversion
 w128 and w256 in that order. For each weight the higher decisions stay neutral, the weight's own decision is
 forced to +1 for a block and then to -1 for a block, and the lower decisions convert the residue while the
 shaping loop keeps running. The input switches stay open and the top plates are equalized while tracking.
-Each block has two settling conversions and L counted ones (32, 32, 16 and 16). The word is the difference
-of the two blocks' code sums divided by 2L, rounded to LSB/32 in a 9-bit signed word. CAL_DONE rises 3348
-clocks after the release of RST_N. The document Start-up search gives the rules and registers.
+Each block has two settling conversions and L counted ones (64, 16, 16 and 16). While the top plates are
+equalized, decision 10 is preset to a known dither sign from a 7-bit LFSR and returned to neutral after EQ
+opens, so each conversion samples plus or minus its weight, and the code has the dither taken off. The dither
+breaks the loop's limit cycles, which the comparator's noise is too small to break. The word is the
+difference of the two blocks' code sums divided by 2L, with the rounding left by the earlier words carried
+in, rounded to LSB/32 in a 9-bit signed word. CAL_DONE rises 3860 clocks after the release of RST_N. The
+document Start-up search gives the rules and registers.
 
 Note that the search does not yet reset the top-plate common mode in its tracking phases. It equalizes the
 top plates, which samples a differential zero, and the common mode stays where the last conversion left it.
@@ -80,10 +84,11 @@ the benches named, on the circuit as committed.
 
 | Figure | tt | slow_cold | fast_hot | Specification | Source, run |
 |---|---|---|---|---|---|
-| SNDR after calibration, -1 dBFS near 10 kHz, 62.5 kHz | 79.03 dB | 72.38 dB | 79.40 dB | at least 70 dB | model, `model` |
-| SNDR before calibration | 79.15 dB | 61.07 dB | 79.43 dB | printed | model, `model` |
-| Start-up search length | 3348 clocks | 3348 clocks | 3348 clocks | at most 4096 | model and RTL, `model`, `logic` |
-| Largest calibration error of the four weights | 0.088 LSB | 0.135 LSB | 0.149 LSB | at most 0.15 LSB (10 seeds) | model, `model` |
+| SNDR after calibration, -1 dBFS near 10 kHz, 62.5 kHz | 80.26 dB | 74.22 dB | 79.25 dB | at least 70 dB | model, `model` |
+| SNDR before calibration | 80.46 dB | 61.10 dB | 79.22 dB | printed | model, `model` |
+| Start-up search length | 3860 clocks | 3860 clocks | 3860 clocks | at most 4096 | model and RTL, `model`, `logic` |
+| Largest calibration error of the four weights | 0.088 LSB | 0.054 LSB | 0.055 LSB | at most 0.15 LSB | model, `model` |
+| Same, ten mismatch seeds at tt | 0.036 to 0.155 LSB, one seed over | | | at most 0.15 LSB | model, `model` |
 | SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 78.79 dB | | | at least 70 dB | extracted layout, `adc_typical`, CI |
 | Analog power, VDDA and VREF, 2 MS/s | 16.98 uW | | | at most 40 uW | extracted layout, `adc_typical`, CI |
 | Logic power at 32 MHz, routed block | 697 uW | | | reported | routed netlist, `flow` |
@@ -143,7 +148,7 @@ These are open, with their figures, on the project's pending list:
   the CDAC reaches C_T / (C_T + C_P) of the reference range, with an extracted C_P of about 9 % of C_T. At
   fast_hot a -1 dBFS crest with a 3-sigma offset passes the end code.
 - At slow_cold (-40 C, 1.08 V) the stack's transmission gates have a dead zone near mid-rail, which bends the
-  sampled value by 0.30 LSB near ±0.22 V and sets the model's worst SNDR (72.4 dB). At a 0.50 V input common
+  sampled value by 0.30 LSB near ±0.22 V and sets the model's worst SNDR (74.2 dB). At a 0.50 V input common
   mode the first conversions there end up to 25 LSB off.
 - The NTF zero is 0.67 to 0.72, below the plan's 0.8, because stacking loses charge to C_B and the gate.
 - The typical record's third harmonic comes from a charge, cubic in the sampled input, that the pieces take
@@ -151,3 +156,6 @@ These are open, with their figures, on the project's pending list:
 - The input switch sees up to 1.35 V between two terminals at the 1.32 V corners, from clock-edge overshoot of
   the TRACK buffer.
 - The search does not reset the top-plate common mode.
+- The search leaves every weight within 0.15 LSB at the three corners but one of ten mismatch seeds at
+  0.155 LSB, because the loop passes a third of its quantization error at DC and the search's 3860 clocks
+  average it only so far.
