@@ -608,4 +608,5 @@ Hold-state slips that the model does not see
    sampled value within 0.022 LSB and gave 79.21 dB. The model's SNDR at fast_hot is 79.40 dB, so none moved
    it. Over the 0.4 us between sampling and the last decision these droops leave under 0.2 LSB, mostly
    proportional to the input. The planted fault draws the boost capacitor 5 um square instead of 14 um,
-   which bends the sampled value at slow_cold by 0.38 LSB and takes the model's SNDR there to 67.2 dB.
+   which bends the sampled value at slow_cold by 0.38 LSB and takes the model's SNDR there to 67.4 dB
+   (67.2 dB before the search's dither).

@@ -129,7 +129,7 @@ fail there. The first lines of each patch say what it breaks.
 | Patch | Slip | Row that catches it |
 |---|---|---|
 | `tests/cases/comparator_cint_small.patch` | comparator integration caps drawn 3 um instead of 6 um | `comparator_noise` |
-| `tests/cases/bootstrap_boost_small.patch` | input switch boost cap drawn 5 um instead of 14 um, so the model's SNDR at slow_cold falls to 67.2 dB | `sndr` (model) |
+| `tests/cases/bootstrap_boost_small.patch` | input switch boost cap drawn 5 um instead of 14 um, so the model's SNDR at slow_cold falls to 67.4 dB | `sndr` (model) |
 | `tests/cases/cap_core_w256_unit_on_w128.patch` | one unit of w256 drawn on the w128 line of the core | LVS of `signoff/cap_core.toml` |
 | `tests/cases/search_word_truncated.patch` | the search's sums start at zero, so its words are truncated, not rounded | `logic_bench` |
 
