@@ -133,40 +133,36 @@ kit buffers that the outputs drive are outside the block and are not counted.
 Results
 -------
 
-The run below is ``signoff sim signoff/coast_shaper.toml flow --corner tt`` on commit 07ed536, the whole
-logic, on the routed netlist. Synthesis gives 1197 cells (18,444 um2), placed on a 214 um core in a die of
-255 um square.
+The run below is ``signoff sim signoff/coast_shaper.toml flow --corner tt`` on the logic with the search's
+dither and carried rounding (commit 7287979), on the routed netlist. Synthesis gives 1420 cells
+(21,045 um2). The worst paths of each corner are in the run's ``reports/slow.rpt`` and ``reports/fast.rpt``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 40
+   :widths: 40 20
 
    * - Figure
      - Value
-     - Worst path
    * - ``route_violations``
      - 0
-     -
    * - ``setup_slack_slow_ns``
-     - 0.932
-     - ``comp_p`` into the running decode (``decoded[15]``), captured on the falling edge
+     - 1.923
    * - ``hold_slack_slow_ns``
      - 0.372
-     - a register's enable loop (``dout[8]``)
    * - ``setup_slack_fast_ns``
-     - 3.660
-     - the same as at the slow corner
+     - 4.022
    * - ``hold_slack_fast_ns``
      - 0.096
-     - the same as at the slow corner
    * - ``logic_power_uw``
-     - 696.95
-     - of which 438 uW is the clock alone, in the tree and the registers' clock pins (the same report
-       with no input activity)
+     - 724.39
 
-The flow took 468 s of wall time and 694 CPU-seconds on 2 cores, detailed routing the most of it, and the
-whole bench 8 min 9 s of wall time. An earlier run of the same logic (commit 317b2ca, whose RTL differs only in
-comments) gave the same reports to the last digit.
+The flow took 545 s of wall time and 865 CPU-seconds on 2 cores, detailed routing the most of it. The first
+run of the flow, on the search without the dither (commit 07ed536, 1197 cells, 18,444 um2), gave 0 violations,
+setup slack of 0.932 and 3.660 ns, hold slack of 0.372 and 0.096 ns and 696.95 uW, of which 438 uW was the clock
+alone (the same report with no input activity). Its worst setup path at the slow corner ran from ``comp_p``
+into the running decode (``decoded[15]``), captured on the falling edge, and its worst hold path was a
+register's enable loop (``dout[8]``). A run of the same logic with RTL that differed only in comments gave
+the same reports to the last digit.
 
 The slow corner's setup slack is the smallest margin. It is what the decode path leaves of the half clock
 after the 10 ns that the constraints give the strobe and the comparator, so a slower comparator would need a

@@ -60,8 +60,8 @@ from the `logic` and `flow` benches. The datasheet gathers the main figures with
 | Same, ten mismatch seeds at tt (model) | 0.036 to 0.155 LSB, one seed over | | | 0.15 LSB | model, signoff sim |
 | NTF zero of the model less the zero fitted on the pieces | 0.008 | | | 0.05 | adc_corners, signoff sim |
 | Logic bench mismatches against the model's cases; unknown outputs after reset | 0; 0 | | | 0; 0 | logic, signoff sim |
-| Routing violations; worst setup and hold slack at slow and fast with 5 % derate | 0; 0.932 and 0.372 ns slow, 3.660 and 0.096 ns fast | | | 0; no negative slack | flow, signoff sim |
-| Logic power at 32 MHz, routed block | 697 uW | | | reported | flow, signoff sim |
+| Routing violations; worst setup and hold slack at slow and fast with 5 % derate | 0; 1.923 and 0.372 ns slow, 4.022 and 0.096 ns fast | | | 0; no negative slack | flow, signoff sim |
+| Logic power at 32 MHz, routed block | 724 uW | | | reported | flow, signoff sim |
 
 CI is the clean-clone run of this design with decision windows forced at corners 200 ps apart. That spacing
 left wrong decisions 1.016 mV (`adc_corners`) and 0.650 mV (`linearity`) from the threshold at fast_hot, inside

@@ -91,7 +91,7 @@ the benches named, on the circuit as committed.
 | Same, ten mismatch seeds at tt | 0.036 to 0.155 LSB, one seed over | | | at most 0.15 LSB | model, `model` |
 | SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 78.79 dB | | | at least 70 dB | extracted layout, `adc_typical`, CI |
 | Analog power, VDDA and VREF, 2 MS/s | 16.98 uW | | | at most 40 uW | extracted layout, `adc_typical`, CI |
-| Logic power at 32 MHz, routed block | 697 uW | | | reported | routed netlist, `flow` |
+| Logic power at 32 MHz, routed block | 724 uW | | | reported | routed netlist, `flow` |
 | Passive gain G | 3.957 | 3.976 | 3.959 | 3.5 to 4.0 | extracted layout, `network_gain`, CI |
 | NTF zero a | 0.680 | 0.717 | 0.671 | near 0.8 | extracted layout, `network_gain`, CI |
 | NTF zero fitted on the transistors | 0.688 ± 0.009 | 0.750 ± 0.012 | 0.683 ± 0.012* | within 0.05 of the model | extracted layout, `adc_corners` |
@@ -102,7 +102,7 @@ the benches named, on the circuit as committed.
 | Comparator input-referred noise at 105 C (.noise estimate) | 224 uV | 191 uV | 253 uV | at most 300 uV rms | schematic, `comparator_noise`, CI |
 | Sampled value, largest static error | 0.015 LSB | 0.300 LSB | 0.025 LSB | 0.1 LSB (project) | extracted layout, `sampling`, CI |
 | Logic bench mismatches, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL in Icarus, `logic` |
-| Routing violations; worst setup and hold slack, slow and fast, 5 % derate | 0; 0.932, 0.372 ns (slow); 3.660, 0.096 ns (fast) | | | 0; no negative slack | routed netlist, `flow` |
+| Routing violations; worst setup and hold slack, slow and fast, 5 % derate | 0; 1.923, 0.372 ns (slow); 4.022, 0.096 ns (fast) | | | 0; no negative slack | routed netlist, `flow` |
 | Drawn core: DRC, LVS, area | 0 errors, matched, 41,577 um2 | | | | extracted layout, `signoff/cap_core.toml`, CI |
 
 The model and the transistors are compared on the NTF zero: `adc_corners` runs `network_gain` beside the
