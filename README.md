@@ -116,9 +116,11 @@ then costs about 101 CPU-seconds on a loaded machine against about 116 with wind
 Every CPU figure is the ngspice process's own, read from its rusage or `/proc`, and CI prints each run's wall
 and CPU time.
 
-The whole `.ci/run` of this design took 69.9 minutes of wall time on 8 cores, over the 45-minute aim, and its
-benches used 453 CPU-minutes, 278 of them in the eight segments of `adc_typical` (clean-clone run with the
-200 ps corners). About twenty ngspice processes share the eight cores while `signoff run` starts every bench,
+The whole `.ci/run` of commit 2627076, before the model, the search and the flow, took 69.9 minutes of wall
+time on 8 cores, over the 45-minute aim, and its benches used 453 CPU-minutes, 278 of them in the eight
+segments of `adc_typical` (clean-clone run with the 200 ps corners). The model's three corners and ten seeds
+add about 45 CPU-minutes, its planted fault about 20 and the flow about 15, so a whole run now takes longer
+still. About twenty ngspice processes share the eight cores while `signoff run` starts every bench,
 so each CPU-second there is longer than on an idle machine.
 
 ## Planted faults
