@@ -284,3 +284,26 @@ seed (9) whose sums land exactly half way between two words (w256), so that the 
 ``tests/cases/search_word_truncated.patch`` starts the sums at the carried fraction alone, without L, so every
 word is truncated. The same command on a copy of the tree made with ``git archive``, with the patch applied
 by ``patch -p1`` and ``make rtl`` run, prints ``failures = 614``, in seven of the nine cases.
+
+On transistors
+--------------
+
+``make search`` runs the whole circuit at tt with CAL_EN high from reset through the clearing conversion, the
+two settling conversions and the first 16 counted conversions of w32's +1 block (``scripts/search_run.py``
+through ``studies/search.toml``), on the extracted core, with the input held at the common mode. The whole
+block of 64 counted conversions would take about an hour and a half on one core. The run checks every
+decision against the gates before its strobe and every strobe against the forced windows, and counts the
+TRACK and EQ pulses and the strobes of each conversion.
+
+In the run on the committed circuit (1322 CPU-seconds for 19 conversions) TRACK never rose after reset, EQ rose
+once in every conversion after the clearing one, each conversion had exactly the 7 strobes of decisions 5 to
+11, and no decision disagreed with the gates (0 wrong decisions, 0 strobes outside the windows). The codes,
+with the forced w32 and the dither taken off at their nominal weights, alternate between -31.719 and
+-32.281 LSB, and their signs follow the dither's sequence from the first settling conversion on (+1, -1, -1,
++1, -1, +1 and so on). The 16 counted conversions average -32.000 LSB.
+
+An earlier run of the search without the dither (blocks of 32, commit 5662705) showed why the dither is
+there. Its lower codes fell into a cycle of three, -32.25, -32.25 and -31.75 LSB, from the first settling
+conversion on, and its 32 counted ones averaged -32.078 LSB. The devices are noiseless in a transient, so
+nothing but a dither breaks such a cycle there, and in the model the comparator's 0.14 LSB of noise at tt was
+too small to break it either.
