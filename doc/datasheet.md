@@ -70,7 +70,9 @@ opens, so each conversion samples plus or minus its weight, and the code has the
 breaks the loop's limit cycles, which the comparator's noise is too small to break. The word is the
 difference of the two blocks' code sums divided by 2L, with the rounding left by the earlier words carried
 in, rounded to LSB/32 in a 9-bit signed word. CAL_DONE rises 3860 clocks after the release of RST_N. The
-document Start-up search gives the rules and registers.
+document Start-up search gives the rules and registers. On transistors, `make search` runs the clearing
+conversion and the start of the first block at tt: every code follows the dither's sequence and no decision
+disagrees with the gates.
 
 Note that the search does not yet reset the top-plate common mode in its tracking phases. It equalizes the
 top plates, which samples a differential zero, and the common mode stays where the last conversion left it.
