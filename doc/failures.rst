@@ -610,3 +610,13 @@ Hold-state slips that the model does not see
    proportional to the input. The planted fault draws the boost capacitor 5 um square instead of 14 um,
    which bends the sampled value at slow_cold by 0.38 LSB and takes the model's SNDR there to 67.4 dB
    (67.2 dB before the search's dither).
+
+Logic flow
+----------
+
+Flow time-out under CI load
+   The clean-clone CI run of commit 8e63dfd stopped the ``flow`` bench at its 20-minute limit in detailed
+   routing. The flow takes about 9 minutes of wall time on 2 cores on a quiet machine, but in CI it shares the
+   8 cores with every other bench, about 16 processes at once, and had reached only detailed routing after 20
+   minutes. Every other item of that run ended as listed in the pending file, and all three planted faults of
+   the models configuration were caught. The bench now has 60 minutes.
