@@ -33,8 +33,9 @@ def signoff_inputs():
     return header, netlist, folder
 
 
-def whole_circuit_deck(title, header, netlist, folder, parameters):
-    """A deck of the common whole-circuit bench with the given parameters, its cosim model linked into the folder."""
+def whole_circuit_deck(title, header, netlist, folder, parameters, additions=""):
+    """A deck of the common whole-circuit bench with the given parameters and lines added before its end, its cosim
+    model linked into the folder."""
     folder.mkdir(parents=True, exist_ok=True)
     model = ROOT / "build" / "rtl" / "sar_cosim.vvp"
     if not model.is_file():
@@ -50,7 +51,7 @@ def whole_circuit_deck(title, header, netlist, folder, parameters):
     common = COMMON.read_text().replace(".include $ROOT/spice/sar_logic.spice", logic).replace("$ROOT", str(ROOT))
     settings = " ".join(f"{name}={value}" for name, value in parameters.items())
     overrides = f".param {settings}\n" if settings else ""
-    return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{common}\n{overrides}.end\n"
+    return f"{title}\n.include \"{header}\"\n.include \"{netlist}\"\n{common}\n{overrides}{additions}.end\n"
 
 
 def run_one(folder, deck, finished=None):

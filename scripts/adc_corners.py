@@ -6,7 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
 from coastshaper import blocks, measure, model, record, runs, windows  # noqa: E402
 
 CONVERSIONS = 8
@@ -20,8 +21,6 @@ DELAY_LIMIT = 10e-9
 # The kick drives the first conversion about 30 LSB past full scale, and the zero is fitted on its decay
 KICK_RESIDUE_MIN = 15e-3
 
-
-ROOT = Path(__file__).resolve().parents[1]
 WHOLE_DECK = ROOT / "benches" / "adc_corners.sp"
 NETWORK_DECK = ROOT / "benches" / "network_gain.sp"
 
@@ -37,9 +36,8 @@ def deck_body(path):
 
 def whole_deck(header, netlist, folder):
     """The whole-circuit deck of this bench, built on the common bench."""
-    common = runs.whole_circuit_deck("Coast-Shaper whole circuit, 12 conversions of a -1 dBFS tone at fs/8",
-                                     header, netlist, folder, {})
-    return common.removesuffix(".end\n") + deck_body(WHOLE_DECK) + ".end\n"
+    return runs.whole_circuit_deck("Coast-Shaper whole circuit, 12 conversions of a -1 dBFS tone at fs/8",
+                                   header, netlist, folder, {}, deck_body(WHOLE_DECK))
 
 
 def main():
@@ -49,7 +47,8 @@ def main():
     # Run the whole circuit and the network side by side
     folder, network = place / "whole", place / "network"
     network.mkdir(parents=True, exist_ok=True)
-    network_deck = blocks.adapt_deck(NETWORK_DECK, "Coast-Shaper network gain beside the whole circuit", header, netlist)
+    network_deck = blocks.adapt_deck(NETWORK_DECK, "Coast-Shaper network gain beside the whole circuit", header,
+                                     netlist)
     runs.run_side_by_side([(folder, whole_deck(header, netlist, folder)), (network, network_deck)], 2)
     loop = blocks.read_figures(network / "run.log", ("a", "b", "gain"))
 

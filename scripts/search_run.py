@@ -23,13 +23,13 @@ COUNTED = slice(1 + search.SETTLING, BLOCK)
 CONTROLS = ("track", "equal")
 
 
-def deck(header, netlist, folder, vdd):
+def deck(header, netlist, folder):
     """The common whole-circuit bench with CAL_EN high and the input held at the common mode."""
     stop = record.RESET_RELEASE + (BLOCK + 2) * record.FRAME
-    text = runs.whole_circuit_deck("Coast-Shaper start-up search, start of the first block", header, netlist, folder,
-                                   {"cal": 1, "amplitude": 0, "ftone": 62500, "tstop": f"{stop * 1e9:.2f}n"})
     probes = " ".join(f"v(xadc.{name})" for name in CONTROLS)
-    return text.removesuffix(".end\n") + f".save {probes}\n.control\nwrdata controls.txt {probes}\n.endc\n.end\n"
+    return runs.whole_circuit_deck("Coast-Shaper start-up search, start of the first block", header, netlist, folder,
+                                   {"cal": 1, "amplitude": 0, "ftone": 62500, "tstop": f"{stop * 1e9:.2f}n"},
+                                   f".save {probes}\n.control\nwrdata controls.txt {probes}\n.endc\n")
 
 
 def pulses(time, wave, level, start, stop):
@@ -46,7 +46,7 @@ def main():
     # Run the first block of the search
     print(f"search_run: clearing conversion and {BLOCK - 1} conversions of w32 forced to +1, "
           f"{search.SETTLING} of them settling", file=sys.stderr)
-    runs.run_one(folder, deck(header, netlist, folder, vdd))
+    runs.run_one(folder, deck(header, netlist, folder))
 
     # Read the codes and check every decision
     edges, codes = record.read_conversions(folder, BLOCK)
@@ -66,18 +66,19 @@ def main():
     time, controls = table[:, 0], {name: table[:, 2 * k + 1] for k, name in enumerate(CONTROLS)}
     starts = edges - 14 * record.CLOCK
     lower = codes - search.NOMINAL[WEIGHT]
-    for number, (start, stop, code) in enumerate(zip(starts, edges, codes)):
-        inside = int(((strobes > start) & (strobes < stop)).sum())
+    inside = [int(((strobes > start) & (strobes < stop)).sum()) for start, stop in zip(starts, edges)]
+    tracks = [pulses(time, controls["track"], vdd / 2, start, stop) for start, stop in zip(starts, edges)]
+    equalizes = [pulses(time, controls["equal"], vdd / 2, start, stop) for start, stop in zip(starts, edges)]
+    for number, code in enumerate(codes):
         print(f"conversion {number}: code {code / measure.LSB_CODE:+9.3f} LSB, lower code "
-              f"{lower[number] / measure.LSB_CODE:+8.3f} LSB, {inside} strobes, "
-              f"track {pulses(time, controls['track'], vdd / 2, start, stop)}, "
-              f"equalize {pulses(time, controls['equal'], vdd / 2, start, stop)}")
+              f"{lower[number] / measure.LSB_CODE:+8.3f} LSB, {inside[number]} strobes, "
+              f"track {tracks[number]}, equalize {equalizes[number]}")
 
     # Report the block as the search sums it
     counted = lower[COUNTED]
     print(f"search_conversions = {codes.size}")
-    print(f"track_pulses = {sum(pulses(time, controls['track'], vdd / 2, s, e) for s, e in zip(starts, edges))}")
-    print(f"strobes_per_conversion_min = {min(int(((strobes > s) & (strobes < e)).sum()) for s, e in zip(starts[1:], edges[1:]))}")
+    print(f"track_pulses = {sum(tracks)}")
+    print(f"strobes_per_conversion_min = {min(inside[1:])}")
     print(f"lower_code_mean_lsb = {counted.mean() / measure.LSB_CODE:.4f}")
     print(f"lower_code_spread_lsb = {counted.std() / measure.LSB_CODE:.4f}")
 

@@ -1,15 +1,14 @@
 """Tests of the whole-circuit search run's own readings"""
 
-import importlib.util
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from script_loader import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("search_run", ROOT / "scripts" / "search_run.py")
-search_run = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(search_run)
+search_run = load_script("search_run")
 
 
 def test_pulses_count_rising_crossings_inside_the_span():
@@ -27,7 +26,7 @@ def test_the_deck_sets_cal_en_and_writes_the_controls(tmp_path):
     header.write_text("* header\n")
     netlist.write_text("* cells\n")
     assert (ROOT / "build" / "rtl" / "sar_cosim.vvp").is_file(), "run make rtl first"
-    deck = search_run.deck(header, netlist, tmp_path / "search", 1.2)
+    deck = search_run.deck(header, netlist, tmp_path / "search")
     assert ".param cal=1 " in deck
     assert "wrdata controls.txt v(xadc.track) v(xadc.equal)" in deck
     assert deck.endswith(".end\n") and deck.count("\n.end\n") == 1
