@@ -107,10 +107,10 @@ def model_plots(run, corner):
                    if conversion.counted and conversion.force[0] == index]
         plus = [c.code for _, c in counted if c.force[1] > 0]
         minus = [c.code for _, c in counted if c.force[1] < 0]
-        length = len(plus)
-        estimates = [(sum(minus[:k]) - sum(plus[:k])) / (2 * k) / measure.LSB_CODE
-                     - parameters.weights[index] / (parameters.weights[4] / 32)
-                     + search.NOMINAL[index] / measure.LSB_CODE for k in range(1, length + 1)]
+        counts = np.arange(1, len(plus) + 1)
+        true = parameters.weights[index] / (parameters.weights[4] / 32)
+        sums = np.cumsum(minus) - np.cumsum(plus)
+        estimates = (search.NOMINAL[index] + sums / (2 * counts)) / measure.LSB_CODE - true
         clocks = [search.RELEASE_CLOCKS + search.CLOCKS_PER_CONVERSION * (number + 1)
                   for number, conversion in counted if conversion.force[1] < 0]
         axes.plot(clocks, estimates, linewidth=0.9, label=search.WEIGHT_NAMES[index])

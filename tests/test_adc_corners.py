@@ -1,12 +1,11 @@
 """Tests of the whole-circuit corner bench's deck"""
 
-import importlib.util
 from pathlib import Path
 
+from script_loader import load_script
+
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("adc_corners", ROOT / "scripts" / "adc_corners.py")
-adc_corners = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(adc_corners)
+adc_corners = load_script("adc_corners")
 
 
 def test_the_deck_body_drops_the_title_the_common_include_and_the_end():

@@ -1,18 +1,14 @@
 """Tests of the datasheet plots' own readings"""
 
-import importlib.util
 import json
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from coastshaper import model
+from script_loader import load_script
 
-ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("datasheet_plots", ROOT / "scripts" / "datasheet_plots.py")
-plots = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(plots)
+plots = load_script("datasheet_plots")
 
 
 @pytest.mark.parametrize("level_db", [0.0, -6.0, -20.0])

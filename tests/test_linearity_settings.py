@@ -1,19 +1,13 @@
 """Tests of the linearity bench's study settings"""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "linearity.py"
+from script_loader import load_script
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("linearity", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("linearity")
 
 
 def test_defaults_are_nine_levels_at_0v45(monkeypatch):

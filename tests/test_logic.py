@@ -1,6 +1,5 @@
 # Logic testbenches in Icarus
 
-import importlib.util
 import os
 import re
 import shutil
@@ -8,6 +7,8 @@ import subprocess
 from pathlib import Path
 
 import pytest
+
+from script_loader import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build" / "tests" / "logic"
@@ -109,13 +110,6 @@ def test_netlist(netlist_bench, case):
 
 
 # Reading the logic bench's testbench output
-def load_script(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 logic_bench = load_script("logic_bench")
 
 GOOD_CASE = """tb_search nominal: 217 conversions, cal_en 1

@@ -1,6 +1,5 @@
 """Tests of the search study on a model run's loops"""
 
-import importlib.util
 import json
 import re
 import subprocess
@@ -11,11 +10,10 @@ from pathlib import Path
 import pytest
 
 from coastshaper import model
+from script_loader import load_script
 
 ROOT = Path(__file__).resolve().parents[1]
-SPEC = importlib.util.spec_from_file_location("search_study", ROOT / "scripts" / "search_study.py")
-search_study = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(search_study)
+search_study = load_script("search_study")
 
 DRAWN = (256, 128, 64, 32, 32, 16, 8, 4, 2, 37 / 32, 19 / 32)
 
