@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x -o build/xschem
 PYTHON ?= python3
 
-.PHONY: all main continuous search mismatch crossed commonmode flow model netlists rtl layout extract test pytest signoff clean
+.PHONY: all main continuous search reset mismatch crossed commonmode flow model netlists rtl layout extract test pytest signoff clean
 
 all: main
 
@@ -77,6 +77,11 @@ continuous: netlists rtl layout
 # about half an hour
 search: netlists rtl layout
 	set -o pipefail; signoff sim studies/search.toml adc_search --corner tt --out build/signoff/search | tee build/search.log
+
+# Pull RST_N low during operation at slow_cold for four lengths at two DC inputs, and report the conversions to
+# discard after each; eight runs, five at a time, about half an hour
+reset: netlists rtl layout
+	set -o pipefail; signoff sim studies/reset.toml adc_reset --corner slow_cold --out build/signoff/reset | tee build/reset.log
 
 # Run adc_corners at tt with device mismatch, two seeds, about 25 CPU-minutes
 mismatch: netlists rtl layout

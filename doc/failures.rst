@@ -539,6 +539,22 @@ Cost of a conversion not at 50 CPU-seconds
    A 4 ns maximum step in place of the 1 ns print step cut the timepoints of a first conversion by 10 % with
    the same codes, but its CPU time stayed within the spread of the shared machine, so the deck keeps its 1 ns.
 
+Reset during operation
+   With CAL_EN low the logic holds integrate and equalize closed only while RST_N is low and for about three
+   clocks after its release. At slow_cold these transmission gates clear the pieces slowly, and every bench
+   reset once, at power-up, with the pieces empty, so none showed it. Pulled low for 100 ns during the
+   decisions (``make reset``, slow_cold, extracted core), RST_N left 17.0 mV on the pieces at a +0.3 V input,
+   and the first two codes were 47.7 and 9.4 LSB off; at +0.8 V it left 44.8 mV, the first five codes sat at
+   the end code and the sixth was 6.3 LSB off. After 0.6 us the pieces held 1.0 and 2.7 mV and one code was
+   off; after 1.1 us they held 0.1 and 0.2 mV and every code was within 2 LSB. The Ports tables of the
+   datasheet and the README now give the 1.1 us and the conversions to discard after a shorter reset.
+
+Code-error row read as the whole range
+   The datasheet's code-error row said "whole range" for the 8 conversions of ``adc_corners``. A longer
+   record at slow_cold exceeds its 2 LSB, because the stack's dead zone adds to the shaped quantization error
+   at inputs that those 8 conversions do not sample; no bench of the project runs such a record. The row now
+   names its record, and the datasheet's known limits say that longer records at slow_cold exceed 2 LSB.
+
 Sampled value
 -------------
 

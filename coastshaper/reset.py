@@ -1,0 +1,69 @@
+"""Conversions after a reset during operation"""
+
+import numpy as np
+
+from . import measure
+
+
+def split_at_reset(edges, codes, fall, release):
+    """Codes strobed before RST_N falls and codes strobed after its release; a strobe while it is low fails."""
+    edges = np.asarray(edges, dtype=float)
+    codes = np.asarray(codes, dtype=float)
+    if edges.shape != codes.shape or edges.ndim != 1:
+        raise measure.MeasurementError(f"reset: {edges.shape} strobe times against {codes.shape} codes")
+    if not fall < release:
+        raise measure.MeasurementError(f"reset: RST_N falls at {fall} s, not before its release at {release} s")
+    held = (edges >= fall) & (edges <= release)
+    if held.any():
+        raise measure.MeasurementError(f"reset: a code was strobed at {edges[held][0] * 1e9:.1f} ns, while RST_N was low")
+    return codes[edges < fall], codes[edges > release]
+
+
+def code_shifts(steady, after):
+    """Each code after the release less the mean of the steady codes before the reset, in the codes' unit."""
+    steady = np.asarray(steady, dtype=float)
+    after = np.asarray(after, dtype=float)
+    if steady.ndim != 1 or steady.size < 2:
+        raise measure.MeasurementError(f"reset: {steady.size} steady codes before the reset, at least 2 needed")
+    if after.ndim != 1 or after.size < 2:
+        raise measure.MeasurementError(f"reset: {after.size} codes after the release, at least 2 needed")
+    if not (np.all(np.isfinite(steady)) and np.all(np.isfinite(after))):
+        raise measure.MeasurementError("reset: a code is not finite")
+    return after - steady.mean()
+
+
+def conversions_to_discard(shifts, tolerance):
+    """Leading conversions after the release to discard: up to the last one shifted by more than the tolerance.
+
+    A record whose last conversion is still outside gives its whole length: the codes had not settled within it.
+    """
+    shifts = np.asarray(shifts, dtype=float)
+    if shifts.ndim != 1 or shifts.size < 1 or not np.all(np.isfinite(shifts)):
+        raise measure.MeasurementError("reset: no usable code shifts")
+    if not tolerance > 0:
+        raise measure.MeasurementError(f"reset: tolerance {tolerance} is not positive")
+    outside = np.flatnonzero(np.abs(shifts) > tolerance)
+    return 0 if outside.size == 0 else int(outside[-1]) + 1
+
+
+def shortest_clean_reset(lengths, discards):
+    """Shortest reset length from which every longer tested length also needs no conversion discarded.
+
+    A tested length that needs a discard above a clean one means the lengths were too coarse to tell, and fails.
+    """
+    lengths = np.asarray(lengths, dtype=float)
+    discards = np.asarray(discards)
+    if lengths.ndim != 1 or lengths.size < 1 or lengths.shape != discards.shape:
+        raise measure.MeasurementError(f"reset: {lengths.shape} lengths against {discards.shape} discard counts")
+    order = np.argsort(lengths)
+    lengths, discards = lengths[order], discards[order]
+    if np.any(np.diff(lengths) == 0):
+        raise measure.MeasurementError("reset: a reset length is tested twice")
+    clean = discards == 0
+    if not clean[-1]:
+        raise measure.MeasurementError(f"reset: even the longest reset, {lengths[-1] * 1e9:.0f} ns, needs "
+                                       f"{discards[-1]} conversions discarded")
+    first = int(np.flatnonzero(clean)[0])
+    if not clean[first:].all():
+        raise measure.MeasurementError("reset: a longer reset needs a discard where a shorter one did not")
+    return float(lengths[first])

@@ -47,7 +47,7 @@ from the `logic` and `flow` benches. The datasheet gathers the main figures with
 | SNDR over 62.5 kHz, -1 dBFS at fs/128, 128 conversions | 78.79 dB (third harmonic -80.20 dBc) | | | 70 dB | adc_typical, CI with corners 200 ps apart |
 | Analog power, VDDA and VREF, same record | 16.98 uW | | | 40 uW | adc_typical, CI |
 | Lead-in codes that differ from the kept codes at the same tone phase, same record | 14 of 56, largest 1.19 LSB | | | | adc_typical, CI |
-| Largest code error after a sine fit, 8 conversions over a whole period | 0.815 LSB | 1.142 LSB | 0.548 LSB | 2 LSB | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
+| Largest code error after a sine fit, 8 conversions over one period of a 250 kHz tone | 0.815 LSB | 1.142 LSB | 0.548 LSB | 2 LSB | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
 | Full scale that the fitted gain maps onto the code range | 1.625 Vpp | 1.640 Vpp | 1.610 Vpp | 1.8 Vpp (project) | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
 | Distance of the -1 dBFS crest from the end code | 6.9 LSB | 11.8 LSB | 1.7 LSB | | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
 | NTF zero fitted on the pieces, with its standard error | 0.688 ± 0.009 | 0.750 ± 0.012 | 0.683 ± 0.012 | | adc_corners, CI (fast_hot: signoff sim, 100 ps corners) |
@@ -143,7 +143,7 @@ fail there. The first lines of each patch say what it breaks.
 | VREF | in | 0.9 V through a 100 ohm source impedance |
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V analog and logic supplies, ground |
 | CLK | in | 32 MHz, 50 % duty |
-| RST_N | in | asynchronous reset, active low |
+| RST_N | in | asynchronous reset, active low; during operation at least 1.1 us low for the first conversion after the release to be right at slow_cold, or discard up to 6 conversions after a 100 ns reset at DC inputs up to +0.8 V (`make reset`, extracted core, slow_cold) |
 | CAL_EN | in | sampled when RST_N rises; high runs the start-up search, low keeps the nominal weights |
 | DOUT[15:0] | out | two's complement code in LSB/32 |
 | DVALID | out | one-clock strobe per conversion |
@@ -166,6 +166,7 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `make model` | runs the `model` bench at the three corners and two mismatch seeds, one run at a time (document Loop model) |
 | `make flow` | takes `sar_control` and `startup_search` through the kit's stock OpenROAD flow into `build/flow` (document SAR logic through the OpenROAD flow) |
 | `make search` | runs the search's clearing conversion and first block on the whole circuit at tt, about an hour, outside CI (document Start-up search) |
+| `make reset` | pulls RST_N low during operation for 0.1 to 2.1 us at two DC inputs on the whole circuit at slow_cold, eight runs, five at a time, about half an hour, outside CI, and prints the conversions to discard after each and the shortest clean reset |
 | `make crossed` | runs each block's shortest bench at ten crossings of supply, temperature, MOS and passive corners, three runs at a time, outside CI, and writes the table in `doc/crossed_corners.rst` |
 
 `.ci/run` installs what the build uses and calls `make test`.
@@ -182,6 +183,6 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `benches/` | ngspice testbenches, one for each bench that signoff runs |
 | `coastshaper/`, `scripts/` | the loop model, the start-up search in Python, measurements and records of the whole-circuit runs, the segment and DC-level runners, the model and logic benches, the datasheet plots and the bench-time report |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `corners/`, `studies/` | the crossed corners, the whole-circuit mismatch run, the continuous record and the search run, which only `make crossed`, `make mismatch`, `make continuous` and `make search` read |
+| `corners/`, `studies/` | the crossed corners, the whole-circuit mismatch run, the continuous record, the search run and the reset run, which only `make crossed`, `make mismatch`, `make continuous`, `make search` and `make reset` read |
 | `tests/` | pytest, Icarus benches, and the test cases in `tests/cases/` |
 | `doc/` | the datasheet, design review, design failures, the core layout, the model, the start-up search, the logic flow, the crossed corners and the studies of the corners, the sampled value, the common mode, the conversion cost and the typical record |

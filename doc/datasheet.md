@@ -31,7 +31,7 @@ from and whether it is from the model, the schematic or the extracted layout.
 | VREF | in | 0.9 V, driven through a 100 ohm source impedance in every bench |
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V analog and logic supplies, ground |
 | CLK | in | 32 MHz, 50 % duty |
-| RST_N | in | asynchronous reset, active low |
+| RST_N | in | asynchronous reset, active low. During operation hold it low for at least 1.1 us, so that the first conversion after the release is within 2 LSB of the steady code at slow_cold; after 0.6 us low discard the first conversion, after 100 ns the first 2 at a +0.3 V input and the first 6 at +0.8 V. Whole circuit on the extracted core at slow_cold, CAL_EN low, DC inputs, RST_N falling during the decisions and low for 0.1, 0.6, 1.1 or 2.1 us: `make reset` |
 | CAL_EN | in | read when RST_N rises; high runs the start-up search, low keeps the nominal weights |
 | DOUT[15:0] | out | two's complement code in LSB/32 |
 | DVALID | out | one-clock strobe per conversion, at rise 14 |
@@ -97,7 +97,7 @@ the benches named, on the circuit as committed.
 | Passive gain G | 3.957 | 3.976 | 3.959 | 3.5 to 4.0 | extracted layout, `network_gain`, CI |
 | NTF zero a | 0.680 | 0.717 | 0.671 | near 0.8 | extracted layout, `network_gain`, CI |
 | NTF zero fitted on the transistors | 0.688 ± 0.009 | 0.750 ± 0.012 | 0.683 ± 0.012* | within 0.05 of the model | extracted layout, `adc_corners` |
-| Largest code error after a sine fit, whole range | 0.815 LSB | 1.142 LSB | 0.548 LSB* | at most 2 LSB | extracted layout, `adc_corners`, CI |
+| Largest code error after a sine fit, 8 conversions over one period of a 250 kHz tone | 0.815 LSB | 1.142 LSB | 0.548 LSB* | at most 2 LSB | extracted layout, `adc_corners`, CI |
 | Full scale that the fitted gain maps onto the code range | 1.625 Vpp | 1.640 Vpp | 1.610 Vpp* | 1.8 Vpp | extracted layout, `adc_corners`, CI |
 | Weight errors before trim, 10 mismatch samples | -0.35 to 0.24 LSB | | | within ±4 LSB | extracted layout, `weights`, CI |
 | Comparator decision time, 1 mV | 1.20 ns | 3.35 ns | 0.67 ns | at most 5 ns | schematic, `comparator_delay`, CI |
@@ -151,7 +151,9 @@ These are open, with their figures, on the project's pending list:
   fast_hot a -1 dBFS crest with a 3-sigma offset passes the end code.
 - At slow_cold (-40 C, 1.08 V) the stack's transmission gates have a dead zone near mid-rail, which bends the
   sampled value by 0.30 LSB near ±0.22 V and sets the model's worst SNDR (74.2 dB). At a 0.50 V input common
-  mode the first conversions there end up to 25 LSB off.
+  mode the first conversions there end up to 25 LSB off. Records at slow_cold longer than the 8 conversions of
+  the code-error row exceed its 2 LSB, because the dead zone adds to the shaped quantization error at inputs
+  that those 8 conversions do not sample.
 - The NTF zero is 0.67 to 0.72, below the plan's 0.8, because stacking loses charge to C_B and the gate.
 - The typical record's third harmonic comes from a charge, cubic in the sampled input, that the pieces take
   while the stack tracks the input.
