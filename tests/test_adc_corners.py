@@ -17,11 +17,9 @@ def test_the_deck_body_drops_the_title_the_common_include_and_the_end():
     assert str(ROOT / "scripts" / "ngspice_cpu.py") in body
 
 
-def test_the_whole_deck_keeps_the_kick_after_the_common_defaults(tmp_path):
+def test_the_whole_deck_keeps_the_kick_after_the_common_defaults(tmp_path, dummy_inputs):
     print("whole deck on a dummy header and netlist")
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+    header, netlist = dummy_inputs
     assert (ROOT / "build" / "rtl" / "sar_cosim.vvp").is_file(), "run make rtl first"
     deck = adc_corners.whole_deck(header, netlist, tmp_path / "whole")
     assert deck.count("\n.end\n") == 1 and deck.endswith(".end\n")

@@ -75,11 +75,9 @@ def test_shortest_clean_reset_fails_when_it_cannot_tell():
         reset.shortest_clean_reset(np.array([100, 100, 600]) * 1e-9, [1, 0, 0])
 
 
-def test_the_deck_pulls_rst_n_low_once_more_and_keeps_the_frames_on_the_windows(tmp_path):
+def test_the_deck_pulls_rst_n_low_once_more_and_keeps_the_frames_on_the_windows(tmp_path, dummy_inputs):
     print("deck of a 600 ns reset at +0.3 V on a dummy header and netlist")
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+    header, netlist = dummy_inputs
     assert (ROOT / "build" / "rtl" / "sar_cosim.vvp").is_file(), "run make rtl first"
     deck = reset_run.deck(header, netlist, tmp_path / "run", 0.3, 600e-9)
     assert "vrst rst_s 0 pwl(0 0 100n 0 100.1n {vdd} 2510.00n {vdd} 2510.10n 0 3110.00n 0 3110.10n {vdd})" in deck
@@ -94,10 +92,8 @@ def test_the_deck_pulls_rst_n_low_once_more_and_keeps_the_frames_on_the_windows(
         assert phase == pytest.approx(10e-9, abs=1e-12)
 
 
-def test_a_bench_without_its_reset_source_fails(tmp_path, monkeypatch):
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+def test_a_bench_without_its_reset_source_fails(tmp_path, dummy_inputs, monkeypatch):
+    header, netlist = dummy_inputs
     monkeypatch.setattr(reset_run, "BENCH_RESET", "vrst rst_s 0 pwl(0 0 200n 0 200.1n {vdd})")
     with pytest.raises(reset_run.runs.RunError):
         reset_run.deck(header, netlist, tmp_path / "run", 0.3, 600e-9)

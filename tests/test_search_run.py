@@ -20,11 +20,9 @@ def test_pulses_count_rising_crossings_inside_the_span():
     assert search_run.pulses(time, 1.2 - wave, 0.6, 5e-9, 40e-9) == 2
 
 
-def test_the_deck_sets_cal_en_and_writes_the_controls(tmp_path):
+def test_the_deck_sets_cal_en_and_writes_the_controls(tmp_path, dummy_inputs):
     print("deck of the first block on a dummy header and netlist")
-    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
-    header.write_text("* header\n")
-    netlist.write_text("* cells\n")
+    header, netlist = dummy_inputs
     assert (ROOT / "build" / "rtl" / "sar_cosim.vvp").is_file(), "run make rtl first"
     deck = search_run.deck(header, netlist, tmp_path / "search")
     assert ".param cal=1 " in deck
