@@ -120,5 +120,6 @@ def main():
     shortest = max(reset.shortest_clean_reset(LENGTHS, discards[level]) for level in INPUTS)
     print(f"reset_low_min_ns = {shortest * 1e9:.0f}")
 
+
 if __name__ == "__main__":
     main()
