@@ -549,6 +549,16 @@ Reset during operation
    off; after 1.1 us they held 0.1 and 0.2 mV and every code was within 2 LSB. The Ports tables of the
    datasheet and the README now give the 1.1 us and the conversions to discard after a shorter reset.
 
+Reset while the input is tracked
+   While RST_N is low the logic holds the stack open and the gate reset off, so the comparator gates keep the
+   charge that they held when RST_N fell. ``make reset`` lets RST_N fall during the decisions, when the gates
+   hold little more than the residue. Falling 7.5 ns after rise 2 of a frame at +0.8 V (the same bench with its
+   fall moved, slow_cold, extracted core, run once), RST_N left 321 mV on the gates through the reset, and the
+   one gate reset of the tail frame after the release did not clear it: the first code was 3.41 LSB off after
+   1.32 us and after 2.32 us low, the next ones within 0.59 LSB, with 0.06 and 0.02 mV on the pieces. The
+   Ports tables of the datasheet and the README give the 1.1 us for a reset that falls during the decisions,
+   and say that the first conversion after a reset that falls while the input is tracked is to be discarded.
+
 Code-error row read as the whole range
    The datasheet's code-error row said "whole range" for the 8 conversions of ``adc_corners``. A longer
    record at slow_cold exceeds its 2 LSB, because the stack's dead zone adds to the shaped quantization error
