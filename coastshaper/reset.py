@@ -21,14 +21,8 @@ def split_at_reset(edges, codes, fall, release):
 
 def code_shifts(steady, after):
     """Each code after the release less the mean of the steady codes before the reset, in the codes' unit."""
-    steady = np.asarray(steady, dtype=float)
-    after = np.asarray(after, dtype=float)
-    if steady.ndim != 1 or steady.size < 2:
-        raise measure.MeasurementError(f"reset: {steady.size} steady codes before the reset, at least 2 needed")
-    if after.ndim != 1 or after.size < 2:
-        raise measure.MeasurementError(f"reset: {after.size} codes after the release, at least 2 needed")
-    if not (np.all(np.isfinite(steady)) and np.all(np.isfinite(after))):
-        raise measure.MeasurementError("reset: a code is not finite")
+    steady = measure._finite_array(steady, "reset: steady codes before the reset", 2)
+    after = measure._finite_array(after, "reset: codes after the release", 2)
     return after - steady.mean()
 
 
@@ -37,9 +31,7 @@ def conversions_to_discard(shifts, tolerance):
 
     A record whose last conversion is still outside gives its whole length: the codes had not settled within it.
     """
-    shifts = np.asarray(shifts, dtype=float)
-    if shifts.ndim != 1 or shifts.size < 1 or not np.all(np.isfinite(shifts)):
-        raise measure.MeasurementError("reset: no usable code shifts")
+    shifts = measure._finite_array(shifts, "reset: code shifts", 1)
     if not tolerance > 0:
         raise measure.MeasurementError(f"reset: tolerance {tolerance} is not positive")
     outside = np.flatnonzero(np.abs(shifts) > tolerance)

@@ -143,7 +143,7 @@ fail there. The first lines of each patch say what it breaks.
 | VREF | in | 0.9 V through a 100 ohm source impedance |
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V analog and logic supplies, ground |
 | CLK | in | 32 MHz, 50 % duty |
-| RST_N | in | asynchronous reset, active low; after a reset that falls during the decisions, at least 1.1 us low for the first conversion after the release to be right at slow_cold, or discard up to 6 conversions after a 100 ns reset at DC inputs up to +0.8 V (`make reset`, extracted core, slow_cold); after a reset that falls while the input is tracked, discard the first conversion whatever the low time, because it was more than 2 LSB off at +0.8 V at slow_cold after 1.32 and 2.32 us low |
+| RST_N | in | asynchronous reset, active low; after a reset that falls during the decisions, at least 1.1 us low for the first conversion after the release to be right at slow_cold, or discard up to 6 conversions after a 100 ns reset at DC inputs up to +0.8 V (`make reset`, extracted core, slow_cold); after a reset that falls while the input is tracked, discard the first conversion whatever the low time, because it was more than 2 LSB off at +0.8 V at slow_cold after 1.32 and 2.32 us low (the same bench with RST_N falling 7.5 ns after rise 2 of a frame, run once outside `make reset`, extracted core) |
 | CAL_EN | in | sampled when RST_N rises; high runs the start-up search, low keeps the nominal weights |
 | DOUT[15:0] | out | two's complement code in LSB/32 |
 | DVALID | out | one-clock strobe per conversion |
