@@ -542,22 +542,25 @@ Cost of a conversion not at 50 CPU-seconds
 Reset during operation
    With CAL_EN low the logic holds integrate and equalize closed only while RST_N is low and for about three
    clocks after its release. At slow_cold these transmission gates clear the pieces slowly, and every bench
-   reset once, at power-up, with the pieces empty, so none showed it. Pulled low for 100 ns during the
-   decisions (``make reset``, slow_cold, extracted core), RST_N left 17.0 mV on the pieces at a +0.3 V input,
+   reset once, at power-up, with the pieces empty, so none showed it. Pulled low for 100 ns once decision 7
+   is strobed (``make reset``, slow_cold, extracted core), RST_N left 17.0 mV on the pieces at a +0.3 V input,
    and the first two codes were 47.7 and 9.4 LSB off; at +0.8 V it left 44.8 mV, the first five codes sat at
    the end code and the sixth was 6.3 LSB off. After 0.6 us the pieces held 1.0 and 2.7 mV and one code was
    off; after 1.1 us they held 0.1 and 0.2 mV and every code was within 2 LSB. The Ports tables of the
    datasheet and the README now give the 1.1 us and the conversions to discard after a shorter reset.
 
-Reset while the input is tracked
+Reset while the input is tracked or during the first decisions
    While RST_N is low the logic holds the stack open and the gate reset off, so the comparator gates keep the
-   charge that they held when RST_N fell. ``make reset`` lets RST_N fall during the decisions, when the gates
-   hold little more than the residue. Falling 7.5 ns after rise 2 of a frame at +0.8 V (the same bench with its
-   fall moved, slow_cold, extracted core, run once), RST_N left 321 mV on the gates through the reset, and the
-   one gate reset of the tail frame after the release did not clear it: the first code was 3.41 LSB off after
-   1.32 us and after 2.32 us low, the next ones within 0.59 LSB, with 0.06 and 0.02 mV on the pieces. The
-   Ports tables of the datasheet and the README give the 1.1 us for a reset that falls during the decisions,
-   and say that the first conversion after a reset that falls while the input is tracked is to be discarded.
+   charge that they held when RST_N fell. ``make reset`` lets RST_N fall 10 ns after rise 9, once decision 7 is
+   strobed, when the gates hold little more than the residue. Until the first decisions have taken off most of
+   the sampled input they hold about as much as during tracking, and the one gate reset of the tail frame after
+   the release does not clear it. At +0.8 V (the same bench with its fall moved, slow_cold, extracted core, each
+   fall run once): falling 7.5 ns after rise 2, while the input is tracked, RST_N left 321 mV on the gates
+   through the reset and the first code was 3.41 LSB off after 1.32 and 2.32 us low; falling 10 ns after rise 3,
+   during decision 1, it left 463 mV from 661 mV at the fall, and the first code was 2.28 LSB off after 1.29 and
+   2.29 us low. The next codes were within 0.59 LSB, and the pieces held 0.06 mV or less. The Ports tables of the
+   datasheet and the README give the 1.1 us for a reset that falls once decision 7 is strobed, and say that at
+   least the first conversion after a reset at any other time is to be discarded.
 
 Code-error row read as the whole range
    The datasheet's code-error row said "whole range" for the 8 conversions of ``adc_corners``. A longer

@@ -143,7 +143,7 @@ fail there. The first lines of each patch say what it breaks.
 | VREF | in | 0.9 V through a 100 ohm source impedance |
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V analog and logic supplies, ground |
 | CLK | in | 32 MHz, 50 % duty |
-| RST_N | in | asynchronous reset, active low; after a reset that falls during the decisions, at least 1.1 us low for the first conversion after the release to be right at slow_cold, or discard up to 6 conversions after a 100 ns reset at DC inputs up to +0.8 V (`make reset`, extracted core, slow_cold); after a reset that falls while the input is tracked, discard the first conversion whatever the low time, because it was more than 2 LSB off at +0.8 V at slow_cold after 1.32 and 2.32 us low (the same bench with RST_N falling 7.5 ns after rise 2 of a frame, run once outside `make reset`, extracted core) |
+| RST_N | in | asynchronous reset, active low; after a reset that falls once decision 7 is strobed, at least 1.1 us low for the first conversion after the release to be right at slow_cold, or discard up to 6 conversions after a 100 ns reset at DC inputs up to +0.8 V (`make reset`, extracted core, slow_cold); after a reset that falls at any other time, while the input is tracked or during the first decisions, discard at least the first conversion whatever the low time, because it was more than 2 LSB off at +0.8 V at slow_cold after 1.32 and 2.32 us low for a fall during tracking and after 1.29 and 2.29 us low for a fall during decision 1 (the same bench with its fall moved to 7.5 ns after rise 2 and to 10 ns after rise 3 of a frame, each run once outside `make reset`, extracted core) |
 | CAL_EN | in | sampled when RST_N rises; high runs the start-up search, low keeps the nominal weights |
 | DOUT[15:0] | out | two's complement code in LSB/32 |
 | DVALID | out | one-clock strobe per conversion |
@@ -166,7 +166,7 @@ project cannot be signed off without it: only a run whose last line is `SIGNOFF 
 | `make model` | runs the `model` bench at the three corners and two mismatch seeds, one run at a time (document Loop model) |
 | `make flow` | takes `sar_control` and `startup_search` through the kit's stock OpenROAD flow into `build/flow` (document SAR logic through the OpenROAD flow) |
 | `make search` | runs the search's clearing conversion and first block on the whole circuit at tt, about an hour, outside CI (document Start-up search) |
-| `make reset` | pulls RST_N low during the decisions for 0.1 to 2.1 us at two DC inputs on the whole circuit at slow_cold, eight runs, five at a time, about half an hour, outside CI, and prints the conversions to discard after each and the shortest clean reset |
+| `make reset` | pulls RST_N low after decision 7 for 0.1 to 2.1 us at two DC inputs on the whole circuit at slow_cold, eight runs, five at a time, about half an hour, outside CI, and prints the conversions to discard after each and the shortest clean reset |
 | `make crossed` | runs each block's shortest bench at ten crossings of supply, temperature, MOS and passive corners, three runs at a time, outside CI, and writes the table in `doc/crossed_corners.rst` |
 
 `.ci/run` installs what the build uses and calls `make test`.

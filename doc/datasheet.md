@@ -31,7 +31,7 @@ from and whether it is from the model, the schematic or the extracted layout.
 | VREF | in | 0.9 V, driven through a 100 ohm source impedance in every bench |
 | VDDA, VDDD, VSS | supply | 1.08 to 1.32 V analog and logic supplies, ground |
 | CLK | in | 32 MHz, 50 % duty |
-| RST_N | in | asynchronous reset, active low. After a reset that falls during the decisions, hold it low for at least 1.1 us, so that the first conversion after the release is within 2 LSB of the steady code at slow_cold; after 0.6 us low discard the first conversion, after 100 ns the first 2 at a +0.3 V input and the first 6 at +0.8 V (whole circuit on the extracted core at slow_cold, CAL_EN low, DC inputs, RST_N falling during the decisions and low for 0.1, 0.6, 1.1 or 2.1 us: `make reset`). After a reset that falls while the input is tracked, discard the first conversion whatever the low time: the comparator gates keep the charge that they held when RST_N fell, and at +0.8 V the first code was 3.4 LSB off after 1.32 us and after 2.32 us low (the same bench with RST_N falling 7.5 ns after rise 2 of a frame, run once outside `make reset`) |
+| RST_N | in | asynchronous reset, active low. After a reset that falls once decision 7 is strobed, hold it low for at least 1.1 us, so that the first conversion after the release is within 2 LSB of the steady code at slow_cold; after 0.6 us low discard the first conversion, after 100 ns the first 2 at a +0.3 V input and the first 6 at +0.8 V (whole circuit on the extracted core at slow_cold, CAL_EN low, DC inputs, RST_N falling 10 ns after rise 9, once decision 7 is strobed, and low for 0.1, 0.6, 1.1 or 2.1 us: `make reset`). After a reset that falls at any other time, while the input is tracked or during the first decisions, discard at least the first conversion whatever the low time: the comparator gates keep the charge that they held when RST_N fell, and at +0.8 V the first code was 3.4 LSB off after 1.32 and 2.32 us low for a fall 7.5 ns after rise 2, while the input is tracked, and 2.3 LSB off after 1.29 and 2.29 us low for a fall 10 ns after rise 3, during decision 1 (the same bench with its fall moved, each run once outside `make reset`) |
 | CAL_EN | in | read when RST_N rises; high runs the start-up search, low keeps the nominal weights |
 | DOUT[15:0] | out | two's complement code in LSB/32 |
 | DVALID | out | one-clock strobe per conversion, at rise 14 |
